@@ -1,0 +1,73 @@
+# Kotile build
+#
+#   make              build everything from source into build/
+#   make test         unit tests, then the whole sign-off run
+#   make views-commit refresh the committed views from build/ (never run by CI)
+
+PYTHON_VERSION ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+KLAYOUT ?= klayout
+
+# Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
+CELLS := slice_tap cfgsmux2
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all venv template layout extract views views-commit test unit signoff clean
+
+all: venv template layout extract views
+
+# Create the virtual environment
+$(PYTHON): pyproject.toml
+	$(PYTHON_VERSION) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $(PYTHON)
+
+venv: $(PYTHON)
+
+# Measure the kit
+build/template.json: kotile/template.py $(PYTHON)
+	$(PYTHON) -m kotile.template --out $@
+
+template: build/template.json
+
+# Draw the leaf cells
+build/gds/%.gds: macros/%.rb macros/kotile.rb build/template.json
+	$(KLAYOUT) -b -r $<
+
+layout: $(GDS)
+
+# Extract the netlists that characterisation simulates
+$(EXTRACTED) &: $(GDS) $(LEF) signoff/kotile.toml $(CELLS:%=cells/%.spice)
+	signoff extract signoff/kotile.toml $(CELLS)
+
+extract: $(EXTRACTED)
+
+# Write the LEF views
+build/lef/%.lef: build/gds/%.gds cells/%.v kotile/views/lef.py build/template.json
+	$(PYTHON) -m kotile.views.lef --gds $< --cell $* --verilog cells/$*.v --layers build/template.json --out $@
+
+views: $(LEF)
+
+# Refresh the committed views
+views-commit: views
+	cp $(LEF) lef/
+
+# Run the unit tests, then the whole sign-off
+test: all
+	@start=$$(date +%s); \
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	echo "stage unit tests: $$(( ($$(date +%s) - start + 30) / 60 )) min ($$(( $$(date +%s) - start )) s)"; \
+	exit $$status
+	@start=$$(date +%s); \
+	signoff run signoff/kotile.toml; status=$$?; \
+	echo "stage signoff: $$(( ($$(date +%s) - start + 30) / 60 )) min ($$(( $$(date +%s) - start )) s)"; \
+	echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'; \
+	exit $$status
+
+clean:
+	rm -rf build

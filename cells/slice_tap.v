@@ -1,0 +1,3 @@
+// Kotile slice_tap: substrate and NWell ties, no logic
+module slice_tap ();
+endmodule

@@ -1,0 +1,404 @@
+# Kotile drawing library
+#
+# Draws Kotile row cells in gate-matrix style on the IHP SG13G2 layers.
+# A cell is a row of columns on the 0.48 um site grid; each column holds a
+# diffusion contact, a gate or a pin. Positions come from build/template.json,
+# which kotile/template.py measures from the kit.
+#
+# Vertical plan of a cell (um, today's template):
+#   VSS rail       Metal1, centred on y = 0
+#   NMOS Activ     0.48 .. 1.22   (substrate-tie pSD + pSD.j below it)
+#   gate pads      y = chain y (1.68), one row of poly contacts
+#   PMOS Activ     2.10 .. 3.30   (pSD top less pSD.i above it)
+#   VDD rail       Metal1, centred on y = height
+#
+# Routing: Metal1 holds rails, diffusion stubs, straps and gate pads; Metal2
+# runs vertically in columns and on three horizontal tracks over the
+# diffusion; Metal3 holds the slice bus and four local tracks.
+
+require "json"
+require "fileutils"
+
+module Kotile
+  ROOT = File.expand_path("..", __dir__)
+
+  # Take the template and the output folder from the environment when given,
+  # so that tests can draw against a damaged template copy
+  TEMPLATE = ENV["KOTILE_TEMPLATE"] || File.join(ROOT, "build", "template.json")
+  GDS_DIR = ENV["KOTILE_GDS_DIR"] || File.join(ROOT, "build", "gds")
+
+  # Kit layers that the library draws on
+  LAYERS = %w[
+    prBoundary NWell pSD Activ GatPoly Cont
+    Metal1 Metal1.pin Metal1.text Via1
+    Metal2 Metal2.pin Metal2.text Via2
+    Metal3 Metal3.pin Metal3.text
+  ].freeze
+
+  # Template values
+  class Template
+    attr_reader :data
+
+    def initialize(path = TEMPLATE, data: nil)
+      if data
+        @data = data
+      else
+        raise "kotile.rb: template #{path} is missing; run make template" unless File.exist?(path)
+        @data = JSON.parse(File.read(path))
+      end
+    end
+
+    # Nested value by path, such as value("site", "width")
+    def value(*path)
+      found = path.inject(@data) do |node, key|
+        node.is_a?(Hash) && node.key?(key) ? node[key] : raise("kotile.rb: template has no #{path.join('.')}")
+      end
+      found
+    end
+
+    def number(*path)
+      found = value(*path)
+      raise "kotile.rb: template's #{path.join('.')} is not a number" unless found.is_a?(Numeric)
+      found.to_f
+    end
+
+    def pair(*path)
+      found = value(*path)
+      raise "kotile.rb: template's #{path.join('.')} is not a pair of numbers" unless found.is_a?(Array) && found.size == 2 && found.all? { |item| item.is_a?(Numeric) }
+      found.map(&:to_f)
+    end
+
+    def rule(name)
+      number("rules", name)
+    end
+
+    def layer(name)
+      pair("layers", name).map(&:to_i)
+    end
+  end
+
+  # Drawing style derived from the template
+  class Style
+    VIA = 0.19
+    CONT = 0.16
+    VIA_END = 0.05
+    WIRE2 = 0.20
+    WIRE3 = 0.20
+    PAD1_W = 0.26
+    PAD1_H = 0.36
+    STUB_W = 0.21
+    MIN_M2_LENGTH = 0.72
+
+    attr_reader :t, :site, :height, :nmos_low, :nmos_high, :pmos_low, :pmos_high,
+                :poly_low, :poly_high, :pad_y, :gate_length, :nmos_conts, :pmos_conts,
+                :tracks2, :tracks3, :bus, :chain_y, :chain_width, :nmos_via, :pmos_via
+
+    def initialize(template, nmos_width: 0.74, pmos_width: 1.20)
+      @t = template
+      @site = template.number("site", "width")
+      @height = template.number("site", "height")
+      # Place NMOS clear of the neighbours' substrate-tie pSD (pSD.j)
+      @nmos_low = round(template.pair("tie", "vss_psd")[1] + template.rule("pSD_j"))
+      @nmos_high = round(@nmos_low + nmos_width)
+      # Place PMOS inside the row pSD by the PFET gate enclosure (pSD.i)
+      @pmos_high = round(template.number("psd", "y_high") - template.rule("pSD_i"))
+      @pmos_low = round(@pmos_high - pmos_width)
+      check(@pmos_low - template.number("nwell", "y_low") >= template.rule("NW_c"), "PMOS Activ too close to the NWell edge (NW.c)")
+      check(template.number("nwell", "y_low") - @nmos_high >= template.rule("NW_d"), "NMOS Activ too close to the NWell edge (NW.d)")
+      @gate_length = template.rule("Gat_a")
+      @poly_low = round(@nmos_low - template.rule("Gat_c"))
+      @poly_high = round(@pmos_high + template.rule("Gat_c"))
+      @chain_y = template.number("chain", "y")
+      @chain_width = template.number("chain", "width")
+      @pad_y = @chain_y
+      check(@pad_y - CONT / 2 - @nmos_high >= template.rule("Cnt_e"), "gate pad too close to NMOS Activ (Cnt.e)")
+      check(@pmos_low - (@pad_y + CONT / 2) >= template.rule("Cnt_e"), "gate pad too close to PMOS Activ (Cnt.e)")
+      @nmos_conts = contacts(@nmos_low, @nmos_high)
+      @pmos_conts = contacts(@pmos_low, @pmos_high)
+      # Metal2 tracks over the diffusion and Metal3 local tracks
+      @tracks2 = { n: 0.63, p1: 2.80, p2: 3.22 }
+      @tracks3 = [1.26, 1.68, 2.10, 2.52]
+      # Via1 landing on a stub for a drop to a local track
+      @nmos_via = 1.05
+      @pmos_via = 2.31
+      @bus = %w[CLK SHIFT LOAD RESET_B].to_h { |signal| [signal, template.number("bus", "y", signal)] }
+    end
+
+    def round(value)
+      (value / 0.005).round * 0.005
+    end
+
+    def check(condition, message)
+      raise "kotile.rb: #{message}" unless condition
+    end
+
+    # Contact centres that fit a strip with Cnt.c enclosure and Cnt.b space
+    def contacts(low, high)
+      enclosure = @t.rule("Cnt_c")
+      space = @t.rule("Cnt_b")
+      pitch = CONT + space
+      count = ((high - low - 2 * enclosure + space) / pitch).floor
+      check(count >= 1, "strip #{low}..#{high} holds no contact")
+      span = count * CONT + (count - 1) * space
+      first = low + (high - low - span) / 2 + CONT / 2
+      (0...count).map { |i| round(first + i * pitch) }
+    end
+  end
+
+  # One drawn cell
+  class Cell
+    attr_reader :name, :columns, :width, :style, :layout, :cell
+
+    def initialize(name, columns, template: Template.new, **style_options)
+      @name = name
+      @template = template
+      @style = Style.new(template, **style_options)
+      @columns = columns
+      @width = columns * @style.site
+      @layout = RBA::Layout.new
+      @layout.dbu = template.number("dbu")
+      @cell = @layout.create_cell(name)
+      # Resolve every layer now, so a template without one stops at once
+      @layers = LAYERS.to_h { |name| [name, @layout.layer(RBA::LayerInfo.new(*template.layer(name)))] }
+      @column_x = {}
+      @pins = []
+    end
+
+    # Column geometry
+
+    def x(column)
+      @column_x.fetch(column) { @style.site / 2 + column * @style.site }
+    end
+
+    # Move a column off the grid, such as an edge contact kept clear of the side
+    def nudge(column, dx)
+      @column_x[column] = x(column) + dx
+    end
+
+    # Shapes
+
+    def layer(name)
+      @layers.fetch(name) { raise "kotile.rb: #{name} is not a layer of the library" }
+    end
+
+    def box(name, x0, y0, x1, y1)
+      dbu = @layout.dbu
+      x0, x1 = [x0, x1].minmax
+      y0, y1 = [y0, y1].minmax
+      @cell.shapes(layer(name)).insert(RBA::Box.new((x0 / dbu).round, (y0 / dbu).round, (x1 / dbu).round, (y1 / dbu).round))
+    end
+
+    def centred(name, xc, yc, w, h)
+      box(name, xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
+    end
+
+    def label(name, text, xc, yc)
+      dbu = @layout.dbu
+      @cell.shapes(layer(name)).insert(RBA::Text.new(text, RBA::Trans.new((xc / dbu).round, (yc / dbu).round)))
+    end
+
+    # Frame: boundary, wells, implant and rails
+    def frame
+      s = @style
+      t = @template
+      box("prBoundary", 0, 0, @width, s.height)
+      over = t.number("nwell", "side_overhang")
+      box("NWell", -over, t.number("nwell", "y_low"), @width + over, t.number("nwell", "y_high"))
+      over = t.number("psd", "side_overhang")
+      box("pSD", -over, t.number("psd", "y_low"), @width + over, t.number("psd", "y_high"))
+      # Carry the substrate-tie pSD under VSS so a neighbour's tie strip keeps pSD.k
+      low, high = t.pair("tie", "vss_psd")
+      box("pSD", -over, low, @width + over, high)
+      half = t.number("rail", "width") / 2
+      pin("VSS", "Metal1", 0, -half, @width, half)
+      pin("VDD", "Metal1", 0, s.height - half, @width, s.height + half)
+    end
+
+    # Substrate and NWell ties under both rails
+    def ties
+      t = @template
+      low, high = t.pair("tie", "vss_activ")
+      box("Activ", 0, low, @width, high)
+      plow, phigh = t.pair("tie", "vss_psd")
+      over = t.number("psd", "side_overhang")
+      box("pSD", -over, plow, @width + over, phigh)
+      nlow, nhigh = t.pair("tie", "vdd_activ")
+      box("Activ", 0, nlow, @width, nhigh)
+      (0...@columns).each do |column|
+        centred("Cont", x(column), (low + high) / 2, Style::CONT, Style::CONT)
+        centred("Cont", x(column), (nlow + nhigh) / 2, Style::CONT, Style::CONT)
+      end
+    end
+
+    # Diffusion strip from one contact column to another, on :n or :p
+    def strip(side, first, last)
+      s = @style
+      enclosure = @template.rule("Cnt_c") + Style::CONT / 2
+      low, high = side == :n ? [s.nmos_low, s.nmos_high] : [s.pmos_low, s.pmos_high]
+      box("Activ", x(first) - enclosure, low, x(last) + enclosure, high)
+    end
+
+    # Gate column with its pad at the pad row
+    def gate(column)
+      s = @style
+      xc = x(column)
+      box("GatPoly", xc - s.gate_length / 2, s.poly_low, xc + s.gate_length / 2, s.poly_high)
+      pad = Style::CONT + 2 * @template.rule("Cnt_d")
+      centred("GatPoly", xc, s.pad_y, pad, pad)
+      centred("Cont", xc, s.pad_y, Style::CONT, Style::CONT)
+      centred("Metal1", xc, s.pad_y, Style::PAD1_W, Style::PAD1_H)
+    end
+
+    # Diffusion contacts of one side; to: :rail joins them to the side's rail.
+    # vias lists y values where a Via1 will land, so the stub reaches them.
+    def contact(column, side, to: nil, vias: [])
+      s = @style
+      xc = x(column)
+      conts = side == :n ? s.nmos_conts : s.pmos_conts
+      conts.each { |y| centred("Cont", xc, y, Style::CONT, Style::CONT) }
+      low = conts.first - Style::CONT / 2 - Style::VIA_END
+      high = conts.last + Style::CONT / 2 + Style::VIA_END
+      vias.each do |y|
+        low = [low, y - Style::VIA / 2 - Style::VIA_END].min
+        high = [high, y + Style::VIA / 2 + Style::VIA_END].max
+      end
+      if to == :rail
+        if side == :n
+          box("Metal1", xc - Style::CONT / 2, 0, xc + Style::CONT / 2, high)
+        else
+          box("Metal1", xc - Style::CONT / 2, low, xc + Style::CONT / 2, s.height)
+        end
+      else
+        box("Metal1", xc - Style::STUB_W / 2, low, xc + Style::STUB_W / 2, high)
+      end
+    end
+
+    # Metal1 strap joining the NMOS and PMOS contacts of a column
+    def strap(column, width: Style::STUB_W)
+      s = @style
+      xc = x(column)
+      low = s.nmos_conts.first - Style::CONT / 2 - Style::VIA_END
+      high = s.pmos_conts.last + Style::CONT / 2 + Style::VIA_END
+      box("Metal1", xc - width / 2, low, xc + width / 2, high)
+    end
+
+    # Vias and wires
+
+    # Via1 with its landings; metal2: :horizontal turns the Metal2 endcap
+    def via1(xc, yc, metal2: :vertical)
+      centred("Via1", xc, yc, Style::VIA, Style::VIA)
+      centred("Metal1", xc, yc, Style::VIA + 0.02, Style::VIA + 2 * Style::VIA_END)
+      if metal2 == :horizontal
+        centred("Metal2", xc, yc, Style::VIA + 2 * Style::VIA_END, Style::WIRE2)
+      else
+        centred("Metal2", xc, yc, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
+      end
+    end
+
+    def via2(xc, yc)
+      centred("Via2", xc, yc, Style::VIA, Style::VIA)
+      centred("Metal2", xc, yc, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
+      centred("Metal3", xc, yc, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
+    end
+
+    # Vertical Metal2 in a column between two y values, long enough for M2.d
+    def metal2_vertical(xc, y0, y1)
+      low, high = [y0, y1].minmax
+      low -= Style::VIA / 2 + Style::VIA_END
+      high += Style::VIA / 2 + Style::VIA_END
+      if high - low < Style::MIN_M2_LENGTH
+        middle = (low + high) / 2
+        low = middle - Style::MIN_M2_LENGTH / 2
+        high = middle + Style::MIN_M2_LENGTH / 2
+      end
+      box("Metal2", xc - Style::WIRE2 / 2, low, xc + Style::WIRE2 / 2, high)
+    end
+
+    # Horizontal wire between x values on Metal2 or Metal3
+    def horizontal(name, yc, x0, x1)
+      low, high = [x0, x1].minmax
+      reach = Style::VIA / 2 + Style::VIA_END
+      box(name, low - reach, yc - 0.1, high + reach, yc + 0.1)
+    end
+
+    # Drop from a terminal at (xc, y_from) on Metal1 to a Metal3 track
+    def drop(xc, y_from, track)
+      via1(xc, y_from)
+      metal2_vertical(xc, y_from, track)
+      via2(xc, track)
+    end
+
+    # Metal3 local net: terminals are [x, y on Metal1]
+    def net3(track, terminals)
+      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.tracks3.include?(track)
+      terminals.each { |xc, y| drop(xc, y, track) }
+      xs = terminals.map(&:first)
+      horizontal("Metal3", track, xs.min, xs.max)
+    end
+
+    # Metal2 net on a horizontal track over the diffusion
+    def net2(track, xs)
+      yc = @style.tracks2.fetch(track)
+      xs.each { |xc| via1(xc, yc, metal2: :horizontal) }
+      horizontal("Metal2", yc, xs.min, xs.max)
+    end
+
+    # Slice bus: every stripe full width; listed ones are pins
+    def bus(pins: [])
+      s = @style
+      half = @template.number("bus", "width") / 2
+      s.bus.each do |signal, yc|
+        if pins.include?(signal)
+          pin(signal, "Metal3", 0, yc - half, @width, yc + half)
+        else
+          box("Metal3", 0, yc - half, @width, yc + half)
+        end
+      end
+    end
+
+    # Drop from a bus stripe to a gate pad
+    def bus_drop(signal, column)
+      xc = x(column)
+      via1(xc, @style.pad_y)
+      metal2_vertical(xc, @style.pad_y, @style.bus.fetch(signal))
+      via2(xc, @style.bus.fetch(signal))
+    end
+
+    # Chain pin on Metal1 at the left or right edge, reaching x_inner
+    def chain_pin(text, side, x_inner)
+      half = @style.chain_width / 2
+      y = @style.chain_y
+      if side == :left
+        pin(text, "Metal1", 0, y - half, x_inner, y + half)
+      else
+        pin(text, "Metal1", x_inner, y - half, @width, y + half)
+      end
+    end
+
+    # Pins: drawn metal, pin shape and label
+    def pin(text, metal, x0, y0, x1, y1)
+      box(metal, x0, y0, x1, y1)
+      box("#{metal}.pin", x0, y0, x1, y1)
+      label("#{metal}.text", text, (x0 + x1) / 2, (y0 + y1) / 2)
+      @pins << text
+    end
+
+    # Gate pad as a pin
+    def pad_pin(text, column)
+      xc = x(column)
+      y = @style.pad_y
+      pin(text, "Metal1", xc - Style::PAD1_W / 2, y - Style::PAD1_H / 2, xc + Style::PAD1_W / 2, y + Style::PAD1_H / 2)
+    end
+
+    # Output
+
+    def write(path = File.join(GDS_DIR, "#{@name}.gds"))
+      FileUtils.mkdir_p(File.dirname(path))
+      options = RBA::SaveLayoutOptions.new
+      options.format = "GDS2"
+      options.gds2_write_timestamps = false
+      @layout.write(path, options)
+      puts "#{@name}: #{format('%.2f', @width)} x #{format('%.2f', @style.height)} um -> #{path.sub(ROOT + '/', '')}"
+    end
+  end
+end

@@ -1,0 +1,21 @@
+# slice_tap layout
+#
+# Tie cell for slices, routing rows and routed blocks: a substrate tie under
+# VSS and an NWell tie under VDD, with the chain track and the four slice-bus
+# stripes passing through as unlabelled metal. Run with
+#   klayout -b -r macros/slice_tap.rb
+
+require_relative "kotile"
+
+cell = Kotile::Cell.new("slice_tap", 2)
+s = cell.style
+
+cell.frame
+cell.ties
+cell.bus
+
+# Pass the chain through
+half = s.chain_width / 2
+cell.box("Metal1", 0, s.chain_y - half, cell.width, s.chain_y + half)
+
+cell.write

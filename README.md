@@ -1,0 +1,92 @@
+# Kotile
+
+Kotile is a cell library and a tiled configuration-and-routing macro for a small embedded FPGA fabric on IHP SG13G2. A configuration chain of flip-flops shifts in through the macro, and each bit sets a routing multiplexer or a tri-state track driver. Every leaf cell is drawn by a KLayout Ruby macro on the kit's `CoreSite` (0.48 x 3.78 um), from a template measured from the kit's own cells.
+
+## Build and test
+
+You need two commands:
+
+| Command | What it does |
+|---|---|
+| `make` | builds everything from source into `build/`: the virtual environment, the template, the layouts, the extracted netlists and the LEF views |
+| `make test` | runs the unit tests (pytest), then `signoff run signoff/kotile.toml`, whole |
+
+`make test` prints the open items of `signoff/pending` at the end. `.ci/run` installs the Debian packages it uses, runs `make` and `make test`, and prints the minutes of each stage.
+
+## Tools
+
+The build runs on a machine that has the IHP SG13G2 kit in `$PDK_ROOT` and these tools on its `PATH`:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: the kit's DRC and LVS decks, Magic extraction, netgen, the models and specification checks |
+| `klayout` | drawing the cells (`klayout -b -r macros/CELL.rb`) |
+| `magic`, `netgen`, `ngspice` | run by `signoff` |
+| Python 3.11 | the `kotile` package in `.venv`: klayout, numpy, scipy, pytest, jinja2 and liberty-parser, all from PyPI |
+
+`signoff`'s last line is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is where the project stands today.
+
+## Cells
+
+| Cell | Function | Ports | State |
+|---|---|---|---|
+| `slice_tap` | substrate tie under VSS, NWell tie under VDD; the chain track and the four slice-bus stripes pass through | `VDD`, `VSS` | drawn, signed off in `drc`, `abutment`, `lvs`, `lef`, `original` |
+| `cfgsmux2` | compound-gate scan multiplexer, `Y_N = !(SHIFT ? SDI : LOAD ? D : Q_HOLD)` | `SDI`, `D`, `Q_HOLD`, `SHIFT`, `LOAD` in; `Y_N` out | drawn, signed off in `drc`, `abutment`, `lvs`, `lef`, `original`, `logic` |
+
+The other cells and arrays of the architecture are listed in `signoff/kotile.toml` and stand in `signoff/pending` until they are built.
+
+### Pins
+
+| Pin | Layer | Place |
+|---|---|---|
+| `SDI`, `Y_N` (chain) | Metal1 | touch the left and right cell edge on the chain track, y = 1.68 um, 0.26 um wide |
+| `CLK`, `SHIFT`, `LOAD`, `RESET_B` (slice bus) | Metal3 | full-width stripes at y = 0.42, 0.84, 2.94 and 3.36 um, 0.20 um wide; a cell that uses one labels it, a cell that only passes it carries it unlabelled |
+| `D`, `Q_HOLD` | Metal1 | gate pads at y = 1.68 um, 0.26 x 0.36 um, each holding a Via1 landing |
+| `VDD`, `VSS` | Metal1 | rails centred on y = 3.78 and y = 0, 0.44 um wide |
+
+## How a cell is drawn
+
+`kotile/template.py` reads the kit's `sg13g2_stdcell` GDS, LEF, layer properties and DRC rule values, checks that `sg13g2_nand2_1`, `sg13g2_dfrbpq_1` and `sg13g2_fill_1` agree on rails, NWell and pSD, and writes `build/template.json`. It also fixes the chain track and the slice-bus tracks, and reports how close each kit cell's Metal1 comes to its sides (design review, DR-7).
+
+`macros/kotile.rb` is the drawing library. A cell is a row of columns on the site grid, x = 0.24 + 0.48 k; each column holds a diffusion contact, a gate or a pin:
+
+| Band | y (um) | Holds |
+|---|---|---|
+| VSS rail | -0.22 .. 0.22 | Metal1 |
+| NMOS Activ | 0.48 .. 1.22 | 0.74 um devices, two contacts a column |
+| gate pads | 1.68 | one poly contact a gate, on the chain track's y |
+| PMOS Activ | 2.10 .. 3.30 | 1.20 um devices, three contacts a column |
+| VDD rail | 3.56 .. 4.00 | Metal1 |
+
+Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads. Metal2 runs vertically in a column and on three horizontal tracks over the diffusion (y = 0.63, 2.80, 3.22). Metal3 holds the slice bus and four local tracks (y = 1.26, 1.68, 2.10, 2.52). The NMOS and PMOS heights follow from the kit: NMOS starts pSD.j (0.30 um) above the neighbours' substrate-tie pSD, and PMOS ends pSD.i (0.30 um) below the row's pSD edge.
+
+`cfgsmux2` puts its seven compound-gate transistors on one Euler path in each network, gates `LOAD_B`, `Q_HOLD`, `SDI`, `SHIFT`, `SHIFT_B`, `D`, `LOAD`, with its output node at the right end, so `Y_N` leaves on the chain track straight from the output strap. Its two select inverters sit on a strip of their own at the left.
+
+## Budget
+
+CI must finish within 60 minutes on 2 cores, so the whole run holds at most 110 core-minutes. The architecture's table adds up to 119; the project's budget keeps every check and corner and takes the difference from the two largest simulation stages (second review of the plan, SR-3):
+
+| Stage | Core-minutes |
+|---|---|
+| Set-up, template, layout, extraction, tiler, views, databook, unit tests | 8 |
+| Characterisation | 12 |
+| OpenROAD block | 6 |
+| `signoff` drawn checks | 25 |
+| `signoff` models checks, with shorter `chain16` and `chain2x4` vectors | 25 |
+| Benches, with `macro_path` holding the configuration for one clock cycle (6) | 26 |
+| Fault trials | 8 |
+| **Total** | **110** |
+
+`.ci/run` prints the minutes of each stage; `brief:budget` stays open until every stage is built and the measured total is within the budget.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `macros/` | the drawing library `kotile.rb` and one Ruby macro per leaf cell |
+| `cells/` | schematics (`CELL.spice`, transistor netlists written directly) and Verilog models (`CELL.v`) |
+| `kotile/` | Python: `template.py`, `views/lef.py` |
+| `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
+| `lef/` | committed LEF views; `make views-commit` refreshes them from `build/lef/`, and `signoff`'s `rebuilt` check compares the two |
+| `doc/` | `design_review.rst`, the design-review table |
+| `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-bug patches |
