@@ -188,19 +188,107 @@ faults. They were found by reading the plan; nothing was simulated.
        one thread per ngspice run leave cores idle, so the real run would
        miss 60 minutes.
      - breaks a requirement
-     - The project's budget (README, section Budget) holds 110
-       core-minutes. ``macro_path`` holds the configuration for one clock
-       cycle instead of four (10 to 6 core-minutes), and the ``chain16`` and
-       ``chain2x4`` ``logic`` vectors are shorter (30 to 25 core-minutes).
-       Every check and corner is kept.
+     - The project's budget (README, section Budget) first held 110
+       core-minutes, with ``macro_path`` holding the configuration for one
+       clock cycle instead of four and shorter ``chain16`` and ``chain2x4``
+       ``logic`` vectors; after RC-4 and RC-5 it holds 54 wall-minutes on
+       2 cores (96 core-minutes). Every check and corner is kept.
      - ``.ci/run`` prints the minutes of each stage. The stages are not all
        built yet (``brief:budget``).
 
 The second review's fixes change the plan, so the project records them here
 and in the README. A design reviewer's report on those changes follows in
-section "Review of the changes".
+section "Review of the changes"; its fixes amend SR-2 and SR-3.
 
 Review of the changes
 ---------------------
 
-Not held yet.
+One design reviewer, who had no part in the design, read the Kotile
+architecture, the specification's limits and the three fixes above, and
+reported faults with failing cases. Nothing was simulated; the figures are the
+reviewer's estimates from the plan's own numbers. Each fix below now belongs to
+the second review's rows, and the part it touches is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - A ``LOAD_IN`` pulse overwrites the live configuration with track
+       levels. Two ``rtbuf``\ s on one track held at 1 both read 1 into their
+       ``EN`` bits; when ``OE`` rises again, one drives 1 and the other 0, a
+       DC fight far past ``contention_mid_rail``'s 0.1 ns. Every select bit
+       of one multiplexer reads the same level, so ``rmux4`` can only select
+       00 or 11 after a ``LOAD``.
+     - breaks a requirement
+     - Every ``rtbuf`` ``EN`` bit takes its ``D`` from ``tielo``, so a
+       ``LOAD`` turns every tri-state driver off. The select bits of one
+       multiplexer read distinct tracks. A ``LOAD`` destroys the
+       configuration: ``OE`` may rise only after a whole new configuration
+       has been shifted in. ``contention`` gains a ``LOAD`` then ``OE`` high
+       step, which must show no fight.
+     - Not built yet (``brief:tile_d_source``, ``brief:bench:contention``).
+   * - RC-2
+     - Nothing proves the ``D`` wiring. Two ``D`` sources swapped in a
+       mirrored tile pass the open-``D`` test, LVS and the bit-order test.
+       ``chain2x4`` has no tracks, so a ``D`` tied low there makes ``LOAD``
+       look like a reset, and a broken ``LOAD`` stripe passes whenever its
+       bits held 0.
+     - breaks a requirement
+     - ``chain2x4`` ties its ``D`` inputs to a pattern that is no palindrome
+       (1, 0, 0, 1, 1, 1, 0, 1) through ``tiehi`` and ``tielo``; its vectors
+       shift in the complement, ``LOAD``, and read the 8 bits out (reset, 8,
+       1 and 8 cycles). Every array ties its ``D`` inputs. The tile plan test
+       checks each ``D`` against a readback map in ``kotile/bitstream.py``,
+       and a fault trial swaps two ``D`` sources in a tile plan.
+     - Not built yet (``brief:tile_d_source``, ``brief:array:chain2x4``).
+   * - RC-3
+     - The macro's Liberty covers the chain input, ``SHIFT_IN`` and
+       ``LOAD_IN`` only. ``RESET_B_IN`` passes two inverters and ``CLK_IN``
+       four, so a release 50 ps after a ``CLK_IN`` edge lands inside the
+       bits' recovery window, and OpenSTA has no arc to report it. Edge
+       tracks that reach a ``D`` have no setup or hold arc at a ``LOAD``.
+     - breaks a requirement
+     - The macro's Liberty adds recovery and removal of ``RESET_B_IN``
+       against ``CLK_IN``, the ``RESET_B_IN`` to chain output arc and a
+       minimum ``CLK_IN`` pulse width, taken at the worst bit of the longest
+       slice with resistance. Edge tracks stay static from ``OE`` low through
+       a ``LOAD``, with a matching false path in the block's SDC. The
+       databook states that hold is taken at the typical and slow corners
+       only.
+     - Not built yet (``brief:macro_liberty``).
+   * - RC-4
+     - Characterising the whole macro (about 6,000 transistors) takes about
+       23 hours; even its longest slice takes about 256 core-minutes. The
+       ``arcs`` check would pay the same again. Shortening ``chain16`` below
+       32 cycles stops it showing every bit's order.
+     - breaks a requirement
+     - The macro is characterised on a cut netlist: ``slice_l``, the first
+       and last bits of the longest slice, the extracted bus RC and lumped
+       pin loads (about 150 transistors), one value per constraint, with its
+       own budget line. ``chain16`` keeps at least 32 cycles and ``chain2x4``
+       at least 25.
+     - Not built yet (``brief:macro_liberty``, ``brief:budget``).
+   * - RC-5
+     - 110 core-minutes on 2 cores fit in 60 wall-minutes only if at most
+       10 of them run on one core. Set-up, template and the OpenROAD block
+       run alone in the build order (about 14), so the run takes at least
+       62 minutes.
+     - breaks a requirement
+     - The budget is kept in wall-minutes along the critical path with
+       10 % margin: at most 54 wall-minutes on 2 cores, which is at most 96
+       core-minutes with at most 6 on one core (README, section Budget).
+       ``.ci/run`` prints each stage's minutes.
+     - ``.ci/run`` timing; the stages are not all built yet
+       (``brief:budget``).
+
+The reviewer found sound: the hold argument for the chain input (an even
+number of inverters keeps the clock's edge, and ``SHIFT_IN`` shares the
+clock's path); the snake links between slices; the capture race of a bit that
+reads its own switch's track; ``SHIFT``'s priority over ``LOAD`` and reset's
+priority over both; and the arithmetic of the restated budget.

@@ -64,20 +64,21 @@ Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads
 
 ## Budget
 
-CI must finish within 60 minutes on 2 cores, so the whole run holds at most 110 core-minutes. The architecture's table adds up to 119; the project's budget keeps every check and corner and takes the difference from the two largest simulation stages (second review of the plan, SR-3):
+CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10 % margin and counts the stages that run on one core: the whole run holds at most 54 wall-minutes on 2 cores, which is at most 96 core-minutes with at most 6 of them on one core. The architecture's table adds up to 119 core-minutes; the project's budget keeps every check and corner (second review of the plan, SR-3, and its review, RC-4 and RC-5):
 
 | Stage | Core-minutes |
 |---|---|
-| Set-up, template, layout, extraction, tiler, views, databook, unit tests | 8 |
-| Characterisation | 12 |
-| OpenROAD block | 6 |
-| `signoff` drawn checks | 25 |
-| `signoff` models checks, with shorter `chain16` and `chain2x4` vectors | 25 |
-| Benches, with `macro_path` holding the configuration for one clock cycle (6) | 26 |
+| Set-up, template, layout, extraction, tiler, views, databook, unit tests | 6 |
+| Characterisation of the leaf cells | 10 |
+| Characterisation of the macro, on a cut netlist of about 150 transistors | 4 |
+| OpenROAD block, run beside the drawn checks of the leaf cells | 6 |
+| `signoff` drawn checks | 20 |
+| `signoff` models checks; `chain16` keeps at least 32 cycles, `chain2x4` at least 25 | 20 |
+| Benches; `macro_path` holds the configuration for one clock cycle | 22 |
 | Fault trials | 8 |
-| **Total** | **110** |
+| **Total** | **96** |
 
-`.ci/run` prints the minutes of each stage; `brief:budget` stays open until every stage is built and the measured total is within the budget.
+`.ci/run` prints the minutes of each stage; `brief:budget` stays open until every stage is built and the measured run is within the budget.
 
 ## Repository
 
