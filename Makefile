@@ -10,13 +10,13 @@ PYTHON := $(VENV)/bin/python
 KLAYOUT ?= klayout
 
 # Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
-CELLS := slice_tap cfgsmux2
+CELLS := slice_tap cfgsmux2 cfgdff cfgbit
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all venv template layout extract views views-commit test unit signoff clean
+.PHONY: all venv template layout extract views views-commit qa test clean
 
 all: venv template layout extract views
 
@@ -39,6 +39,9 @@ template: build/template.json
 build/gds/%.gds: macros/%.rb macros/kotile.rb build/template.json
 	$(KLAYOUT) -b -r $<
 
+# Butt the bit from its parts
+build/gds/cfgbit.gds: build/gds/cfgsmux2.gds build/gds/cfgdff.gds
+
 layout: $(GDS)
 
 # Extract the netlists that characterisation simulates
@@ -56,6 +59,10 @@ views: $(LEF)
 # Refresh the committed views
 views-commit: views
 	cp $(LEF) lef/
+
+# Run the chain track QA deck on every built cell
+qa: layout template
+	$(PYTHON) -m pytest -q tests/test_chain_track.py -k built_cells
 
 # Run the unit tests, then the whole sign-off
 test: all

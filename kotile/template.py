@@ -49,6 +49,8 @@ for _via in ("Via1", "Via2", "Via3"):
 
 # Project constants, fixed here once.
 CHAIN = {"layer": "Metal1", "y": 1.68, "width": 0.26}
+# Q returns from cfgdff to cfgsmux2's Q_HOLD at their common edge on Metal3
+CHAIN_RETURN = {"layer": "Metal3", "y": 1.68, "width": 0.20}
 BUS = {
     "layer": "Metal3",
     "width": 0.20,
@@ -343,6 +345,8 @@ def check_constants(height, chain, bus, rules):
     spaced for Metal3 width plus space."""
     if not 0 < chain["y"] < height:
         raise TemplateError("chain y %.3f lies outside the cell (0..%.3f)" % (chain["y"], height))
+    if not 0 < CHAIN_RETURN["y"] < height or CHAIN_RETURN["y"] in bus["y"].values():
+        raise TemplateError("chain return y %.3f lies outside the cell or on a bus track" % CHAIN_RETURN["y"])
     for name, y in bus["y"].items():
         if not 0 < y < height:
             raise TemplateError("bus track %s at y %.3f lies outside the cell (0..%.3f)"
@@ -436,6 +440,7 @@ def measure(kit, gds, rules, lyp, lef=None, pdk_root=None):
         "layers": layers,
         "rules": drc_rules,
         "chain": dict(CHAIN),
+        "chain_return": dict(CHAIN_RETURN),
         "bus": {"layer": BUS["layer"], "width": BUS["width"], "y": dict(BUS["y"])},
         "routing": dict(ROUTING),
         "side_clearance": clearance,

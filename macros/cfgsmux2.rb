@@ -1,87 +1,92 @@
 # cfgsmux2 layout
 #
 # Compound-gate scan multiplexer: Y_N = !(SHIFT ? SDI : LOAD ? D : Q_HOLD).
-# Pull-down: (SHIFT . SDI) || (SHIFT_B . (LOAD . D || LOAD_B . Q_HOLD)).
+# Pull-down: SHIFT . SDI || SHIFT_B . (LOAD_B . Q_HOLD || D . LOAD).
 # Pull-up is its dual. Both networks share one Euler path of gates:
 #
 #   gates   LOAD_B  Q_HOLD  SDI   SHIFT  SHIFT_B  D    LOAD
-#   NMOS  n2      n4      Y     n1     VSS      n2   n3     Y
+#   NMOS  n2      n4      VSS   n1     Y        n2   n3     VSS
 #   PMOS  p1      p2      p1    VDD    p1       Y    p2     Y
 #
-# Two inverters on their own strip make SHIFT_B and LOAD_B. Run with
-#   klayout -b -r macros/cfgsmux2.rb
+# Two inverters on their own strip make SHIFT_B and LOAD_B. SDI enters and
+# Y_N leaves on the chain track; Q_HOLD is a Metal3 pin at the right edge on
+# the chain-return track, where cfgdff's Q meets it in cfgbit.
+# Run with: klayout -b -r macros/cfgsmux2.rb
 
 require_relative "kotile"
 
-cell = Kotile::Cell.new("cfgsmux2", 22)
+cell = Kotile::Cell.new("cfgsmux2", 23)
 s = cell.style
+x = ->(column) { cell.x(column) }
+pad = s.pad_y
+back = s.return_y
 
-# Name the columns
-sdi_pin = 0
-inverters = { shift_b: 1, shift: 2, rails: 3, load: 4, load_b: 5 }
-first, last = 7, 21
-gates = { load_b: 8, q_hold: 10, sdi: 12, shift: 14, shift_b: 16, d: 18, load: 20 }
-
-# Keep the edge column's Activ and Metal3 clear of the side
-cell.nudge(sdi_pin, 0.02)
-cell.nudge(last, -0.02)
+# Keep the edge columns' Activ, vias and Metal3 clear of the sides
+cell.nudge(0, 0.02)
+cell.nudge(22, -0.02)
 
 cell.frame
 cell.bus(pins: %w[SHIFT LOAD])
 
-# Draw the inverter strip
-cell.strip(:n, inverters[:shift_b], inverters[:load_b])
-cell.strip(:p, inverters[:shift_b], inverters[:load_b])
-[inverters[:shift], inverters[:load]].each { |column| cell.gate(column) }
-cell.contact(inverters[:rails], :n, to: :rail)
-cell.contact(inverters[:rails], :p, to: :rail)
-[inverters[:shift_b], inverters[:load_b]].each do |column|
-  cell.contact(column, :n)
-  cell.contact(column, :p)
-  cell.strap(column)
-end
+# Draw the strips
+cell.strip(:n, 1, 5)
+cell.strip(:p, 1, 5)
+cell.strip(:n, 7, 21)
+cell.strip(:p, 7, 21)
 
-# Draw the compound strip
-cell.strip(:n, first, last)
-cell.strip(:p, first, last)
-gates.each_value { |column| cell.gate(column) }
-n2, p1, p2 = s.tracks2[:n], s.tracks2[:p1], s.tracks2[:p2]
+# Draw the select inverters
+cell.contact(1, :n)
+cell.contact(1, :p)
+cell.strap(1)
+cell.gate(2)
+cell.contact(3, :n, to: :rail)
+cell.contact(3, :p, to: :rail)
+cell.gate(4)
+cell.contact(5, :n)
+cell.contact(5, :p)
+cell.strap(5)
+
+# Draw the compound gate
 cell.contact(7, :n, vias: [s.nmos_via])
-cell.contact(7, :p, vias: [p1])
-cell.contact(9, :p, vias: [p2])
-cell.contact(11, :n, vias: [s.nmos_via])
-cell.contact(11, :p, vias: [p1])
+cell.contact(7, :p, vias: [2.80])
+cell.gate(8)
+cell.contact(9, :p, vias: [3.22])
+cell.gate(10)
+cell.contact(11, :n, to: :rail)
+cell.contact(11, :p, vias: [2.80])
+cell.gate(12)
 cell.contact(13, :p, to: :rail)
-cell.contact(15, :n, to: :rail)
-cell.contact(15, :p, vias: [p1])
+cell.gate(14)
+cell.contact(15, :n, vias: [s.nmos_via])
+cell.contact(15, :p, vias: [2.80])
+cell.gate(16)
 cell.contact(17, :n, vias: [s.nmos_via])
 cell.contact(17, :p, vias: [s.pmos_via])
-cell.contact(19, :p, vias: [p2])
-cell.contact(last, :n)
-cell.contact(last, :p)
-cell.strap(last)
+cell.gate(18)
+cell.contact(19, :p, vias: [3.22])
+cell.gate(20)
+cell.contact(21, :n, to: :rail)
+cell.contact(21, :p, vias: [s.pmos_via])
 
 # Drop the bus to the select gates
-cell.bus_drop("SHIFT", inverters[:shift])
-cell.bus_drop("SHIFT", gates[:shift])
-cell.bus_drop("LOAD", inverters[:load])
-cell.bus_drop("LOAD", gates[:load])
+cell.bus_drop("SHIFT", 2)
+cell.bus_drop("LOAD", 4)
+cell.bus_drop("SHIFT", 14)
+cell.bus_drop("LOAD", 20)
 
 # Route the local nets
-x = ->(column) { cell.x(column) }
-pad = s.pad_y
-cell.net3(1.68, [[x[sdi_pin], pad], [x[gates[:sdi]], pad]])
-cell.net3(2.52, [[x[inverters[:shift_b]], 2.52], [x[gates[:shift_b]], pad]])
-cell.net3(2.10, [[x[inverters[:load_b]], 2.10], [x[gates[:load_b]], pad]])
+cell.net3(2.10, [[x[0], pad], [x[12], pad]])
+cell.net3(2.52, [[x[1], 2.52], [x[16], pad]])
+cell.net3(1.68, [[x[5], 1.68], [x[8], pad]])
+cell.net3(2.10, [[x[15], s.nmos_via], [x[17], s.pmos_via], [x[21], s.pmos_via], [x[22], pad]])
 cell.net3(1.26, [[x[7], s.nmos_via], [x[17], s.nmos_via]])
-cell.net3(2.10, [[x[11], s.nmos_via], [x[17], s.pmos_via], [x[last], 2.10]])
-cell.net2(:p1, [x[7], x[11], x[15]])
-cell.net2(:p2, [x[9], x[19]])
+cell.net2(2.80, [x[7], x[11], x[15]])
+cell.net2(3.22, [x[9], x[19]])
 
 # Place the pins
-cell.chain_pin("SDI", :left, x[sdi_pin] + 0.145)
-cell.chain_pin("Y_N", :right, x[last] - 0.105)
-cell.pad_pin("D", gates[:d])
-cell.pad_pin("Q_HOLD", gates[:q_hold])
+cell.chain_pin("SDI", :left, x[0] + 0.145)
+cell.chain_pin("Y_N", :right, x[22] - 0.145)
+cell.edge3("Q_HOLD", back, :right, [[x[10], pad]])
+cell.pad_pin("D", 18)
 
 cell.write

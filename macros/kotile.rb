@@ -91,7 +91,7 @@ module Kotile
 
     attr_reader :t, :site, :height, :nmos_low, :nmos_high, :pmos_low, :pmos_high,
                 :poly_low, :poly_high, :pad_y, :gate_length, :nmos_conts, :pmos_conts,
-                :tracks2, :tracks3, :bus, :chain_y, :chain_width, :nmos_via, :pmos_via
+                :tracks2, :tracks2n, :tracks3, :bus, :chain_y, :chain_width, :return_y, :nmos_via, :pmos_via
 
     def initialize(template, nmos_width: 0.74, pmos_width: 1.20)
       @t = template
@@ -110,6 +110,7 @@ module Kotile
       @poly_high = round(@pmos_high + template.rule("Gat_c"))
       @chain_y = template.number("chain", "y")
       @chain_width = template.number("chain", "width")
+      @return_y = template.number("chain_return", "y")
       @pad_y = @chain_y
       check(@pad_y - CONT / 2 - @nmos_high >= template.rule("Cnt_e"), "gate pad too close to NMOS Activ (Cnt.e)")
       check(@pmos_low - (@pad_y + CONT / 2) >= template.rule("Cnt_e"), "gate pad too close to PMOS Activ (Cnt.e)")
@@ -117,6 +118,7 @@ module Kotile
       @pmos_conts = contacts(@pmos_low, @pmos_high)
       # Metal2 tracks over the diffusion and Metal3 local tracks
       @tracks2 = { n: 0.63, p1: 2.80, p2: 3.22 }
+      @tracks2n = [0.63, 1.05]
       @tracks3 = [1.26, 1.68, 2.10, 2.52]
       # Via1 landing on a stub for a drop to a local track
       @nmos_via = 1.05
@@ -336,11 +338,25 @@ module Kotile
       horizontal("Metal3", track, xs.min, xs.max)
     end
 
-    # Metal2 net on a horizontal track over the diffusion
+    # Metal2 net on a horizontal track over the diffusion, by name or y
     def net2(track, xs)
-      yc = @style.tracks2.fetch(track)
+      yc = track.is_a?(Symbol) ? @style.tracks2.fetch(track) : track
+      raise "kotile.rb: #{@name}: #{track} is no Metal2 track" unless @style.tracks2.value?(yc) || @style.tracks2n.include?(yc)
       xs.each { |xc| via1(xc, yc, metal2: :horizontal) }
       horizontal("Metal2", yc, xs.min, xs.max)
+    end
+
+    # Metal3 net that leaves at a cell edge as a pin, for a neighbour to meet
+    def edge3(text, track, side, terminals)
+      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.tracks3.include?(track)
+      terminals.each { |xc, y| drop(xc, y, track) }
+      xs = terminals.map(&:first)
+      reach = Style::VIA / 2 + Style::VIA_END
+      if side == :left
+        pin(text, "Metal3", 0, track - 0.1, xs.max + reach, track + 0.1)
+      else
+        pin(text, "Metal3", xs.min - reach, track - 0.1, @width, track + 0.1)
+      end
     end
 
     # Slice bus: every stripe full width; listed ones are pins
@@ -388,6 +404,25 @@ module Kotile
       xc = x(column)
       y = @style.pad_y
       pin(text, "Metal1", xc - Style::PAD1_W / 2, y - Style::PAD1_H / 2, xc + Style::PAD1_W / 2, y + Style::PAD1_H / 2)
+    end
+
+    # Place drawn cells side by side from the left edge, flattened into this
+    # one; their boundaries, pin shapes and labels are dropped, so only this
+    # cell's own pins stay
+    def butt(names, gds_dir: GDS_DIR)
+      dbu = @layout.dbu
+      x0 = 0.0
+      names.each do |name|
+        path = File.join(gds_dir, "#{name}.gds")
+        raise "kotile.rb: #{@name}: #{path} is missing; draw #{name} first" unless File.exist?(path)
+        @layout.read(path)
+        part = @layout.cell(name)
+        @cell.insert(RBA::CellInstArray.new(part.cell_index, RBA::Trans.new((x0 / dbu).round, 0)))
+        x0 += part.bbox_per_layer(layer("prBoundary")).width * dbu
+      end
+      raise "kotile.rb: #{@name}: parts are #{x0.round(3)} um wide, not #{@width.round(3)}" unless (x0 - @width).abs < 1e-6
+      @cell.flatten(true)
+      %w[prBoundary Metal1.pin Metal1.text Metal2.pin Metal2.text Metal3.pin Metal3.text].each { |name| @cell.shapes(layer(name)).clear }
     end
 
     # Output

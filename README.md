@@ -28,10 +28,29 @@ The build runs on a machine that has the IHP SG13G2 kit in `$PDK_ROOT` and these
 
 ## Cells
 
-| Cell | Function | Ports | State |
+| Cell | Function | Ports | Size (um) |
 |---|---|---|---|
-| `slice_tap` | substrate tie under VSS, NWell tie under VDD; the chain track and the four slice-bus stripes pass through | `VDD`, `VSS` | drawn, signed off in `drc`, `abutment`, `lvs`, `lef`, `original` |
-| `cfgsmux2` | compound-gate scan multiplexer, `Y_N = !(SHIFT ? SDI : LOAD ? D : Q_HOLD)` | `SDI`, `D`, `Q_HOLD`, `SHIFT`, `LOAD` in; `Y_N` out | drawn, signed off in `drc`, `abutment`, `lvs`, `lef`, `original`, `logic` |
+| `slice_tap` | substrate tie under VSS, NWell tie under VDD; the chain track and the four slice-bus stripes pass through | `VDD`, `VSS` | 0.96 x 3.78 |
+| `cfgsmux2` | compound-gate scan multiplexer, `Y_N = !(SHIFT ? SDI : LOAD ? D : Q_HOLD)` | `SDI`, `D`, `Q_HOLD`, `SHIFT`, `LOAD` in; `Y_N` out | 11.04 x 3.78 |
+| `cfgdff` | six-NAND D-type, rising edge, `Q = !D_N`, asynchronous active-low reset | `D_N`, `CLK`, `RESET_B` in; `Q` out | 20.16 x 3.78 |
+| `cfgbit` | `cfgsmux2` butted to `cfgdff`: next `Q` is `SHIFT ? SDI : LOAD ? D : Q`; `RESET_B` low clears `Q` at once | `SDI`, `D`, `SHIFT`, `LOAD`, `CLK`, `RESET_B` in; `Q` out | 31.20 x 3.78 |
+
+Each of these passes `signoff`'s `drc`, `abutment`, `lvs`, `lef` and `original` checks, and the three with logic pass `logic` against their Verilog at both corners (`signoff run signoff/kotile.toml`).
+
+`cfgbit` is 117.9 um2 inside its cell outline (the `lvs` figure `cfgbit.area_um2` of that run), beside 63.5 um2 for the kit's `sg13g2_sdfrbpq_1`, also taken from its outline. The specification row `cfgbit_area` of the same run prints 139.1 um2, because `signoff`'s `spec` check takes the layout's bounding box, which holds the NWell's 0.24 um overhang and half rails past the outline. The gate-matrix style costs the difference: every diffusion node takes a whole 0.48 um column, and each NAND of the flip-flop is a strip of its own.
+
+### The configuration bit
+
+`cfgbit` has no wiring of its own: the two cells join by abutment. `SDI` enters on the chain track at the left edge, `Y_N` meets `D_N` on the chain track at the common edge, and `Q` leaves on the chain track at the right edge, where it meets the next bit's `SDI`.
+
+`Q` returns to `cfgsmux2`'s `Q_HOLD` on a second track that `cfgdff` brings to its left edge: the chain-return track, Metal3 at y = 1.68 um. The architecture offers a second Metal1 track in `cfgdff` or a return drawn in `cfgbit`. In this style Metal1 inside a cell holds the diffusion stubs and the gate pads, so no horizontal Metal1 track can cross a cell, and a return drawn in `cfgbit` would have to land on `Q_HOLD` through the Metal3 tracks that `cfgsmux2` uses for its own nets. A Metal3 track that both cells keep free from `Q_HOLD` to the common edge joins them by abutment, like the chain, and leaves `cfgbit` nothing to draw.
+
+| Signal | `SHIFT` | `LOAD` | Next `Q` |
+|---|---|---|---|
+| shift | 1 | x | `SDI` |
+| load | 0 | 1 | `D` |
+| hold | 0 | 0 | `Q` |
+| reset | `RESET_B` = 0 | | 0, at once |
 
 The other cells and arrays of the architecture are listed in `signoff/kotile.toml` and stand in `signoff/pending` until they are built.
 
@@ -39,9 +58,10 @@ The other cells and arrays of the architecture are listed in `signoff/kotile.tom
 
 | Pin | Layer | Place |
 |---|---|---|
-| `SDI`, `Y_N` (chain) | Metal1 | touch the left and right cell edge on the chain track, y = 1.68 um, 0.26 um wide |
+| `SDI`, `D_N` (chain in); `Y_N`, `Q` (chain out) | Metal1 | touch the left and right cell edge on the chain track, y = 1.68 um, 0.26 um wide |
+| `Q_HOLD` on `cfgsmux2`, `Q` on `cfgdff` (chain return) | Metal3 | touch the common edge of the two cells on the chain-return track, y = 1.68 um, 0.20 um wide |
 | `CLK`, `SHIFT`, `LOAD`, `RESET_B` (slice bus) | Metal3 | full-width stripes at y = 0.42, 0.84, 2.94 and 3.36 um, 0.20 um wide; a cell that uses one labels it, a cell that only passes it carries it unlabelled |
-| `D`, `Q_HOLD` | Metal1 | gate pads at y = 1.68 um, 0.26 x 0.36 um, each holding a Via1 landing |
+| `D` | Metal1 | a gate pad at y = 1.68 um, 0.26 x 0.36 um, holding a Via1 landing |
 | `VDD`, `VSS` | Metal1 | rails centred on y = 3.78 and y = 0, 0.44 um wide |
 
 ## How a cell is drawn
@@ -60,7 +80,9 @@ The other cells and arrays of the architecture are listed in `signoff/kotile.tom
 
 Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads. Metal2 runs vertically in a column and on three horizontal tracks over the diffusion (y = 0.63, 2.80, 3.22). Metal3 holds the slice bus and four local tracks (y = 1.26, 1.68, 2.10, 2.52). The NMOS and PMOS heights follow from the kit: NMOS starts pSD.j (0.30 um) above the neighbours' substrate-tie pSD, and PMOS ends pSD.i (0.30 um) below the row's pSD edge.
 
-`cfgsmux2` puts its seven compound-gate transistors on one Euler path in each network, gates `LOAD_B`, `Q_HOLD`, `SDI`, `SHIFT`, `SHIFT_B`, `D`, `LOAD`, with its output node at the right end, so `Y_N` leaves on the chain track straight from the output strap. Its two select inverters sit on a strip of their own at the left.
+`cfgsmux2` puts its seven compound-gate transistors on one Euler path in each network, gates `LOAD_B`, `Q_HOLD`, `SDI`, `SHIFT`, `SHIFT_B`, `D`, `LOAD`. Its two select inverters sit on a strip of their own at the left. `cfgdff` is six NAND strips; with `D_N` on the data input of the classic six-NAND flip-flop, the output latch's second node is `!D_N`, so that node is `Q`, and `RESET_B` presets the first node, which clears `Q`. Each three-input NAND takes `RESET_B` on the gate outside the Metal2 link that joins its PMOS drain to its output strap.
+
+`macros/qa/chain_track.drc` is a KLayout Ruby QA deck: it flags a chain pin off the chain track or off its cell edge, a missing chain pin, and a slice-bus stripe off its track, compared exactly in database units. `make qa` runs it on every built cell; `tests/test_chain_track.py` also runs it on damaged copies.
 
 ## Budget
 
@@ -84,10 +106,10 @@ CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10
 
 | Folder | Holds |
 |---|---|
-| `macros/` | the drawing library `kotile.rb` and one Ruby macro per leaf cell |
+| `macros/` | the drawing library `kotile.rb`, one Ruby macro per leaf cell, and `qa/chain_track.drc` |
 | `cells/` | schematics (`CELL.spice`, transistor netlists written directly) and Verilog models (`CELL.v`) |
 | `kotile/` | Python: `template.py`, `views/lef.py` |
 | `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
 | `lef/` | committed LEF views; `make views-commit` refreshes them from `build/lef/`, and `signoff`'s `rebuilt` check compares the two |
 | `doc/` | `design_review.rst`, the design-review table |
-| `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-bug patches |
+| `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-bug patches that `signoff`'s `faults` check applies to a copy |
