@@ -121,7 +121,7 @@ cell.net3(2.52, [[x[21], 2.52], [x[24], pad]])
 cell.net3(1.26, [[x[35], 1.26], [x[38], pad]])
 
 # Place the pins
-cell.chain_pin("D_N", :left, x[0] + 0.145)
+cell.chain_pin("D_N", :left, x[0] + 0.145, drop: [x[0], 1.26])
 cell.chain_pin("Q", :right, x[41] - 0.105)
 cell.edge3("Q", s.return_y, :left, [[x[34], pad], [x[37], s.pmos_via]])
 

@@ -84,8 +84,8 @@ cell.net2(2.80, [x[7], x[11], x[15]])
 cell.net2(3.22, [x[9], x[19]])
 
 # Place the pins
-cell.chain_pin("SDI", :left, x[0] + 0.145)
-cell.chain_pin("Y_N", :right, x[22] - 0.145)
+cell.chain_pin("SDI", :left, x[0] + 0.145, drop: [x[0], 2.10])
+cell.chain_pin("Y_N", :right, x[22] - 0.145, drop: [x[22], 2.10])
 cell.edge3("Q_HOLD", back, :right, [[x[10], pad]])
 cell.pad_pin("D", 18)
 

@@ -303,8 +303,8 @@ module Kotile
       centred("Metal3", xc, yc, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
     end
 
-    # Vertical Metal2 in a column between two y values, long enough for M2.d
-    def metal2_vertical(xc, y0, y1)
+    # Extent of a vertical Metal2 between two via centres, long enough for M2.d
+    def metal2_extent(y0, y1)
       low, high = [y0, y1].minmax
       low -= Style::VIA / 2 + Style::VIA_END
       high += Style::VIA / 2 + Style::VIA_END
@@ -313,6 +313,12 @@ module Kotile
         low = middle - Style::MIN_M2_LENGTH / 2
         high = middle + Style::MIN_M2_LENGTH / 2
       end
+      [low, high]
+    end
+
+    # Vertical Metal2 in a column between two y values
+    def metal2_vertical(xc, y0, y1)
+      low, high = metal2_extent(y0, y1)
       box("Metal2", xc - Style::WIRE2 / 2, low, xc + Style::WIRE2 / 2, high)
     end
 
@@ -380,8 +386,10 @@ module Kotile
       via2(xc, @style.bus.fetch(signal))
     end
 
-    # Chain pin on Metal1 at the left or right edge, reaching x_inner
-    def chain_pin(text, side, x_inner)
+    # Chain pin on Metal1 at the left or right edge, reaching x_inner. When
+    # the pin's column drops to a Metal3 track, its Metal2 is part of the pin
+    # too, since a router cannot land a via on the Metal1 under it.
+    def chain_pin(text, side, x_inner, drop: nil)
       half = @style.chain_width / 2
       y = @style.chain_y
       if side == :left
@@ -389,6 +397,10 @@ module Kotile
       else
         pin(text, "Metal1", x_inner, y - half, @width, y + half)
       end
+      return unless drop
+      xc, track = drop
+      low, high = metal2_extent(y, track)
+      pin(text, "Metal2", xc - Style::WIRE2 / 2, low, xc + Style::WIRE2 / 2, high)
     end
 
     # Pins: drawn metal, pin shape and label
