@@ -12,13 +12,17 @@ KLAYOUT ?= klayout
 # Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
 CELLS := slice_tap cfgsmux2 cfgdff cfgbit
 
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/kotile_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv template layout extract views views-commit qa test clean
+.PHONY: all venv template layout extract characterise views views-commit block qa test clean
 
-all: venv template layout extract views
+all: venv template layout extract characterise views block
 
 # Create the virtual environment
 $(PYTHON): pyproject.toml
@@ -54,11 +58,32 @@ extract: $(EXTRACTED)
 build/lef/%.lef: build/gds/%.gds cells/%.v kotile/views/lef.py build/template.json
 	$(PYTHON) -m kotile.views.lef --gds $< --cell $* --verilog cells/$*.v --layers build/template.json --out $@
 
-views: $(LEF)
+# Characterise every cell at every corner, one ngspice process per cell and corner
+build/char/done: $(EXTRACTED) $(LEF) $(wildcard kotile/characterise/*.py kotile/characterise/templates/*)
+	@start=$$(date +%s); \
+	$(PYTHON) -m kotile.characterise --corner all --cells $(CELLS) --out build/char || exit 1; \
+	echo "stage characterise: $$(( ($$(date +%s) - start + 30) / 60 )) min ($$(( $$(date +%s) - start )) s) on $$(nproc) cores"
+	touch $@
+
+characterise: build/char/done
+
+# Write the Liberty and the timed Verilog models
+build/lib/kotile_%.lib: build/char/done kotile/views/liberty.py
+	$(PYTHON) -m kotile.views.liberty --corner $* --char build/char --out $@
+
+$(VERILOG) &: build/lib/kotile_typ_1p20V_25C.lib $(CELLS:%=cells/%.v) kotile/views/verilog.py
+	$(PYTHON) -m kotile.views.verilog --lib build/lib/kotile_typ_1p20V_25C.lib --cells $(CELLS) --out build/verilog
+
+views: $(LEF) $(LIBS) $(VERILOG)
 
 # Refresh the committed views
 views-commit: views
 	cp $(LEF) lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+
+# Route the block
+include flow/block.mk
 
 # Run the chain track QA deck on every built cell
 qa: layout template

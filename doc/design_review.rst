@@ -43,8 +43,9 @@ limits, errors and mode changes; budgets.
      - The budget is in core-minutes, at most 110 for 2 cores. Delay tables
        are 5 loads x 3 slews, constraints 2 x 2, one ngspice process per
        cell and corner. ``.ci/run`` prints the minutes of each stage.
-     - ``.ci/run`` prints the minutes of each stage (built). The
-       characterisation budget is not built yet.
+     - ``.ci/run`` prints the minutes of each stage, characterisation among
+       them (built). The characterisation of the four cells drawn so far
+       takes about 19 core-minutes against 10 (``brief:budget``).
    * - DR-3
      - A macro path limit of 1000 ps cannot be met at ss: four tiles mean
        four multiplexers at 335 to 410 ps each with a tile-length track.
@@ -70,8 +71,8 @@ limits, errors and mode changes; budgets.
      - Every generated view goes to ``build/``. ``rebuilt`` compares
        ``lib/``, ``lef/`` and ``verilog/`` with their copies in ``build/``.
        Only a developer target refreshes the committed copies.
-     - ``signoff`` ``rebuilt`` compares ``lef/`` with ``build/lef/`` (built).
-       ``lib/`` and ``verilog/`` are not built yet.
+     - ``signoff`` ``rebuilt`` compares ``lef/``, ``lib/`` and ``verilog/``
+       with ``build/lef/``, ``build/lib/`` and ``build/verilog/`` (built).
    * - DR-6
      - A slice got VDD only at ``slice_l`` and VSS only at ``slice_r``, over
        153 ohm of Metal1 rail; a 1 GHz clock bus of 190 fF lifts VSS by
@@ -91,9 +92,9 @@ limits, errors and mode changes; budgets.
        padding on each side. The template reports the side clearance of
        kit cells.
      - ``kotile/template.py`` reports the side clearance of every kit cell
-       (built; today's least is 0.105 um, ``sg13g2_and2_1``, left side).
-       Block padding, ``FILL_CELLS`` and the ``routed`` check are not built
-       yet.
+       (today's least is 0.105 um, ``sg13g2_and2_1``, left side); the block
+       pads every Kotile cell by one site and fills with kit fill cells only;
+       ``signoff`` ``routed`` runs DRC and LVS on the block (built).
    * - DR-8
      - Nothing shifts the chain at transistor level through a slice end, the
        end-column link or a mirrored slice. If the model and the bitstream

@@ -1,0 +1,99 @@
+"""Characterised cells: ports, functions and storage.
+
+Functions are Liberty expressions (`!`, `&`, `|`, parentheses); the
+characteriser derives its arcs, senses and side states from them, and the
+Liberty writer copies them as they stand.
+"""
+
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Storage:
+    """An edge-triggered flip-flop with an active-low asynchronous clear."""
+
+    clocked_on: str
+    next_state: str  # over the input pins and IQ
+    clear: str  # Liberty expression, true while the flip-flop is cleared
+    data: tuple  # pins that get setup and hold against the clock
+    selects: tuple = ()  # of data, the pins that choose a source: both stored levels are searched
+    clear_sides: tuple = ()  # inputs whose levels are enumerated for the clear arc, besides the clock
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple  # in the netlist's order
+    inputs: tuple
+    outputs: dict  # output pin: Liberty function
+    storage: Storage = None
+    leakage: tuple = ()  # states, each {pin or IQ: level}, every input named
+    supplies: tuple = ("VDD", "VSS")
+
+    @property
+    def physical_only(self):
+        return not self.inputs and not self.outputs
+
+    @property
+    def pins(self):
+        return self.inputs + tuple(self.outputs)
+
+
+CELLS = {
+    "cfgsmux2": Cell(
+        name="cfgsmux2",
+        ports=("SDI", "D", "Q_HOLD", "SHIFT", "LOAD", "Y_N", "VDD", "VSS"),
+        inputs=("SDI", "D", "Q_HOLD", "SHIFT", "LOAD"),
+        outputs={"Y_N": "!((SHIFT&SDI)|(!SHIFT&LOAD&D)|(!SHIFT&!LOAD&Q_HOLD))"},
+        leakage=(
+            {"SDI": 0, "D": 0, "Q_HOLD": 0, "SHIFT": 0, "LOAD": 0},
+            {"SDI": 1, "D": 0, "Q_HOLD": 1, "SHIFT": 1, "LOAD": 0},
+            {"SDI": 0, "D": 1, "Q_HOLD": 0, "SHIFT": 0, "LOAD": 1},
+        ),
+    ),
+    "cfgdff": Cell(
+        name="cfgdff",
+        ports=("D_N", "CLK", "RESET_B", "Q", "VDD", "VSS"),
+        inputs=("D_N", "CLK", "RESET_B"),
+        outputs={"Q": "IQ"},
+        storage=Storage(
+            clocked_on="CLK",
+            next_state="!D_N",
+            clear="!RESET_B",
+            data=("D_N",),
+            clear_sides=("D_N",),
+        ),
+        leakage=(
+            {"D_N": 0, "CLK": 0, "RESET_B": 0, "IQ": 0},
+            {"D_N": 0, "CLK": 0, "RESET_B": 1, "IQ": 1},
+            {"D_N": 1, "CLK": 0, "RESET_B": 1, "IQ": 0},
+        ),
+    ),
+    "cfgbit": Cell(
+        name="cfgbit",
+        ports=("SDI", "D", "SHIFT", "LOAD", "CLK", "RESET_B", "Q", "VDD", "VSS"),
+        inputs=("SDI", "D", "SHIFT", "LOAD", "CLK", "RESET_B"),
+        outputs={"Q": "IQ"},
+        storage=Storage(
+            clocked_on="CLK",
+            next_state="(SHIFT&SDI)|(!SHIFT&LOAD&D)|(!SHIFT&!LOAD&IQ)",
+            clear="!RESET_B",
+            data=("SDI", "D", "SHIFT", "LOAD"),
+            selects=("SHIFT", "LOAD"),
+            # The multiplexer reaches the flip-flop through Y_N alone: LOAD and D
+            # give both Y_N levels and the hold path, SHIFT and SDI stay low.
+            clear_sides=("LOAD", "D"),
+        ),
+        leakage=(
+            {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0, "CLK": 0, "RESET_B": 0, "IQ": 0},
+            {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0, "CLK": 0, "RESET_B": 1, "IQ": 1},
+            {"SDI": 1, "D": 1, "SHIFT": 1, "LOAD": 1, "CLK": 0, "RESET_B": 1, "IQ": 0},
+        ),
+    ),
+    "slice_tap": Cell(
+        name="slice_tap",
+        ports=("VDD", "VSS"),
+        inputs=(),
+        outputs={},
+    ),
+}

@@ -1,0 +1,425 @@
+"""Stimulus plans: input edges on a timeline, and what is measured on them.
+
+A timeline holds every input's edges for one transient run. An edge is a
+straight ramp from rail to rail whose 20-80 % time is its slew, so it lasts
+slew / 0.6; its time is that of its 50 % crossing. A search edge or pulse
+moves with a control-language variable of the deck, one per search.
+"""
+
+import dataclasses
+import itertools
+
+from .logic import Model, names, parse
+
+RAMP_PER_SLEW = 1 / 0.6  # rail to rail over 20 to 80 %
+GUARD = 20e-12  # after a race is judged, before the next prefix starts
+
+
+class PlanError(RuntimeError):
+    pass
+
+
+def ramp(slew):
+    return slew * RAMP_PER_SLEW
+
+
+@dataclasses.dataclass
+class Edge:
+    pin: str
+    level: int
+    slew: float
+    time: float  # 50 % crossing; for a moving edge, at a shift of zero
+    start: float = 0.0
+    end: float = 0.0  # the settled end of its slot
+    before: dict = None
+    after: dict = None
+    measured: dict = None  # what the edge is measured for
+    shift: tuple = None  # (variable, sign): the crossing lies at time + sign * variable
+    pulse: str = None  # variable holding the width of a pulse that this edge starts
+    alone: bool = True  # no other input moves in its slot
+
+    @property
+    def length(self):
+        return ramp(self.slew)
+
+
+class Timeline:
+    """Input edges in time order, with the cell's logic state after each step."""
+
+    def __init__(self, model: Model, levels, settle, quick):
+        self.model, self.settle, self.quick = model, settle, quick
+        self.start = dict(levels)
+        self.levels = dict(levels)
+        self.edges = []
+        self.now = 0.1e-9  # the first edge starts after the operating point
+        if model.storage:
+            self.levels["IQ"] = 0 if model.cleared(dict(levels, IQ=0)) else None
+
+    def step(self, moves, slew=None, settle=None, measured=None):
+        """Edges that all start now, in an order that does not matter; now moves past their settling."""
+        moves = {pin: level for pin, level in moves.items() if self.levels[pin] != level}
+        if not moves:
+            return []
+        slew = self.quick if slew is None else slew
+        before = dict(self.levels)
+        after = self._apply_all(moves)
+        length = ramp(slew)
+        end = self.now + length + (self.settle if settle is None else settle)
+        edges = []
+        for pin, level in moves.items():
+            edge = Edge(pin, level, slew, self.now + length / 2, start=self.now, end=end, before=before, after=after,
+                        measured=measured, alone=len(moves) == 1)
+            edges.append(edge)
+        self.edges += edges
+        self.levels, self.now = after, end
+        return edges
+
+    def move(self, pin, level, slew=None, settle=None, measured=None):
+        if self.levels[pin] == level:
+            raise PlanError(f"{pin} is already at {level}")
+        return self.step({pin: level}, slew, settle, measured)[0]
+
+    def wait(self, time):
+        self.now += time
+
+    def _apply_all(self, moves):
+        """The levels after simultaneous moves, which must give the same state in either order."""
+        outcomes = []
+        for order in (list(moves), list(reversed(moves))):
+            levels = dict(self.levels)
+            for pin in order:
+                levels = self._apply(levels, pin, moves[pin])
+            outcomes.append(levels)
+        if outcomes[0] != outcomes[1]:
+            raise PlanError(f"{self.model.cell.name}: the moves {moves} from {self.levels} race")
+        return outcomes[0]
+
+    def _apply(self, levels, pin, level):
+        if self.model.storage and levels.get("IQ") is None:
+            # An unknown bit stays unknown unless the move decides it either way.
+            outcomes = [self.model.apply(dict(levels, IQ=stored), pin, level) for stored in (0, 1)]
+            return outcomes[0] if outcomes[0] == outcomes[1] else dict(outcomes[0], IQ=None)
+        return self.model.apply(levels, pin, level)
+
+    @property
+    def end(self):
+        return self.now
+
+    def points(self, vdd):
+        """{pin: [(time or expression, volts or expression)]} for the PWL sources."""
+        found = {pin: [("0", _volts(level, vdd))] for pin, level in self.start.items()}
+        for edge in sorted(self.edges, key=lambda edge: edge.start):
+            found[edge.pin] += _edge_points(edge, vdd)
+        return found
+
+
+def _volts(level, vdd):
+    return f"{level * vdd:.9g}"
+
+
+def _number(value):
+    return f"{value:.12g}"
+
+
+def _edge_points(edge, vdd):
+    half, old, new = edge.length / 2, _volts(1 - edge.level, vdd), _volts(edge.level, vdd)
+    if edge.pulse:
+        # Two ramps of one pin overlap when the pulse is shorter than a ramp, and their sum stops short of the rail.
+        width, length = edge.pulse, _number(edge.length)
+        least = f"(({width}) + {length} - abs(({width}) - {length})) / 2"
+        most = f"(({width}) + {length} + abs(({width}) - {length})) / 2"
+        first = edge.time - half
+        top = f"{old} + ({new} - {old}) * {least} / {length}"
+        return [(_number(first), old), (f"{_number(first)} + {least}", top),
+                (f"{_number(first)} + {most} + 1e-14", top), (f"{_number(edge.time + half)} + ({width})", old)]
+    if edge.shift:
+        variable, sign = edge.shift
+        moved = f" {'+' if sign > 0 else '-'} {variable}"
+        return [(f"{_number(edge.time - half)}{moved}", old), (f"{_number(edge.time + half)}{moved}", new)]
+    return [(_number(edge.time - half), old), (_number(edge.time + half), new)]
+
+
+# Reach a state
+
+def reach(timeline, target):
+    """Steps of quick edges that take the inputs (and IQ, where given) to target, moving together where that is safe."""
+    model, storage = timeline.model, timeline.model.storage
+    inputs = model.cell.inputs
+    if not storage:
+        timeline.step({pin: target[pin] for pin in inputs if pin in target})
+    else:
+        clock = storage.clocked_on
+        clears = clears_of(model)
+        data = {pin: target[pin] for pin in inputs if pin in target and pin != clock and pin not in clears}
+        wanted = target.get("IQ")
+        if wanted is not None and timeline.levels.get("IQ") != wanted and not model.cleared(dict(target, IQ=0)):
+            store(timeline, wanted, data if target[clock] == 0 else None)
+        if target[clock] == 1:
+            if timeline.levels[clock] == 0:
+                keep = model.storing(timeline.levels["IQ"], timeline.levels)
+                timeline.step({pin: keep[pin] for pin in inputs if pin != clock} | {pin: model.idle()[pin] for pin in clears})
+                timeline.step({clock: 1})
+            timeline.step(data | {pin: target[pin] for pin in clears})
+        else:
+            timeline.step({clock: 0} | data | {pin: target[pin] for pin in clears})
+    wrong = [pin for pin in (*inputs, "IQ") if pin in target and timeline.levels.get(pin) != target[pin]]
+    if wrong:
+        raise PlanError(f"{model.cell.name}: could not reach {target}, {wrong} differ")
+
+
+def clears_of(model):
+    """The inputs that the flip-flop's clear expression names."""
+    return [pin for pin in model.cell.inputs if pin in names(parse(model.storage.clear))]
+
+
+def store(timeline, level, data=None):
+    """Store a level in the flip-flop: by the clear for 0, else by a clock edge; data are the inputs to leave behind."""
+    model, storage = timeline.model, timeline.model.storage
+    clock, clears, idle = storage.clocked_on, clears_of(model), model.idle()
+    if level == 0 and clears:
+        timeline.step({pin: 1 - idle[pin] for pin in clears} | {clock: 0} | (data or {}))
+        timeline.step({pin: idle[pin] for pin in clears})
+        return
+    keep = model.storing(level, timeline.levels)
+    timeline.step({clock: 0} | {pin: idle[pin] for pin in clears} | {pin: keep[pin] for pin in model.cell.inputs if pin != clock and pin not in clears})
+    timeline.step({clock: 1})
+    if timeline.levels["IQ"] != level:
+        raise PlanError(f"{model.cell.name}: the clock did not store {level}")
+
+
+# Find arcs and side states
+
+@dataclasses.dataclass
+class Arc:
+    pin: str  # output
+    related: str
+    timing_type: str
+    timing_sense: str
+    states: list  # [(pre-state levels, input level after the edge)]
+
+
+def arcs(model):
+    """Every arc of the cell, each with the side states that make it switch, in the order they are measured."""
+    cell, storage, found = model.cell, model.storage, []
+    if not storage:
+        for output in cell.outputs:
+            for pin in cell.inputs:
+                states = [(dict(side, **{pin: 1 - edge}), edge) for side, _, _ in model.sensitising(pin, output) for edge in (1, 0)]
+                found.append(Arc(output, pin, "combinational", model.sense(pin, output), states))
+        return found
+    clock, clears = storage.clocked_on, clears_of(model)
+    output = next(iter(cell.outputs))
+    others = [pin for pin in cell.inputs if pin != clock and pin not in clears]
+    idle = model.idle()
+    captures = {0: [], 1: []}
+    for side in model.vectors(others, {pin: idle[pin] for pin in clears} | {clock: 0}):
+        for prior in (0, 1):
+            levels = dict(side, IQ=prior)
+            if model.next_state(levels) != prior:
+                captures[1 - prior].append(levels)
+    states = [(levels, 1) for pair in itertools.zip_longest(captures[1], captures[0]) for levels in pair if levels]
+    found.append(Arc(output, clock, "rising_edge", "non_unate", states))
+    for pin in clears:
+        fixed = {name: idle[name] for name in others if name not in storage.clear_sides}
+        states = []
+        for side in model.vectors([clock, *storage.clear_sides], fixed):
+            levels = dict(side, **{pin: idle[pin]}, IQ=1)
+            states.append((levels, 1 - idle[pin]))
+        found.append(Arc(output, pin, "clear", "positive_unate" if idle[pin] == 1 else "negative_unate", states))
+    return found
+
+
+# Find races for the constraints
+
+@dataclasses.dataclass
+class Race:
+    kind: str  # setup hold recovery removal high low
+    pin: str  # constrained pin
+    related: str
+    edge: int  # the constrained pin's level after its edge (for a pulse, after its first edge)
+    before: dict  # levels before the race, IQ included
+    expected: int  # the output's level when the race passes
+    stake: int
+
+    @property
+    def switching(self):
+        return self.expected != self.before["IQ"]
+
+
+def races(model, pin, kind, edge):
+    """Every start from which the order of pin's edge and the clock's decides the stored level."""
+    cell, storage = model.cell, model.storage
+    clock, clears = storage.clocked_on, clears_of(model)
+    idle = model.idle()
+    others = [name for name in cell.inputs if name not in (pin, clock) and name not in clears]
+    found = []
+    for side in model.vectors(others, {name: idle[name] for name in clears if name != pin} | {clock: 0}):
+        for prior in (0, 1):
+            before = dict(side, **{pin: 1 - edge}, IQ=prior)
+            if model.cleared(before) and prior:
+                continue
+            data_first = model.apply(model.apply(before, pin, edge), clock, 1)["IQ"]
+            clock_first = model.apply(model.apply(before, clock, 1), pin, edge)["IQ"]
+            if data_first != clock_first:
+                expected = data_first if kind in ("setup", "recovery") else clock_first
+                found.append(Race(kind, pin, clock, edge, before, expected, expected))
+    return found
+
+
+def chosen(found, both_levels):
+    """One race for each stored level at stake (the first level only, unless both_levels), switching ones first."""
+    picked = {}
+    for race in sorted(found, key=lambda race: not race.switching):
+        picked.setdefault(race.stake, race)
+    levels = sorted(picked) if both_levels else sorted(picked)[:1]
+    return [picked[level] for level in levels]
+
+
+def pulse_races(model):
+    """High and low pulses of the clock that store a change, one for each level stored, and a low pulse of the clear."""
+    cell, storage = model.cell, model.storage
+    clock = storage.clocked_on
+    clears = clears_of(model)
+    idle = model.idle()
+    others = [name for name in cell.inputs if name != clock and name not in clears]
+    found = []
+    for level, kind in ((0, "high"), (1, "low")):
+        for stored in (1, 0):
+            side = next((side for side in model.vectors(others, {name: idle[name] for name in clears})
+                         if model.next_state(dict(side, **{clock: level}, IQ=1 - stored)) == stored), None)
+            if side is None:
+                raise PlanError(f"{cell.name}: no input stores {stored} at a {kind} pulse of {clock}")
+            found.append(Race(kind, clock, clock, 1 - level, dict(side, **{clock: level}, IQ=1 - stored), stored, stored))
+    for pin in clears:
+        before = dict(idle, **{clock: 0}, IQ=1)
+        found.append(Race("low", pin, pin, 1 - idle[pin], before, 0, 0))
+    return found
+
+
+# Plan whole runs
+
+@dataclasses.dataclass
+class Search:
+    """One bisection: the race, its variable and bracket, and when and how its output is judged."""
+
+    index: int
+    race: Race
+    slews: dict  # {pin: slew} of the constrained and the related edge
+    variable: str
+    failing: float
+    passing: float
+    start: float = 0.0
+    check: float = 0.0
+
+
+def timing_plan(model, found_arcs, slews, settle, quick, lone_edges=False):
+    """Every arc's measured edges, every side state at every slew, on one timeline.
+
+    With lone_edges, every input ends with an edge of each direction that no
+    other input shares, for its capacitance.
+    """
+    timeline = Timeline(model, _first_levels(model), settle, quick)
+    for number, arc in enumerate(found_arcs):
+        if arc.timing_type == "combinational":
+            sides = []
+            for levels, _ in arc.states:
+                side = {pin: level for pin, level in levels.items() if pin != arc.related}
+                if side not in sides:
+                    sides.append(side)
+            for side in sides:
+                reach(timeline, dict(side, **{arc.related: 0}))
+                for row, slew in enumerate(slews):
+                    for level in (1, 0):
+                        _measured(timeline, arc, number, row, slew, level, side)
+        else:
+            for row, slew in enumerate(slews):
+                for levels, level in arc.states:
+                    reach(timeline, levels)
+                    _measured(timeline, arc, number, row, slew, level, levels)
+    if lone_edges:
+        for pin in model.cell.inputs:
+            lone = {edge.level for edge in timeline.edges if edge.pin == pin and edge.alone}
+            if lone != {0, 1}:
+                first = 1 - timeline.levels[pin]
+                timeline.move(pin, first)
+                timeline.move(pin, 1 - first)
+    return timeline
+
+
+def _measured(timeline, arc, number, row, slew, level, state):
+    before = timeline.model.outputs(timeline.levels) if None not in timeline.levels.values() else None
+    edge = timeline.move(arc.related, level, slew)
+    after = timeline.model.outputs(timeline.levels)
+    if before is None or before[arc.pin] == after[arc.pin]:
+        raise PlanError(f"{timeline.model.cell.name}: {arc.related} {'rise' if level else 'fall'} does not move {arc.pin} from {state}")
+    edge.measured = {"arc": number, "row": row, "output": arc.pin, "output_level": after[arc.pin],
+                     "state": " ".join(f"{pin}={value}" for pin, value in sorted(state.items()))}
+
+
+def _first_levels(model):
+    """All inputs low: a flip-flop then starts cleared, where its clear is active low."""
+    return dict.fromkeys(model.cell.inputs, 0)
+
+
+def leakage_plan(model, states, settle, quick, hold):
+    """Each leakage state held long enough for its stacked nodes to settle; [(state, time)] to read."""
+    timeline = Timeline(model, _first_levels(model), settle, quick)
+    reads = []
+    for state in states:
+        reach(timeline, state)
+        timeline.wait(hold)
+        reads.append((state, timeline.now))
+    return timeline, reads
+
+
+def search_plan(model, entries, settle, quick, window, margin, first=0):
+    """Races laid one after another, each behind a prefix that stores its start; [Search] with their brackets.
+
+    A race's bracket reaches past the overlap of its two ramps by margin;
+    a pulse's runs from nothing to its ramp and the window.
+    """
+    timeline = Timeline(model, _first_levels(model), settle, quick)
+    searches = []
+    for index, (race, slews) in enumerate(entries, first):
+        reach(timeline, race.before)
+        variable = f"gap{index}"
+        if race.kind in ("high", "low"):
+            searches.append(_lay_pulse(timeline, index, race, slews, variable, window))
+        else:
+            searches.append(_lay_race(timeline, index, race, slews, variable, window, margin))
+    return timeline, searches
+
+
+def _lay_race(timeline, index, race, slews, variable, window, margin):
+    """The constrained edge at the clock's time shifted by the variable, earlier for setup and recovery."""
+    clock = race.related
+    data, related = ramp(slews[race.pin]), ramp(slews[clock])
+    reach_out = (data + related) / 2 + margin
+    failing, passing = -reach_out, reach_out
+    sign = -1 if race.kind in ("setup", "recovery") else 1
+    starts = [sign * shift - data / 2 for shift in (failing, passing)]
+    earliest, latest = min(*starts, -related / 2), max(max(starts) + data, related / 2)
+    at = timeline.now - earliest
+    moved = Edge(race.pin, race.edge, slews[race.pin], at, start=at + min(starts), shift=(variable, sign))
+    struck = Edge(clock, 1, slews[clock], at, start=at - related / 2)
+    timeline.edges += [moved, struck]
+    check = at + window
+    timeline.now = max(check, at + latest) + GUARD
+    timeline.levels = dict(timeline.levels, **{race.pin: race.edge, clock: 1}, IQ=None)
+    # The clock stays high: the next prefix lowers it along with its data.
+    return Search(index, race, slews, variable, failing, passing, start=at + earliest, check=check)
+
+
+def _lay_pulse(timeline, index, race, slews, variable, window):
+    """A pulse from the pin's level and back, as wide as the variable between its 50 % crossings."""
+    length = ramp(slews[race.pin])
+    failing, passing = 0.0, length + window
+    first = timeline.now + length / 2
+    edge = Edge(race.pin, race.edge, slews[race.pin], first, start=timeline.now, pulse=variable)
+    timeline.edges.append(edge)
+    check = first + passing + length / 2 + window
+    search = Search(index, race, slews, variable, failing, passing, start=timeline.now, check=check)
+    level = {race.pin: race.before[race.pin]}
+    timeline.levels = dict(timeline.levels, **level, IQ=None)
+    timeline.now = check + GUARD
+    return search

@@ -1,0 +1,624 @@
+"""Cell characterisation with ngspice.
+
+One deck and one ngspice process for each cell and corner: every table
+point, leakage state and constraint search of the cell runs in that process,
+and the results come back as printed measurements.
+
+    python -m kotile.characterise --corner all --cells cfgsmux2 cfgdff --jobs 4 --out build/char
+"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from . import plan
+from .cells import CELLS
+from .logic import ExpressionError, Model
+from .tables import Replay, Undecided, bisect, mean, slowest
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = "signoff/kotile.limits.toml"
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)")
+SEARCH = re.compile(r"^@search\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+READ_EARLY = 5e-12  # slot ends are read this much before the next slot's edges start
+TAIL = 0.1e-9  # simulated past a run's last slot
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                   r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                   r"Unable to open input file|^Too (few|many) parameters for subcircuit|failed!|no such variable|"
+                   r"not available or has zero length|RHS .* invalid|too many args|could not find a valid modelname", re.I)
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Settings:
+    """Table indices, stimulus and search rules, and ngspice tolerances; times in s, capacitances in F."""
+
+    slews: tuple = (0.02e-9, 0.1e-9, 0.4e-9)
+    loads: tuple = (0.001e-12, 0.004e-12, 0.01e-12, 0.025e-12, 0.06e-12)
+    constraint_slews: tuple = (0.02e-9, 0.4e-9)
+    quick: float = 0.05e-9  # slew of the edges that only lead up to a measurement
+    settle: float = 1.2e-9  # quiet time after each edge, at no load
+    settle_per_farad: float = 40e-9 / 1e-12  # and more for each farad of load
+    # A search judges the output this long after its clock edge, and its bracket reaches this far past the
+    # overlap of its two ramps; the slow corner's gates take about twice as long as the typical's.
+    window: tuple = (("tt", 1.0e-9), ("ss", 1.5e-9), ("ff", 1.0e-9))
+    margin: tuple = (("tt", 0.4e-9), ("ss", 0.8e-9), ("ff", 0.3e-9))
+    steps: int = 6  # halvings of each search's bracket
+    search_settle: float = 0.8e-9  # quiet time after each edge of a search's prefix
+    settled: float = 0.1  # share of the swing within which a searched output must lie
+    glitch: float = 0.5  # share of the swing that an output that should stand may move
+    hold: float = 50e-6  # a leakage state's quiet time, for stacked nodes to settle
+    capacitance_slew: float = 0.1e-9  # input edges up to this slew give the pin capacitance
+    end_level: float = 0.02  # share of the swing within which an output ends each measured slot
+    # ngspice's own charge tolerance is too coarse for the slews of femtofarad loads. signoff's arcs check
+    # uses trtol=0.15; trtol=1 stays within 1 ps of it on these cells and takes half the time.
+    timing_options: str = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-10"
+    heavy_load: float = 0.01e-12  # from this load on, a coarser charge tolerance keeps slews within 2.5 %
+    heavy_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=1 abstol=1e-10"
+    # Searches at the fastest slews, which signoff simulates again, keep the tolerances of the heavier loads;
+    # the others, coarser, move by at most one bisection step. Coarser still (trtol=7) stalls on metastable races.
+    fastest_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=1 abstol=1e-10"
+    search_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=2 abstol=1e-10"
+    leakage_options: str = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-14"
+    step: float = 10e-12
+    largest_step: float = 0.5e-9
+
+    def settle_at(self, load):
+        return self.settle + self.settle_per_farad * load
+
+    def at(self, name, corner):
+        """A setting given for each process, at the corner's."""
+        found = dict(getattr(self, name))
+        if corner.process not in found:
+            raise CharacteriseError(f"the setting {name} has no value for process {corner.process}")
+        return found[corner.process]
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(root=ROOT):
+    """The corners of the locked limits file, in its order."""
+    path = Path(root, LIMITS)
+    if not path.exists():
+        raise CharacteriseError(f"{LIMITS} is missing")
+    with open(path, "rb") as stream:
+        table = tomllib.load(stream)
+    return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])) for entry in table.get("corner", [])]
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise CharacteriseError("PDK_ROOT is not set")
+    kit = Path(root, "ihp-sg13g2")
+    if not kit.is_dir():
+        raise CharacteriseError(f"no ihp-sg13g2 kit under PDK_ROOT ({root})")
+    return kit
+
+
+def header(corner):
+    """The lines that load the kit's models, as signoff's models checks load them."""
+    models = kit_root() / "libs.tech/ngspice/models"
+    process = corner.process
+    sections = (("cornerMOSlv.lib", f"mos_{process}"), ("cornerMOShv.lib", f"mos_{process}"), ("cornerRES.lib", "res_typ"),
+                ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"),
+                ("cornerDIO.lib", f"dio_{process if process in ('ss', 'ff') else 'tt'}"))
+    for file, _ in sections:
+        if not (models / file).exists():
+            raise CharacteriseError(f"the kit has no {models / file}")
+    return ([f".lib {models / file} {section}" for file, section in sections]
+            + [f".include {models / 'sg13g2_bondpad.lib'}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"])
+
+
+def spiceinit():
+    folder = kit_root() / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI:
+        if not (folder / f"{name}.osdi").exists():
+            raise CharacteriseError(f"the kit has no {folder / name}.osdi")
+        lines.append(f"osdi {folder / name}.osdi")
+    return "\n".join(lines) + "\n"
+
+
+def subcircuit_ports(path, name):
+    """The ports of .subckt name in a netlist file."""
+    if not path.exists():
+        raise CharacteriseError(f"the netlist {path} is missing (run make, which extracts it)")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
+    if not match:
+        raise CharacteriseError(f"{path} has no .subckt {name}")
+    return tuple(word for word in match[1].split() if "=" not in word)
+
+
+def node(pin):
+    return re.sub(r"\W", "_", pin.lower())
+
+
+def lef_area(path):
+    """Width times height of the LEF SIZE statement, in um2."""
+    if not path.exists():
+        raise CharacteriseError(f"the LEF view {path} is missing")
+    match = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)", path.read_text())
+    if not match:
+        raise CharacteriseError(f"{path} has no SIZE")
+    return round(float(match[1]) * float(match[2]), 6)
+
+
+# Write the deck
+
+class Deck:
+    """The deck of one cell at one corner, and what its output must hold."""
+
+    def __init__(self, cell, corner, netlist, settings):
+        self.cell, self.corner, self.netlist, self.settings = cell, corner, netlist, settings
+        self.model = Model(cell)
+        self.runs, self.expected, self.edges, self.searches, self.reads = [], {}, {}, [], []
+        self.arcs = plan.arcs(self.model) if not cell.physical_only else []
+
+    def build(self):
+        ports = subcircuit_ports(self.netlist, self.cell.name)
+        if [port.upper() for port in ports] != [port.upper() for port in self.cell.ports]:
+            raise CharacteriseError(f"{self.netlist}: .subckt {self.cell.name} has ports {' '.join(ports)}, and the cell table "
+                                    f"{' '.join(self.cell.ports)}")
+        if self.cell.physical_only:
+            self.runs.append({"kind": "dc", "title": "supply current at the operating point", "options": self.settings.leakage_options,
+                              "vectors": [], "loads": []})
+            self.expected["kdc"] = ("leakage", None)
+        else:
+            for row, load in enumerate(self.settings.loads):
+                self._timing(row, load)
+            self._leakage()
+            if self.model.storage:
+                self._searches()
+        environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+                                         trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+        saved = [f"v({node(pin)})" for pin in self.cell.pins] + ["i(vvdd)"] + [f"i(v{node(pin)})" for pin in self.cell.inputs]
+        return environment.get_template("deck.sp.j2").render(
+            cell=self.cell.name, corner=self.corner, header=header(self.corner), netlist=self.netlist.resolve(),
+            nodes=[node(port) for port in self.cell.ports], saved=saved if self.cell.pins else [],
+            sources=[{"name": f"v{node(pin)}", "node": node(pin)} for pin in self.cell.inputs],
+            loads=[{"name": f"cload_{node(pin)}", "node": node(pin)} for pin in self.cell.outputs],
+            options="klu", runs=self.runs)
+
+    def _vectors(self, timeline):
+        """Static PWL vectors, and the points that a search moves."""
+        vectors, moving = [], []
+        for pin, points in timeline.points(self.corner.vdd).items():
+            vector, static = f"pwl_{node(pin)}", []
+            for at, (when, volts) in enumerate(points):
+                values = []
+                for text in (when, volts):
+                    if "gap" in text:
+                        moving.append({"vector": vector, "index": len(static) * 2 + len(values), "value": text})
+                        # The deck's own arithmetic, at the middle of each bracket, fills the vector before a search moves it.
+                        middle = {search.variable: (search.failing + search.passing) / 2 for search in self.searches}
+                        text = f"{eval(text, {'abs': abs, '__builtins__': {}}, middle):.12g}"
+                    values.append(text)
+                static.append(tuple(values))
+            vectors.append({"name": f"v{node(pin)}", "vector": vector, "points": static})
+        return vectors, moving
+
+    def _timing(self, row, load):
+        settings, vdd = self.settings, self.corner.vdd
+        timeline = plan.timing_plan(self.model, self.arcs, settings.slews, settings.settle_at(load), settings.quick, lone_edges=row == 0)
+        measures = []
+        for number, edge in enumerate(timeline.edges):
+            stem, stop = f"m{row}_{number}_", f"{edge.end - READ_EARLY:.12g}"
+            if edge.measured:
+                out, rising = node(edge.measured["output"]), edge.measured["output_level"] == 1
+                measures += [
+                    {"kind": "delay", "name": stem + "d", "trig": node(edge.pin), "trig_edge": "rise" if edge.level else "fall",
+                     "targ": out, "targ_edge": "rise" if rising else "fall", "volts": f"{vdd / 2:.9g}", "start": f"{edge.start:.12g}"},
+                    {"kind": "slew", "name": stem + "s", "node": out, "edge": "rise" if rising else "fall", "start": f"{edge.start:.12g}",
+                     "first": f"{vdd * (0.2 if rising else 0.8):.9g}", "last": f"{vdd * (0.8 if rising else 0.2):.9g}"},
+                    {"kind": "integral", "name": stem + "e", "vector": "i(vvdd)", "start": f"{edge.start:.12g}", "stop": stop},
+                    {"kind": "find", "name": stem + "i", "vector": "i(vvdd)", "at": stop},
+                    {"kind": "find", "name": stem + "v", "vector": f"v({out})", "at": stop},
+                ]
+                for key in "dseiv":
+                    self.expected[stem + key] = ("timing", (row, number))
+            if row == 0 and edge.alone and edge.slew <= settings.capacitance_slew * 1.0001:
+                source = f"i(v{node(edge.pin)})"
+                measures += [{"kind": "integral", "name": stem + "c", "vector": source, "start": f"{edge.start:.12g}", "stop": stop},
+                             {"kind": "find", "name": stem + "j", "vector": source, "at": stop}]
+                for key in "cj":
+                    self.expected[stem + key] = ("timing", (row, number))
+        self.edges[row] = timeline.edges
+        vectors, _ = self._vectors(timeline)
+        options = settings.heavy_options if load >= settings.heavy_load * 0.9999 else settings.timing_options
+        self.runs.append({"kind": "timing", "title": f"tables at load {load * 1e12:g} pF", "options": options,
+                          "vectors": vectors, "loads": [{"name": f"cload_{node(pin)}", "farads": f"{load:.6g}"} for pin in self.cell.outputs],
+                          "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"],
+                          "measures": measures})
+
+    def _leakage(self):
+        settings = self.settings
+        timeline, self.reads = plan.leakage_plan(self.model, self.cell.leakage, settings.settle_at(settings.loads[0]),
+                                                 settings.quick, settings.hold)
+        measures = []
+        for number, (state, at) in enumerate(self.reads):
+            # The inputs held high feed their gates' leakage, which counts as the cell's.
+            sources = ["vdd", *(pin for pin in self.cell.inputs if state[pin])]
+            for source in sources:
+                name = f"l{number}_{node(source)}"
+                measures.append({"kind": "find", "name": name, "vector": f"i(v{node(source)})", "at": f"{at:.12g}"})
+                self.expected[name] = ("leakage", number)
+        vectors, _ = self._vectors(timeline)
+        self.runs.append({"kind": "timing", "title": "leakage states, each held until its stacked nodes settle",
+                          "options": settings.leakage_options, "vectors": vectors,
+                          "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
+                          "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.hold / 20:.6g}"], "measures": measures})
+
+    def _entries(self):
+        """(race, {pin: slew}) for every search, in table order."""
+        storage, settings, entries = self.model.storage, self.settings, []
+        clears = plan.clears_of(self.model)
+        for pin in storage.data:
+            for kind in ("setup", "hold"):
+                for level in (1, 0):
+                    found = plan.chosen(plan.races(self.model, pin, kind, level), pin in storage.selects)
+                    entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
+                                for clock in settings.constraint_slews for race in found]
+        for pin in clears:
+            for kind in ("recovery", "removal"):
+                found = plan.chosen(plan.races(self.model, pin, kind, self.model.idle()[pin]), False)
+                entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
+                            for clock in settings.constraint_slews for race in found]
+        for race in plan.pulse_races(self.model):
+            entries += [(race, {race.pin: slew}) for slew in settings.constraint_slews]
+        return entries
+
+    def _searches(self):
+        """Two runs of bisections side by side: those at the fastest slews with fine tolerances, the rest coarser."""
+        settings, fastest = self.settings, min(self.settings.constraint_slews)
+        entries = self._entries()
+        parts = ([entry for entry in entries if all(slew == fastest for slew in entry[1].values())],
+                 [entry for entry in entries if any(slew != fastest for slew in entry[1].values())])
+        for part, options in zip(parts, (settings.fastest_options, settings.search_options)):
+            if part:
+                self._search_run(part, options)
+
+    def _search_run(self, entries, options):
+        settings, vdd = self.settings, self.corner.vdd
+        timeline, searches = plan.search_plan(self.model, entries, settings.search_settle, settings.quick,
+                                              settings.at("window", self.corner), settings.at("margin", self.corner), first=len(self.searches))
+        self.searches += searches
+        output = node(next(iter(self.cell.outputs)))
+        vectors, moving = self._vectors(timeline)
+        items = []
+        for search in searches:
+            target = search.race.expected * vdd
+            items.append({"index": search.index, "failing": f"{search.failing:.12g}", "passing": f"{search.passing:.12g}",
+                          "node": output, "check": f"{search.check:.12g}", "start": f"{search.start:.12g}",
+                          "target": f"{target:.9g}", "settled": f"{settings.settled * vdd:.9g}", "glitch": f"{settings.glitch * vdd:.9g}",
+                          "standing": not search.race.switching, "extreme": "max" if search.race.expected == 0 else "min"})
+        self.runs.append({"kind": "search", "title": f"{len(searches)} bisections of {settings.steps} steps, side by side",
+                          "options": options, "vectors": vectors, "moving": moving, "searches": items, "steps": settings.steps,
+                          "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
+                          "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"]})
+
+
+# Read ngspice's output
+
+def errors(text):
+    """The error lines of ngspice's output, those that name a cause first."""
+    found = [line.strip()[:200] for line in text.splitlines() if ERROR.search(line)]
+    return sorted(found, key=lambda line: not re.search(r"too small|aborted|^error", line, re.I))
+
+
+def read_values(text, expected):
+    """{name: value} of every expected measurement, each printed once as a number."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match[1] in expected:
+            if match[1] in found:
+                raise CharacteriseError(f"ngspice printed {match[1]} twice")
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise CharacteriseError(f"ngspice printed {match[1]} as {match[2]!r}, which is no number") from None
+            if not math.isfinite(value):
+                raise CharacteriseError(f"ngspice printed {match[1]} as {match[2]}")
+            found[match[1]] = value
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise CharacteriseError(f"ngspice printed no {missing[0]}" + (f" (and {len(missing) - 1} more)" if len(missing) > 1 else ""))
+    return found
+
+
+def read_searches(text, count, steps):
+    """{search: [(value tried, passed)]} from the @search lines, steps of each."""
+    found = {index: [] for index in range(count)}
+    for line in text.splitlines():
+        if line.startswith("@search"):
+            match = SEARCH.match(line)
+            if not match:
+                raise CharacteriseError(f"cannot read the search line {line.strip()!r}")
+            try:
+                index, value, verdict = int(match[1]), float(match[2]), float(match[3])
+            except ValueError:
+                raise CharacteriseError(f"cannot read the search line {line.strip()!r}") from None
+            if index not in found or verdict not in (0.0, 1.0):
+                raise CharacteriseError(f"cannot read the search line {line.strip()!r}")
+            found[index].append((value, verdict == 1.0))
+    short = [index for index, trials in found.items() if len(trials) != steps]
+    if short:
+        raise CharacteriseError(f"search {short[0]} printed {len(found[short[0]])} of its {steps} steps")
+    return found
+
+
+def simulate(folder, deck):
+    """Run ngspice in batch mode in folder, its output going to ngspice.log as it runs; that output, or an error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit())
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    log, messages = folder / "ngspice.log", folder / "ngspice.err"
+    try:
+        with open(log, "w") as out, open(messages, "w") as err:
+            code = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=out, stderr=err).returncode
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on the PATH") from None
+    text = log.read_text(errors="replace")
+    said = errors(text) + errors(messages.read_text(errors="replace"))
+    if said:
+        raise CharacteriseError(f"ngspice reported an error in {folder / 'deck.sp'}: {said[0]}")
+    if code != 0:
+        raise CharacteriseError(f"ngspice exited with code {code} on {folder / 'deck.sp'}")
+    return text
+
+
+# Assemble the tables
+
+def results(deck, text):
+    """The cell's tables, capacitances, constraints and leakage, in Liberty's units."""
+    cell, corner, settings, vdd = deck.cell, deck.corner, deck.settings, deck.corner.vdd
+    names = [name for name in deck.expected if not name.startswith("@")]
+    values = read_values(text, names)
+    found = {"measurements": len(values)}
+    if cell.physical_only:
+        found["leakage"] = {"states": [], "cell": round(_leakage(values["kdc"], vdd), 6) + 0.0}  # no negative zero
+        return found
+    found["pins"], found["timing"] = _timing(deck, values), []
+    tables = _tables(deck, values)
+    for number, arc in enumerate(deck.arcs):
+        entry = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
+        for level, edge in ((1, "rise"), (0, "fall")):
+            if (number, level) in tables:
+                delay, transition, energy, states = tables[number, level]
+                entry |= {f"cell_{edge}": delay, f"{edge}_transition": transition, f"{edge}_power": energy, f"{edge}_slowest": states}
+        found["timing"].append(entry)
+    found["leakage"] = _leakages(deck, values)
+    if deck.searches:
+        trials = read_searches(text, len(deck.searches), settings.steps)
+        found["constraints"] = _constraints(deck, trials)
+        found["measurements"] += sum(len(steps) for steps in trials.values())
+    return found
+
+
+def _leakage(amperes, vdd):
+    return -amperes * vdd * 1e12
+
+
+def _timing(deck, values):
+    """Input capacitances, from the charge each source gives its pin over an edge (the light load's run)."""
+    cell, vdd, charges = deck.cell, deck.corner.vdd, {}
+    for number, edge in enumerate(deck.edges[0]):
+        stem = f"m0_{number}_"
+        if stem + "c" in values:
+            charge = -(values[stem + "c"] - values[stem + "j"] * (edge.end - READ_EARLY - edge.start))
+            charges.setdefault((edge.pin, edge.level), []).append(abs(charge) / vdd)
+    pins = {}
+    for pin in cell.inputs:
+        if (pin, 1) not in charges or (pin, 0) not in charges:
+            raise CharacteriseError(f"{cell.name}: no edge of {pin} in both directions was measured for its capacitance")
+        rise, fall = mean(charges[pin, 1]) * 1e12, mean(charges[pin, 0]) * 1e12
+        pins[pin] = {"direction": "input", "rise_capacitance": round(rise, 7), "fall_capacitance": round(fall, 7),
+                     "capacitance": round((rise + fall) / 2, 7)}
+    for pin, function in cell.outputs.items():
+        pins[pin] = {"direction": "output", "function": function, "max_capacitance": deck.settings.loads[-1] * 1e12}
+    return pins
+
+
+def _tables(deck, values):
+    """{(arc, output level): (delay, transition, energy, slowest states)}: delays and slews of the slowest side state, mean energy."""
+    settings, vdd = deck.settings, deck.corner.vdd
+    gathered = {}
+    for row, load in enumerate(settings.loads):
+        for number, edge in enumerate(deck.edges[row]):
+            if not edge.measured:
+                continue
+            stem, measured = f"m{row}_{number}_", edge.measured
+            level = measured["output_level"]
+            end = values[stem + "v"]
+            if abs(end - level * vdd) > settings.end_level * vdd:
+                raise CharacteriseError(f"{deck.cell.name}: {measured['output']} ends at {end:.4g} V, not at its rail, after {edge.pin} "
+                                        f"{'rise' if edge.level else 'fall'} from {measured['state']} at load {load * 1e12:g} pF")
+            energy = -vdd * (values[stem + "e"] - values[stem + "i"] * (edge.end - READ_EARLY - edge.start)) - (load * vdd ** 2 if level else 0)
+            key = (measured["arc"], level, measured["row"], row)
+            gathered.setdefault(key, {})[measured["state"] + f" {edge.pin}={1 - edge.level}"] = (values[stem + "d"], values[stem + "s"], energy)
+    tables = {}
+    for (arc, level, slew_row, load_row), states in gathered.items():
+        delay, transition, energy, names = tables.setdefault((arc, level), tuple(
+            [[None] * len(settings.loads) for _ in settings.slews] for _ in range(4)))
+        state, worst = slowest({state: values[0] for state, values in states.items()})
+        delay[slew_row][load_row] = round(worst * 1e9, 6)
+        transition[slew_row][load_row] = round(max(values[1] for values in states.values()) * 1e9, 6)
+        energy[slew_row][load_row] = round(mean(values[2] for values in states.values()) * 1e12, 9)
+        names[slew_row][load_row] = state
+    for key, parts in tables.items():
+        if any(entry is None for part in parts for row in part for entry in row):
+            raise CharacteriseError(f"{deck.cell.name}: a table of arc {key} has an empty entry")
+    return tables
+
+
+def _leakages(deck, values):
+    cell, vdd = deck.cell, deck.corner.vdd
+    states = []
+    state_pin = next((pin for pin, function in cell.outputs.items() if function == "IQ"), None)
+    for number, (state, _) in enumerate(deck.reads):
+        words = [("" if state[pin] else "!") + pin for pin in cell.inputs]
+        if "IQ" in state:
+            words.append(("" if state["IQ"] else "!") + state_pin)
+        amperes = sum(value for name, value in values.items() if name.startswith(f"l{number}_"))
+        states.append({"when": "&".join(words), "value": round(_leakage(amperes, vdd), 4)})
+    return {"states": states, "cell": round(mean(state["value"] for state in states), 4)}
+
+
+def _constraints(deck, trials):
+    settings, storage = deck.settings, deck.model.storage
+    limits = {}
+    for search in deck.searches:
+        race = search.race
+        try:
+            limit = bisect(Replay(trials[search.index], search.passing - search.failing), search.failing, search.passing, settings.steps)
+        except Undecided as error:
+            raise CharacteriseError(f"{deck.cell.name}: the {race.kind} search of {race.pin} ({'rise' if race.edge else 'fall'}) from "
+                                    f"{_state(race.before)} at slews {_slews(search.slews)}: {error}") from None
+        limits.setdefault((race.kind, race.pin, race.edge, tuple(search.slews.items())), []).append((limit, _state(race.before)))
+    slews = settings.constraint_slews
+    entries = []
+    kinds = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"), ("removal", "removal_rising"))
+    clears = plan.clears_of(deck.model)
+    pins = [*storage.data, *clears]
+    for pin in pins:
+        for kind, timing_type in kinds:
+            entry = {"pin": pin, "related_pin": storage.clocked_on, "timing_type": timing_type}
+            for level, edge in ((1, "rise"), (0, "fall")):
+                cells = [[limits.get((kind, pin, level, ((pin, data), (storage.clocked_on, clock)))) for clock in slews] for data in slews]
+                if all(cell for row in cells for cell in row):
+                    entry[f"{edge}_constraint"] = [[round(max(value for value, _ in cell) * 1e9, 6) for cell in row] for row in cells]
+                    entry[f"{edge}_races"] = sorted({state for row in cells for cell in row for _, state in cell})
+            if len(entry) > 3:
+                entries.append(entry)
+    for pin in [storage.clocked_on, *clears]:
+        entry = {"pin": pin, "related_pin": pin, "timing_type": "min_pulse_width"}
+        for kind, edge in (("high", "rise"), ("low", "fall")):
+            first = 1 if kind == "high" else 0
+            cells = [limits.get((kind, pin, first, ((pin, slew),))) for slew in slews]
+            if all(cells):
+                entry[f"{edge}_constraint"] = [round(max(value for value, _ in cell) * 1e9, 6) for cell in cells]
+        if len(entry) > 3:
+            entries.append(entry)
+    return entries
+
+
+def _state(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def _slews(slews):
+    return ", ".join(f"{pin} {slew * 1e9:g} ns" for pin, slew in slews.items())
+
+
+def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
+    """Build, run and read one cell at one corner; the dictionary that its JSON holds."""
+    deck = Deck(cell, corner, Path(netlist), settings)
+    text = simulate(Path(folder), deck.build())
+    found = results(deck, text)
+    return {
+        "cell": cell.name,
+        "corner": dataclasses.asdict(corner),
+        "netlist": _shown(netlist),
+        "area": area,
+        "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "pW", "voltage": "V"},
+        "thresholds": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
+        "driver": {"waveform": "straight ramp", "ramp_per_slew": round(plan.RAMP_PER_SLEW, 6)},
+        "index": {"slew": [round(slew * 1e9, 6) for slew in settings.slews], "load": [round(load * 1e12, 6) for load in settings.loads],
+                  "constraint_slew": [round(slew * 1e9, 6) for slew in settings.constraint_slews]},
+        "search": {"load": round(settings.loads[0] * 1e12, 6), "window": round(settings.at("window", corner) * 1e9, 6), "steps": settings.steps,
+                   "settled_pct": settings.settled * 100},
+        "ff": ({"state": ["IQ", "IQN"], "clocked_on": cell.storage.clocked_on, "next_state": cell.storage.next_state,
+                "clear": cell.storage.clear} if cell.storage else None),
+        **found,
+    }
+
+
+def _shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# Run from the command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kotile.characterise", description=__doc__.split("\n")[0])
+    parser.add_argument("--corner", default="all", help="a corner of signoff/kotile.limits.toml, or all")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), help="cells of the cell table")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
+    parser.add_argument("--out", default="build/char", help="folder for the JSON files and run folders")
+    parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
+    parser.add_argument("--lef", default="lef", help="folder of the LEF views, for the cell areas")
+    args = parser.parse_args(argv)
+    try:
+        known = corners()
+        chosen = known if args.corner == "all" else [corner for corner in known if corner.name == args.corner]
+        if not chosen:
+            raise CharacteriseError(f"no corner {args.corner} in {LIMITS}; there are {', '.join(corner.name for corner in known)}")
+        unknown = [name for name in args.cells if name not in CELLS]
+        if unknown:
+            raise CharacteriseError(f"no cell {unknown[0]} in the cell table")
+        if args.jobs < 1:
+            raise CharacteriseError("--jobs takes 1 or more")
+        work = [(CELLS[name], corner) for corner in chosen for name in args.cells]
+        for cell, _ in work:
+            subcircuit_ports(Path(args.extracted, f"{cell.name}.spice"), cell.name)
+        areas = {cell.name: lef_area(Path(args.lef, f"{cell.name}.lef")) for cell, _ in work}
+    except CharacteriseError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    # The largest decks go first, so that the pool ends together.
+    work.sort(key=lambda pair: -_weight(pair[0]))
+    began, failed = time.monotonic(), []
+
+    def one(pair):
+        cell, corner = pair
+        start = time.monotonic()
+        found = characterise(cell, corner, Path(args.extracted, f"{cell.name}.spice"), out / "run" / corner.name / cell.name,
+                             area=areas[cell.name])
+        path = out / corner.name / f"{cell.name}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(found, indent=1) + "\n")
+        return found["measurements"], time.monotonic() - start
+
+    print(f"characterise: {len(work)} runs on {args.jobs} processes")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {pool.submit(one, pair): pair for pair in work}
+        for future in concurrent.futures.as_completed(futures):
+            cell, corner = futures[future]
+            try:
+                count, seconds = future.result()
+                print(f"characterise: {cell.name} {corner.name}: {count} measurements in {seconds:.0f} s", flush=True)
+            except (CharacteriseError, plan.PlanError, ExpressionError) as error:
+                failed.append(cell.name)
+                print(f"characterise: error: {cell.name} {corner.name}: {error}", file=sys.stderr, flush=True)
+    print(f"characterise: {len(work) - len(failed)} of {len(work)} runs in {time.monotonic() - began:.0f} s")
+    return 1 if failed else 0
+
+
+def _weight(cell):
+    return len(cell.inputs) * (4 if cell.storage else 1)

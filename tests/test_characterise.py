@@ -1,0 +1,256 @@
+"""Characteriser and Liberty writer tests.
+
+The inverter cross-check characterises the kit's sg13g2_inv_1 with the same
+code as the Kotile cells, and holds one delay point against a hand
+calculation and against the kit's own Liberty table.
+"""
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from kotile.characterise import run
+from kotile.characterise.cells import CELLS, Cell
+from kotile.characterise.tables import Replay, Undecided, bisect, slowest
+from kotile.views import liberty
+
+ROOT = Path(__file__).resolve().parents[1]
+INVERTER = Cell(name="sg13g2_inv_1", ports=("Y", "A", "VDD", "VSS"), inputs=("A",), outputs={"Y": "!A"},
+                leakage=({"A": 0}, {"A": 1}))
+POINT = {"slew": 0.1, "load": 0.01}  # ns, pF
+# The inverter's own drain junctions, gate-drain overlap (twice, for the Miller effect) and output wire, for
+# an NMOS of 0.74 um and a PMOS of 1.12 um at about 1.4 fF per um of width, taken as one figure.
+INTRINSIC_PF = 0.0025
+HAND_FACTOR = 1.5  # under 2, so that a delay off by a factor of 2 fails
+
+
+def typical():
+    corner = next((corner for corner in run.corners(ROOT) if corner.process == "tt"), None)
+    assert corner, "signoff/kotile.limits.toml has no typical corner"
+    return corner
+
+
+# Cross-check the kit's inverter
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    netlist = ROOT / "build/extracted/sg13g2_inv_1.spice"
+    if not netlist.exists():
+        print("extracting sg13g2_inv_1 with signoff")
+        done = subprocess.run(["signoff", "extract", "signoff/kotile.toml", "sg13g2_inv_1"], cwd=ROOT, capture_output=True, text=True)
+        assert done.returncode == 0, f"signoff extract failed: {done.stdout[-500:]}{done.stderr[-500:]}"
+    assert netlist.exists(), "signoff extract wrote no build/extracted/sg13g2_inv_1.spice"
+    print("characterising sg13g2_inv_1 at the typical corner")
+    found = run.characterise(INVERTER, typical(), netlist, tmp_path_factory.mktemp("inverter"), area=1.0)
+    arc = found["timing"][0]
+    index = found["index"]
+    at = (index["slew"].index(POINT["slew"]), index["load"].index(POINT["load"]))
+    return {edge: arc[f"cell_{edge}"][at[0]][at[1]] for edge in ("rise", "fall")}
+
+
+def on_currents(folder):
+    """Drain currents of the inverter's NMOS and PMOS, fully on, at the typical corner (A)."""
+    corner = typical()
+    deck = "\n".join(["* on-current", *run.header(corner),
+                      "xn dn on 0 0 sg13_lv_nmos w=0.74u l=0.13u", "xp dp off vdd vdd sg13_lv_pmos w=1.12u l=0.13u",
+                      f"vvdd vdd 0 {corner.vdd}", f"vdn dn 0 {corner.vdd}", f"von on 0 {corner.vdd}", "vdp dp 0 0", "voff off 0 0",
+                      ".control", "op", "let kn = -i(vdn)", "let kp = i(vdp)", "print kn kp", "quit", ".endc", ".end", ""])
+    text = run.simulate(folder, deck)
+    values = run.read_values(text, ["kn", "kp"])
+    return values["kn"], values["kp"]
+
+
+def test_inverter_against_hand_calculation(inverter, tmp_path):
+    vdd = typical().vdd
+    nmos, pmos = on_currents(tmp_path)
+    print(f"on-currents: NMOS {nmos * 1e6:.0f} uA, PMOS {pmos * 1e6:.0f} uA")
+    load = (POINT["load"] + INTRINSIC_PF) * 1e-12
+    ramp = POINT["slew"] * 1e-9 / 0.6
+    for edge, current in (("fall", nmos), ("rise", pmos)):
+        resistance = 0.75 * vdd / current  # the mean of V/I as the output swings from the rail to half way
+        # The input ramp adds about a quarter of its length: the device's drive grows over its second half.
+        hand = 0.69 * resistance * load + ramp / 4
+        measured = inverter[edge] * 1e-9
+        print(f"cell_{edge}: characterised {measured * 1e12:.1f} ps, by hand {hand * 1e12:.1f} ps (R = {resistance:.0f} ohm)")
+        assert 1 / HAND_FACTOR < measured / hand < HAND_FACTOR
+
+
+def kit_table(kind):
+    """The kit's sg13g2_inv_1 table of kind, as an interpolator over (slew, load)."""
+    from scipy.interpolate import RegularGridInterpolator
+    path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib")
+    text = path.read_text()
+    start = text.index("cell (sg13g2_inv_1)")
+    depth, end = 0, None
+    for at in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            end = at + 1
+            break
+    cell = parse_liberty("library (kit) {\n" + text[start:end] + "\n}").get_groups("cell")[0]
+    timing = next(pin for pin in cell.get_groups("pin") if pin.args[0] == "Y").get_groups("timing")[0]
+    table = timing.get_groups(kind)[0]
+    return RegularGridInterpolator((table.get_array("index_1")[0], table.get_array("index_2")[0]), table.get_array("values"))
+
+
+def test_inverter_against_kit_liberty(inverter):
+    kit = {edge: float(kit_table(f"cell_{edge}")([POINT["slew"], POINT["load"]])[0]) for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        print(f"cell_{edge}: characterised {inverter[edge] * 1e3:.1f} ps, kit {kit[edge] * 1e3:.1f} ps")
+        assert abs(inverter[edge] / kit[edge] - 1) < 0.25
+    assert (inverter["rise"] > inverter["fall"]) == (kit["rise"] > kit["fall"]), "rise and fall are swapped against the kit"
+
+
+# Check the pure rules
+
+def test_slowest_picks_larger_in_either_order():
+    assert slowest({"A=0": 1.0e-10, "A=1": 2.0e-10}) == ("A=1", 2.0e-10)
+    assert slowest({"A=1": 2.0e-10, "A=0": 1.0e-10}) == ("A=1", 2.0e-10)
+    assert slowest({"B=0": 3.0e-10, "B=1": 2.0e-10}) == ("B=0", 3.0e-10)
+    assert slowest({"B=1": 2.0e-10, "B=0": 3.0e-10}) == ("B=0", 3.0e-10)
+
+
+@pytest.mark.parametrize("past", [+1e-6, -1e-6])
+def test_bisection_just_past_a_grid_point(past):
+    failing, passing, steps = -1.0, 1.0, 6
+    resolution = (passing - failing) / 2 ** steps
+    limit = failing + 37 * resolution + past  # just above or just below a point that the search tries
+    found = bisect(lambda value: value >= limit, failing, passing, steps)
+    print(f"limit {limit:.6f}: found {found:.6f}")
+    assert found >= limit, "the result lies on the failing side"
+    assert found - resolution < limit, "the result is more than one step past the limit"
+
+
+def test_bisection_outside_its_bracket_is_undecided():
+    with pytest.raises(Undecided, match="no trial passed"):
+        bisect(lambda value: value > 5, -1.0, 1.0, 6)
+    with pytest.raises(Undecided, match="no trial failed"):
+        bisect(lambda value: value > -5, -1.0, 1.0, 6)
+
+
+def test_replay_rejects_another_sequence():
+    trials = [(0.0, False), (0.5, True)]
+    assert bisect(Replay(trials, 2.0), -1.0, 1.0, 2) == 0.5
+    with pytest.raises(Undecided, match="asks for"):
+        bisect(Replay([(0.1, False), (0.5, True)], 2.0), -1.0, 1.0, 2)
+
+
+# Stop on failures
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(run.CharacteriseError, match="missing"):
+        run.characterise(CELLS["cfgdff"], typical(), tmp_path / "cfgdff.spice", tmp_path / "run")
+
+
+def test_missing_netlist_fails_on_the_command_line(tmp_path, capsys):
+    assert run.main(["--corner", "all", "--cells", "cfgdff", "--extracted", str(tmp_path), "--out", str(tmp_path / "char")]) == 1
+    said = capsys.readouterr().err
+    print(said)
+    assert said.startswith("characterise: error:") and "missing" in said
+
+
+def test_garbled_or_missing_measurement_fails():
+    with pytest.raises(run.CharacteriseError, match="no number"):
+        run.read_values("m0_1_d             =  1.2e-1x targ= 1e-9\n", ["m0_1_d"])
+    with pytest.raises(run.CharacteriseError, match="printed no m0_1_s"):
+        run.read_values("m0_1_d             =  1.2e-10\n", ["m0_1_d", "m0_1_s"])
+    with pytest.raises(run.CharacteriseError, match="twice"):
+        run.read_values("m0_1_d = 1e-10\nm0_1_d = 2e-10\n", ["m0_1_d"])
+    with pytest.raises(run.CharacteriseError, match="cannot read"):
+        run.read_searches("@search 0 1.5E-10 maybe\n", 1, 1)
+    with pytest.raises(run.CharacteriseError, match="printed 1 of its 2 steps"):
+        run.read_searches("@search 0 1.5E-10 1\n", 1, 2)
+
+
+def test_ngspice_error_line_fails(tmp_path):
+    assert run.errors("Error: unknown subckt: x1 a b nokit_cell\n")
+    deck = "* error line\nx1 a 0 nokit_cell\nr1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(run.CharacteriseError, match="error"):
+        run.simulate(tmp_path, deck)
+    print((tmp_path / "ngspice.log").read_text()[-300:])
+
+
+# Write Liberty
+
+def small_results():
+    """Hand-written results of one gate, one flip-flop and one tie, in the characteriser's schema."""
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "vdd": 1.2, "temp": 25.0}
+    common = {
+        "corner": corner, "units": {"time": "ns", "capacitance": "pF", "energy": "pJ", "leakage": "pW", "voltage": "V"},
+        "thresholds": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
+        "driver": {"waveform": "straight ramp", "ramp_per_slew": 1.666667},
+        "index": {"slew": [0.02, 0.4], "load": [0.001, 0.06], "constraint_slew": [0.02, 0.4]},
+        "search": {"load": 0.001, "window": 1.0, "steps": 6, "settled_pct": 10.0},
+    }
+    table = [[0.05, 0.2], [0.1, 0.3]]
+    gate = common | {
+        "cell": "nand", "area": 2.0, "ff": None, "netlist": "nand.spice",
+        "pins": {"A": {"direction": "input", "rise_capacitance": 0.002, "fall_capacitance": 0.0022, "capacitance": 0.0021},
+                 "Y": {"direction": "output", "function": "!A", "max_capacitance": 0.06}},
+        "timing": [{"pin": "Y", "related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+                    "cell_rise": table, "rise_transition": table, "rise_power": table,
+                    "cell_fall": table, "fall_transition": table, "fall_power": table}],
+        "leakage": {"states": [{"when": "!A", "value": 10.0}, {"when": "A", "value": 20.0}], "cell": 15.0},
+    }
+    flop = common | {
+        "cell": "flop", "area": 10.0, "netlist": "flop.spice",
+        "ff": {"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+        "pins": {name: {"direction": "input", "rise_capacitance": 0.002, "fall_capacitance": 0.002, "capacitance": 0.002}
+                 for name in ("D", "CLK", "RESET_B")} | {"Q": {"direction": "output", "function": "IQ", "max_capacitance": 0.06}},
+        "timing": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge", "timing_sense": "non_unate",
+                    "cell_rise": table, "rise_transition": table, "rise_power": table,
+                    "cell_fall": table, "fall_transition": table, "fall_power": table},
+                   {"pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "timing_sense": "positive_unate",
+                    "cell_fall": table, "fall_transition": table, "fall_power": table}],
+        "constraints": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "rise_constraint": table, "fall_constraint": table},
+                        {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "rise_constraint": table, "fall_constraint": table},
+                        {"pin": "RESET_B", "related_pin": "CLK", "timing_type": "recovery_rising", "rise_constraint": table},
+                        {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "rise_constraint": [0.1, 0.2],
+                         "fall_constraint": [0.1, 0.2]}],
+        "leakage": {"states": [{"when": "!D&!CLK&RESET_B&Q", "value": 30.0}], "cell": 30.0},
+    }
+    tie = common | {"cell": "tie", "area": 1.0, "ff": None, "netlist": "tie.spice", "leakage": {"states": [], "cell": 0.0}}
+    return {"flop": flop, "nand": gate, "tie": tie}
+
+
+def test_liberty_writer_output_parses(tmp_path):
+    folder = tmp_path / "typ_1p20V_25C"
+    folder.mkdir()
+    for name, cell in small_results().items():
+        (folder / f"{name}.json").write_text(json.dumps(cell))
+    text = liberty.library("typ_1p20V_25C", liberty.load(folder))
+    assert text.startswith("/* Generated by kotile/views/liberty.py")
+    assert not re.search(r"\b20\d\d-\d\d-\d\d\b", text), "the library holds a date"
+    library = parse_liberty(text)
+    assert library.args == ["kotile_typ_1p20V_25C"]
+    cells = {cell.args[0]: cell for cell in library.get_groups("cell")}
+    assert sorted(cells) == ["flop", "nand", "tie"]
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] == ["delay_3x5", "constraint_2x2", "pulse_2"]
+    assert library.get_groups("operating_conditions")[0]["voltage"] == 1.2
+    flop = cells["flop"]
+    ff = flop.get_groups("ff")[0]
+    assert ff.args == ["IQ", "IQN"] and str(ff["clocked_on"]).strip('"') == "CLK" and str(ff["clear"]).strip('"') == "!RESET_B"
+    pins = {pin.args[0]: pin for pin in flop.get_groups("pin")}
+    kinds = sorted(str(timing["timing_type"]) for timing in pins["Q"].get_groups("timing"))
+    assert kinds == ["clear", "rising_edge"]
+    assert sorted(str(timing["timing_type"]) for timing in pins["D"].get_groups("timing")) == ["hold_rising", "setup_rising"]
+    assert str(pins["CLK"].get_groups("timing")[0]["timing_type"]) == "min_pulse_width"
+    assert len(pins["Q"].get_groups("internal_power")) == 2
+    values = pins["D"].get_groups("timing")[0].get_groups("rise_constraint")[0].get_array("values")
+    assert np.allclose(values, [[0.05, 0.2], [0.1, 0.3]])
+    assert len(cells["nand"].get_groups("leakage_power")) == 2
+    assert cells["tie"]["cell_leakage_power"] == 0 and not cells["tie"].get_groups("pin")
+    print(f"{len(text.splitlines())} lines, cells {sorted(cells)}")
+
+
+def test_liberty_writer_refuses_mixed_corners(tmp_path):
+    cells = small_results()
+    cells["tie"]["corner"] = dict(cells["tie"]["corner"], name="slow_1p08V_125C")
+    with pytest.raises(liberty.LibertyError, match="characterised at"):
+        liberty.library("typ_1p20V_25C", cells)

@@ -8,7 +8,7 @@ You need two commands:
 
 | Command | What it does |
 |---|---|
-| `make` | builds everything from source into `build/`: the virtual environment, the template, the layouts, the extracted netlists and the LEF views |
+| `make` | builds everything from source into `build/`: the virtual environment, the template, the layouts, the extracted netlists, the characterisation, the LEF, Liberty and Verilog views, and the routed block |
 | `make test` | runs the unit tests (pytest), then `signoff run signoff/kotile.toml`, whole |
 
 `make test` prints the open items of `signoff/pending` at the end. `.ci/run` installs the Debian packages it uses, runs `make` and `make test`, and prints the minutes of each stage.
@@ -84,6 +84,34 @@ Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads
 
 `macros/qa/chain_track.drc` is a KLayout Ruby QA deck: it flags a chain pin off the chain track or off its cell edge, a missing chain pin, and a slice-bus stripe off its track, compared exactly in database units. `make qa` runs it on every built cell; `tests/test_chain_track.py` also runs it on damaged copies.
 
+## Characterisation
+
+`kotile/characterise/` simulates the netlists that `signoff extract` writes (`build/extracted/CELL.spice`) with ngspice and the kit's models, at both corners of the specification. It writes one deck for each cell and corner from Jinja2 templates, and runs it as one ngspice process with one thread; the processes are spread over the cores by count (`--jobs`, all cores by default). The results go to `build/char/CORNER/CELL.json`, and `kotile/views/liberty.py` writes them as `build/lib/kotile_CORNER.lib`.
+
+| Item | How it is taken |
+|---|---|
+| Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
+| Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each value is the slowest side state that makes the arc sensitive |
+| Setup, hold, recovery, removal | 2 x 2 tables (0.02 and 0.4 ns on the constrained pin and on `CLK`), by bisection on the data edge; a select pin is searched for both levels it stores |
+| Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels |
+| Pin capacitance | charge over swing of a rising and a falling ramp |
+| Leakage | three states and their mean |
+| Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
+
+`kotile/views/verilog.py` copies each model in `cells/` to `build/verilog/` with a `specify` block: path delays at the table point nearest to 0.1 ns and 0.01 pF, and the largest setup, hold, recovery, removal and pulse width of the typical Liberty. `make views-commit` copies `build/lib/` and `build/verilog/` to the committed `lib/` and `verilog/`, which `signoff` reads and its `rebuilt` check compares with the ones just built.
+
+The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners takes about 19 core-minutes (457 s on 8 cores; `cfgbit` alone takes about 7.5 minutes a corner, 300 s of it in its 114 constraint searches). That is already past the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates, and `cfgbit`'s constraints need fewer searches. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
+
+## Routed block
+
+`make block` runs OpenROAD-flow-scripts on the kit's `ihp-sg13g2` platform with `flow/config.mk`: a structural top (`flow/kotile_block.v`) that uses every Kotile row cell drawn so far, chained `cfgbit`s among them, beside kit cells, with Kotile's LEF, Liberty and GDS from `build/`. The results land in `build/block/`, and `signoff`'s `routed` check runs the kit's DRC and LVS on its GDS.
+
+| Rule | How the block keeps it |
+|---|---|
+| Ties within the kit's distance | `flow/tapcell.tcl` places `slice_tap` columns at the tie distance that `build/template.json` holds (LU.a and LU.b, 20 um) |
+| No kit cell flush against Kotile edge metal (DR-7) | every Kotile cell, `slice_tap` included, gets one site of placement padding on each side (`flow/padding.tcl`) |
+| No decap cell beside a Kotile pin (DR-7) | `FILL_CELLS` holds the kit's fill cells only |
+
 ## Budget
 
 CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10 % margin and counts the stages that run on one core: the whole run holds at most 54 wall-minutes on 2 cores, which is at most 96 core-minutes with at most 6 of them on one core. The architecture's table adds up to 119 core-minutes; the project's budget keeps every check and corner (second review of the plan, SR-3, and its review, RC-4 and RC-5):
@@ -108,8 +136,9 @@ CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10
 |---|---|
 | `macros/` | the drawing library `kotile.rb`, one Ruby macro per leaf cell, and `qa/chain_track.drc` |
 | `cells/` | schematics (`CELL.spice`, transistor netlists written directly) and Verilog models (`CELL.v`) |
-| `kotile/` | Python: `template.py`, `views/lef.py` |
+| `kotile/` | Python: `template.py`, `characterise/`, `views/lef.py`, `views/liberty.py`, `views/verilog.py` |
+| `flow/` | the OpenROAD block: top, SDC, `config.mk`, the tapcell and padding scripts, `block.mk` |
 | `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
-| `lef/` | committed LEF views; `make views-commit` refreshes them from `build/lef/`, and `signoff`'s `rebuilt` check compares the two |
+| `lef/`, `lib/`, `verilog/` | committed views; `make views-commit` refreshes them from `build/`, and `signoff`'s `rebuilt` check compares the two |
 | `doc/` | `design_review.rst`, the design-review table |
 | `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-bug patches that `signoff`'s `faults` check applies to a copy |
