@@ -77,7 +77,7 @@ def test_inverter_against_hand_calculation(inverter, tmp_path):
         # The input ramp adds about a quarter of its length: the device's drive grows over its second half.
         hand = 0.69 * resistance * load + ramp / 4
         measured = inverter[edge] * 1e-9
-        print(f"cell_{edge}: characterised {measured * 1e12:.1f} ps, by hand {hand * 1e12:.1f} ps (R = {resistance:.0f} ohm)")
+        print(f"cell_{edge}: characterised {measured * 1e12:.1f} ps, hand calculation {hand * 1e12:.1f} ps (R = {resistance:.0f} ohm)")
         assert 1 / HAND_FACTOR < measured / hand < HAND_FACTOR
 
 

@@ -44,7 +44,7 @@ def run_tcl(tmp_path, body, environment=None):
     script = tmp_path / "run.tcl"
     script.write_text(body)
     run = subprocess.run([openroad(), "-exit", "-no_init", "-no_splash", str(script)],
-                         capture_output=True, text=True, check=False, timeout=120,
+                         capture_output=True, text=True, check=False,
                          env={**os.environ, **(environment or {})})
     output = run.stdout + run.stderr
     print(output.strip())

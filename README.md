@@ -111,6 +111,9 @@ The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both c
 | Ties within the kit's distance | `flow/tapcell.tcl` places `slice_tap` columns at the tie distance that `build/template.json` holds (LU.a and LU.b, 20 um) |
 | No kit cell flush against Kotile edge metal (DR-7) | every Kotile cell, `slice_tap` included, gets one site of placement padding on each side (`flow/padding.tcl`) |
 | No decap cell beside a Kotile pin (DR-7) | `FILL_CELLS` holds the kit's fill cells only |
+| No power-grid via beside Kotile metal | `flow/grid_vias.tcl` removes the platform's via stacks where they meet a Kotile cell or its padding |
+
+The last rule stands in for a fix in the cells: the `CLK` and `RESET_B` bus tracks at y = 0.42 and 3.36 um bring a bus drop's Metal2 and the stripes' Metal3 within 0.13 to 0.18 um of a rail via stack's landings, so no via stack fits on a rail over a Kotile cell. `brief:bus_tracks` holds it open; the tracks must move inward before the tiler draws via stacks over the tie columns.
 
 ## Budget
 
