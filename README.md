@@ -133,6 +133,11 @@ CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10
 
 `.ci/run` prints the minutes of each stage; `brief:budget` stays open until every stage is built and the measured run is within the budget.
 
+| `.ci/run` at commit 806fd96, clean clone | set-up | layout | characterise | views | block | test | total |
+|---|---|---|---|---|---|---|---|
+| 8 cores | 0.1 | 1.4 | 8.6 | 0.0 | 2.3 | 4.5 | 16 min |
+| 2 cores (`taskset -c 0,1`) | 0.0 | 1.3 | 11.1 | 0.0 | 2.9 | 7.9 | 23 min |
+
 ## Repository
 
 | Folder | Holds |
