@@ -51,7 +51,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # Land vias inside Kotile's Metal3 pins
 # The slice-bus stripes are 0.20 um wide at 0.22 um spacing, so a via whose
-# enclosure bulges out of its stripe breaks M3.b; inside the pin, pin access
-# also drops from minutes to seconds a cell.
+# enclosure bulges out of its stripe breaks M3.b.
 export VIA_IN_PIN_MIN_LAYER = Metal3
 export VIA_IN_PIN_MAX_LAYER = Metal3

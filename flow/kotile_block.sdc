@@ -1,8 +1,8 @@
 # Kotile routed block: timing constraints
 #
 # The period is eight times the 1.25 ns (800 MHz) that the chain must shift
-# at the slow corner (design review, DR-10), so the slow corner meets it
-# with the kit gates and the port delays in the same cycle.
+# at every corner (design review, DR-10). The block loads the typical Liberty
+# only, so its timing reports cover the typical corner alone.
 
 set clk_period 10.0
 

@@ -8,14 +8,29 @@
 
 namespace eval ::kotile {}
 
-# List the Kotile masters with side metal
-proc ::kotile::side_metal_masters {} {
-  if {![info exists ::env(KOTILE_CELLS)] || [llength $::env(KOTILE_CELLS)] == 0} {
+# List the Kotile cell names
+proc ::kotile::cell_names {} {
+  if {![info exists ::env(KOTILE_CELLS)]} {
     error "padding: KOTILE_CELLS is not set; flow/config.mk lists Kotile's cells"
   }
+  if {[catch {llength $::env(KOTILE_CELLS)} count]} {
+    error "padding: KOTILE_CELLS is not a list of cell names: $count"
+  }
+  if {$count == 0} {
+    error "padding: KOTILE_CELLS is not set; flow/config.mk lists Kotile's cells"
+  }
+  return $::env(KOTILE_CELLS)
+}
+
+# List the Kotile masters with side metal
+#
+# Metal counts as side metal when it comes closer to a side than half its
+# layer's minimum spacing: a flush neighbour that keeps the other half, as the
+# kit cells do, then meets the rule, and one that does not is the DR-7 fault.
+proc ::kotile::side_metal_masters {} {
   set db [ord::get_db]
   set masters {}
-  foreach name $::env(KOTILE_CELLS) {
+  foreach name [::kotile::cell_names] {
     set master [$db findMaster $name]
     if {$master eq "NULL"} {
       error "padding: no LEF master $name; ADDITIONAL_LEFS must hold Kotile's LEF"
@@ -23,19 +38,25 @@ proc ::kotile::side_metal_masters {} {
     set width [$master getWidth]
     set boxes [$master getObstructions]
     foreach mterm [$master getMTerms] {
-      # Rails meet the kit's rails at every side, so only signal metal counts
-      if {[$mterm getSigType] in {POWER GROUND}} {
-        continue
-      }
+      set supply [expr {[$mterm getSigType] in {POWER GROUND}}]
       foreach mpin [$mterm getMPins] {
-        lappend boxes {*}[$mpin getGeometry]
+        foreach box [$mpin getGeometry] {
+          # Skip rails; they meet the kit's rails at every side
+          if {$supply && [$box xMin] <= 0 && [$box xMax] >= $width} {
+            continue
+          }
+          lappend boxes $box
+        }
       }
     }
     foreach box $boxes {
-      if {[$box getTechLayer] eq "NULL"} {
+      set layer [$box getTechLayer]
+      if {$layer eq "NULL"} {
         continue
       }
-      if {[$box xMin] <= 0 || [$box xMax] >= $width} {
+      set margin [expr {[$layer getSpacing] / 2.0}]
+      set clearance [expr {min([$box xMin], $width - [$box xMax])}]
+      if {$clearance <= 0 || $clearance < $margin} {
         lappend masters $name
         break
       }
@@ -56,31 +77,67 @@ proc ::kotile::pad_side_metal {} {
 }
 
 # Check the padding after placement
+#
+# Cells are compared when their vertical spans overlap, not when their bottom
+# edges are equal, and each padded cell against every cell in its row band, so
+# a cell off the row grid or one hidden behind an overlapping cell is not
+# missed.
 proc ::kotile::check_padding {} {
   set padded [::kotile::side_metal_masters]
   set block [ord::get_db_block]
-  set site_width [[[lindex [$block getRows] 0] getSite] getWidth]
-  set rows [dict create]
+  if {$block eq "NULL"} {
+    error "padding: no block is loaded"
+  }
+  set rows [$block getRows]
+  if {[llength $rows] == 0} {
+    error "padding: the block has no rows"
+  }
+  set site [[lindex $rows 0] getSite]
+  set site_width [$site getWidth]
+  set row_height [$site getHeight]
+  set origin [tcl::mathfunc::min {*}[lmap row $rows {[$row getBBox] yMin}]]
+
+  # Sort the cells into row bands
+  set bands [dict create]
   foreach inst [$block getInsts] {
     set box [$inst getBBox]
-    dict lappend rows [$box yMin] [list [$box xMin] [$box xMax] [[$inst getMaster] getName] [$inst getName]]
+    set cell [list [$box xMin] [$box yMin] [$box xMax] [$box yMax] \
+      [[$inst getMaster] getName] [$inst getName]]
+    set first [expr {([$box yMin] - $origin) / $row_height}]
+    set last [expr {([$box yMax] - 1 - $origin) / $row_height}]
+    for {set band $first} {$band <= $last} {incr band} {
+      dict lappend bands $band $cell
+    }
   }
-  set faults {}
-  dict for {y cells} $rows {
-    set cells [lsort -integer -index 0 $cells]
-    for {set index 1} {$index < [llength $cells]} {incr index} {
-      lassign [lindex $cells [expr {$index - 1}]] left_x0 left_x1 left_master left_name
-      lassign [lindex $cells $index] right_x0 right_x1 right_master right_name
-      if {$left_master ni $padded && $right_master ni $padded} {
+
+  # Compare each padded cell with its band
+  set faults [dict create]
+  dict for {band cells} $bands {
+    foreach cell $cells {
+      lassign $cell x0 y0 x1 y1 master name
+      if {$master ni $padded} {
         continue
       }
-      if {$right_x0 - $left_x1 < $site_width} {
-        lappend faults "$left_name ($left_master) and $right_name ($right_master)"
+      foreach other $cells {
+        lassign $other other_x0 other_y0 other_x1 other_y1 other_master other_name
+        if {$other_name eq $name || $other_y0 >= $y1 || $other_y1 <= $y0} {
+          continue
+        }
+        if {max($other_x0 - $x1, $x0 - $other_x1) >= $site_width} {
+          continue
+        }
+        if {$other_x0 < $x0 || ($other_x0 == $x0 && [string compare $other_name $name] < 0)} {
+          set pair "$other_name ($other_master) and $name ($master)"
+        } else {
+          set pair "$name ($master) and $other_name ($other_master)"
+        }
+        dict set faults $pair 1
       }
     }
   }
-  if {[llength $faults] > 0} {
-    error "padding: [llength $faults] pairs closer than one site: [join $faults {; }]"
+  if {[dict size $faults] > 0} {
+    set pairs [lsort [dict keys $faults]]
+    error "padding: [llength $pairs] pairs closer than one site: [join $pairs {; }]"
   }
   puts "padding: every padded cell keeps one site from its neighbours"
 }

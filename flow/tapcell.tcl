@@ -1,19 +1,7 @@
-# Kotile tapcell: slice_tap columns at the kit's tie spacing
-#
-# Given to ORFS as TAPCELL_TCL; it replaces the platform's tapcell.tcl. Kotile
-# cells carry no well ties, so slice_tap ties every row (design review, DR-7).
-# The kit allows tie.distance (build/template.json, the least of LU.a and LU.b)
-# from any transistor to a tie. Taps stand every 2 x distance less the tap's
-# width along a row, so no transistor is farther than the distance from one.
-#
-# OpenROAD's tapcell puts a tap every 2 x -distance along a row (rounded down
-# to whole taps) and staggers neighbouring rows by -distance, so -distance is
-# half the pitch; two rows that share an NWell hold a tie every -distance, and
-# the top and bottom rows take one every -distance on their own.
-#
-# With ::kotile::procedures_only set before sourcing, the script only defines
-# its procedures (the unit tests use that).
+# Kotile tap columns
 
+# Tie every row with slice_tap, since Kotile cells carry no well ties
+# (Kotile architecture, Cells)
 namespace eval ::kotile {
   variable tap_master slice_tap
 }
@@ -43,6 +31,10 @@ proc ::kotile::tie_distance {template} {
 }
 
 # Derive the column pitch from the tie distance
+#
+# The kit allows tie.distance (the least of LU.a and LU.b) from any
+# transistor to a tie. Taps stand every 2 x distance less the tap's width
+# along a row, so no transistor is farther than the distance from one.
 proc ::kotile::column_pitch {template tap_width} {
   set pitch [expr {2.0 * [::kotile::tie_distance $template] - $tap_width}]
   if {$pitch < 2.0 * $tap_width} {
@@ -52,6 +44,11 @@ proc ::kotile::column_pitch {template tap_width} {
 }
 
 # Derive tapcell's -distance from the column pitch
+#
+# OpenROAD's tapcell puts a tap every 2 x -distance along a row (rounded down
+# to whole taps) and staggers neighbouring rows by -distance, so -distance is
+# half the pitch; two rows that share an NWell hold a tie every -distance,
+# and the top and bottom rows take one every -distance on their own.
 proc ::kotile::tap_distance {template tap_width} {
   return [expr {[::kotile::column_pitch $template $tap_width] / 2.0}]
 }
@@ -85,6 +82,8 @@ proc ::kotile::place_taps {} {
   puts "tapcell: $count $tap_master placed"
 }
 
+# Place the taps unless ::kotile::procedures_only was set before sourcing;
+# the unit tests set it to try the procedures alone
 if {![info exists ::kotile::procedures_only]} {
   ::kotile::place_taps
 }

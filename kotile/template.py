@@ -1,12 +1,4 @@
-"""Kit template measurement.
-
-Measures the row template that every Kotile cell must match from the kit
-reference cells, rules deck, layer properties and LEF site, and writes it as
-JSON for the KLayout macros and the Python drivers.
-
-    python -m kotile.template --out build/template.json [--kit ihp-sg13g2]
-        [--pdk-root DIR] [--gds FILE] [--rules FILE] [--lyp FILE] [--lef FILE]
-"""
+"""Kit template measurement."""
 
 import argparse
 import json
@@ -303,8 +295,8 @@ def agreed_values(measured, dbu):
 
 
 def side_clearance(layout, layers, prefix, rail_width):
-    """Return the least left and right distance from non-rail Metal1 to the
-    boundary sides of every kit cell, in microns."""
+    """Return each kit cell's left and right distance from its off-rail
+    Metal1 to its boundary sides, and the least of them, in microns."""
     dbu = layout.dbu
     rail_half = int(round(rail_width / dbu)) // 2
     clearances = {}
@@ -319,23 +311,41 @@ def side_clearance(layout, layers, prefix, rail_width):
         for y in (boundary.bottom, boundary.top):
             rails.insert(db.Box(boundary.left - reach, y - rail_half, boundary.right + reach, y + rail_half))
         inside = db.Region(db.Box(boundary.left, boundary.bottom - reach, boundary.right, boundary.top + reach))
-        signal = (layer_region(layout, cell, layers["Metal1"]) - rails) & inside
-        if signal.is_empty():
-            # Cells with rails only (fill, decap) have nothing to measure.
+        off_rail = (layer_region(layout, cell, layers["Metal1"]) - rails) & inside
+        if off_rail.is_empty():
+            # Fill cells hold the rails only. Decap cells are measured: their
+            # VDD and VSS Metal1 reaches off the rails towards the sides.
             clearances[cell.name] = {"left": None, "right": None}
             continue
-        extent = signal.bbox()
+        extent = off_rail.bbox()
         clearances[cell.name] = {
             "left": round((extent.left - boundary.left) * dbu, 3),
             "right": round((boundary.right - extent.right) * dbu, 3),
         }
+    return {"cells": clearances, "least": least_clearance(clearances)}
+
+
+def least_clearance(clearances):
+    """Return the least side clearance as {cell, side, value}; on a tie the
+    first cell by name wins, left before right."""
     least = None
     for name in sorted(clearances):
+        sides = clearances[name]
+        if not isinstance(sides, dict):
+            raise TemplateError("side clearance of %s is not a left and right pair: %r" % (name, sides))
         for side in ("left", "right"):
-            value = clearances[name][side]
-            if value is not None and (least is None or value < least["value"]):
+            if side not in sides:
+                raise TemplateError("side clearance of %s has no %s value" % (name, side))
+            value = sides[side]
+            if value is None:
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
+                raise TemplateError("side clearance of %s %s is not a distance: %r" % (name, side, value))
+            if least is None or value < least["value"]:
                 least = {"cell": name, "side": side, "value": value}
-    return {"cells": clearances, "least": least}
+    if least is None:
+        raise TemplateError("no kit cell has Metal1 besides the rails")
+    return least
 
 
 # ---- project constants ----
@@ -408,8 +418,6 @@ def measure(kit, gds, rules, lyp, lef=None, pdk_root=None):
     # Measure side clearance of all kit cells
     clearance = side_clearance(layout, layers, setup["cell_prefix"], values["rail width"])
     least = clearance["least"]
-    if least is None:
-        raise TemplateError("no kit cell has Metal1 besides the rails")
     log("side clearance: %d cells, least %.3f at the %s side of %s"
         % (len(clearance["cells"]), least["value"], least["side"], least["cell"]))
     abutment = {name: clearance["cells"][name] for name in setup["reference_cells"]}

@@ -19,10 +19,10 @@
 require_relative "kotile"
 
 cell = Kotile::Cell.new("cfgdff", 42)
-s = cell.style
+style = cell.style
 x = ->(column) { cell.x(column) }
-pad = s.pad_y
-link = s.tracks2[:p2]
+pad = style.pad_y
+link = style.metal2_tracks[:p2]
 
 # Keep the edge columns' Activ, vias and Metal3 clear of the sides
 cell.nudge(0, 0.02)
@@ -95,7 +95,7 @@ cell.strap(35)
 
 # Draw the Q NAND: qs, n3
 cell.contact(37, :n, to: :rail)
-cell.contact(37, :p, vias: [link, s.pmos_via])
+cell.contact(37, :p, vias: [link, style.pmos_via])
 cell.gate(38)
 cell.contact(39, :p, to: :rail)
 cell.gate(40)
@@ -123,6 +123,6 @@ cell.net3(1.26, [[x[35], 1.26], [x[38], pad]])
 # Place the pins
 cell.chain_pin("D_N", :left, x[0] + 0.145, drop: [x[0], 1.26])
 cell.chain_pin("Q", :right, x[41] - 0.105)
-cell.edge3("Q", s.return_y, :left, [[x[34], pad], [x[37], s.pmos_via]])
+cell.edge3("Q", style.return_y, :left, [[x[34], pad], [x[37], style.pmos_via]])
 
 cell.write

@@ -16,10 +16,10 @@
 require_relative "kotile"
 
 cell = Kotile::Cell.new("cfgsmux2", 23)
-s = cell.style
+style = cell.style
 x = ->(column) { cell.x(column) }
-pad = s.pad_y
-back = s.return_y
+pad = style.pad_y
+back = style.return_y
 
 # Keep the edge columns' Activ, vias and Metal3 clear of the sides
 cell.nudge(0, 0.02)
@@ -47,7 +47,7 @@ cell.contact(5, :p)
 cell.strap(5)
 
 # Draw the compound gate
-cell.contact(7, :n, vias: [s.nmos_via])
+cell.contact(7, :n, vias: [style.nmos_via])
 cell.contact(7, :p, vias: [2.80])
 cell.gate(8)
 cell.contact(9, :p, vias: [3.22])
@@ -57,16 +57,16 @@ cell.contact(11, :p, vias: [2.80])
 cell.gate(12)
 cell.contact(13, :p, to: :rail)
 cell.gate(14)
-cell.contact(15, :n, vias: [s.nmos_via])
+cell.contact(15, :n, vias: [style.nmos_via])
 cell.contact(15, :p, vias: [2.80])
 cell.gate(16)
-cell.contact(17, :n, vias: [s.nmos_via])
-cell.contact(17, :p, vias: [s.pmos_via])
+cell.contact(17, :n, vias: [style.nmos_via])
+cell.contact(17, :p, vias: [style.pmos_via])
 cell.gate(18)
 cell.contact(19, :p, vias: [3.22])
 cell.gate(20)
 cell.contact(21, :n, to: :rail)
-cell.contact(21, :p, vias: [s.pmos_via])
+cell.contact(21, :p, vias: [style.pmos_via])
 
 # Drop the bus to the select gates
 cell.bus_drop("SHIFT", 2)
@@ -78,8 +78,8 @@ cell.bus_drop("LOAD", 20)
 cell.net3(2.10, [[x[0], pad], [x[12], pad]])
 cell.net3(2.52, [[x[1], 2.52], [x[16], pad]])
 cell.net3(1.68, [[x[5], 1.68], [x[8], pad]])
-cell.net3(2.10, [[x[15], s.nmos_via], [x[17], s.pmos_via], [x[21], s.pmos_via], [x[22], pad]])
-cell.net3(1.26, [[x[7], s.nmos_via], [x[17], s.nmos_via]])
+cell.net3(2.10, [[x[15], style.nmos_via], [x[17], style.pmos_via], [x[21], style.pmos_via], [x[22], pad]])
+cell.net3(1.26, [[x[7], style.nmos_via], [x[17], style.nmos_via]])
 cell.net2(2.80, [x[7], x[11], x[15]])
 cell.net2(3.22, [x[9], x[19]])
 

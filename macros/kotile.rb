@@ -1,15 +1,15 @@
 # Kotile drawing library
 #
 # Draws Kotile row cells in gate-matrix style on the IHP SG13G2 layers.
-# A cell is a row of columns on the 0.48 um site grid; each column holds a
+# A cell is a row of columns on the site grid; each column holds a
 # diffusion contact, a gate or a pin. Positions come from build/template.json,
 # which kotile/template.py measures from the kit.
 #
-# Vertical plan of a cell (um, today's template):
+# Vertical plan of a cell, bottom to top:
 #   VSS rail       Metal1, centred on y = 0
-#   NMOS Activ     0.48 .. 1.22   (substrate-tie pSD + pSD.j below it)
-#   gate pads      y = chain y (1.68), one row of poly contacts
-#   PMOS Activ     2.10 .. 3.30   (pSD top less pSD.i above it)
+#   NMOS Activ     from the substrate-tie pSD top plus pSD.j
+#   gate pads      on the chain track, one row of poly contacts
+#   PMOS Activ     up to the row pSD top less pSD.i
 #   VDD rail       Metal1, centred on y = height
 #
 # Routing: Metal1 holds rails, diffusion stubs, straps and gate pads; Metal2
@@ -80,21 +80,21 @@ module Kotile
   # Drawing style derived from the template
   class Style
     VIA = 0.19
-    CONT = 0.16
+    CONTACT = 0.16
     VIA_END = 0.05
     WIRE2 = 0.20
     WIRE3 = 0.20
-    PAD1_W = 0.26
-    PAD1_H = 0.36
-    STUB_W = 0.21
-    MIN_M2_LENGTH = 0.72
+    PAD1_WIDTH = 0.26
+    PAD1_HEIGHT = 0.36
+    STUB_WIDTH = 0.21
+    MIN_METAL2_LENGTH = 0.72
 
-    attr_reader :t, :site, :height, :nmos_low, :nmos_high, :pmos_low, :pmos_high,
-                :poly_low, :poly_high, :pad_y, :gate_length, :nmos_conts, :pmos_conts,
-                :tracks2, :tracks2n, :tracks3, :bus, :chain_y, :chain_width, :return_y, :nmos_via, :pmos_via
+    attr_reader :template, :site, :height, :nmos_low, :nmos_high, :pmos_low, :pmos_high,
+                :poly_low, :poly_high, :pad_y, :gate_length, :nmos_contacts, :pmos_contacts,
+                :metal2_tracks, :metal2_nmos_tracks, :metal3_tracks, :bus, :chain_y, :chain_width, :return_y, :nmos_via, :pmos_via
 
     def initialize(template, nmos_width: 0.74, pmos_width: 1.20)
-      @t = template
+      @template = template
       @site = template.number("site", "width")
       @height = template.number("site", "height")
       # Place NMOS clear of the neighbours' substrate-tie pSD (pSD.j)
@@ -112,14 +112,14 @@ module Kotile
       @chain_width = template.number("chain", "width")
       @return_y = template.number("chain_return", "y")
       @pad_y = @chain_y
-      check(@pad_y - CONT / 2 - @nmos_high >= template.rule("Cnt_e"), "gate pad too close to NMOS Activ (Cnt.e)")
-      check(@pmos_low - (@pad_y + CONT / 2) >= template.rule("Cnt_e"), "gate pad too close to PMOS Activ (Cnt.e)")
-      @nmos_conts = contacts(@nmos_low, @nmos_high)
-      @pmos_conts = contacts(@pmos_low, @pmos_high)
+      check(@pad_y - CONTACT / 2 - @nmos_high >= template.rule("Cnt_e"), "gate pad too close to NMOS Activ (Cnt.e)")
+      check(@pmos_low - (@pad_y + CONTACT / 2) >= template.rule("Cnt_e"), "gate pad too close to PMOS Activ (Cnt.e)")
+      @nmos_contacts = contacts(@nmos_low, @nmos_high)
+      @pmos_contacts = contacts(@pmos_low, @pmos_high)
       # Metal2 tracks over the diffusion and Metal3 local tracks
-      @tracks2 = { n: 0.63, p1: 2.80, p2: 3.22 }
-      @tracks2n = [0.63, 1.05]
-      @tracks3 = [1.26, 1.68, 2.10, 2.52]
+      @metal2_tracks = { n: 0.63, p1: 2.80, p2: 3.22 }
+      @metal2_nmos_tracks = [0.63, 1.05]
+      @metal3_tracks = [1.26, 1.68, 2.10, 2.52]
       # Via1 landing on a stub for a drop to a local track
       @nmos_via = 1.05
       @pmos_via = 2.31
@@ -136,14 +136,14 @@ module Kotile
 
     # Contact centres that fit a strip with Cnt.c enclosure and Cnt.b space
     def contacts(low, high)
-      enclosure = @t.rule("Cnt_c")
-      space = @t.rule("Cnt_b")
-      pitch = CONT + space
+      enclosure = @template.rule("Cnt_c")
+      space = @template.rule("Cnt_b")
+      pitch = CONTACT + space
       count = ((high - low - 2 * enclosure + space) / pitch).floor
       check(count >= 1, "strip #{low}..#{high} holds no contact")
-      span = count * CONT + (count - 1) * space
-      first = low + (high - low - span) / 2 + CONT / 2
-      (0...count).map { |i| round(first + i * pitch) }
+      span = count * CONTACT + (count - 1) * space
+      first = low + (high - low - span) / 2 + CONTACT / 2
+      (0...count).map { |index| round(first + index * pitch) }
     end
   end
 
@@ -173,8 +173,8 @@ module Kotile
     end
 
     # Move a column off the grid, such as an edge contact kept clear of the side
-    def nudge(column, dx)
-      @column_x[column] = x(column) + dx
+    def nudge(column, shift)
+      @column_x[column] = x(column) + shift
     end
 
     # Shapes
@@ -183,207 +183,199 @@ module Kotile
       @layers.fetch(name) { raise "kotile.rb: #{name} is not a layer of the library" }
     end
 
-    def box(name, x0, y0, x1, y1)
+    def box(name, left, bottom, right, top)
       dbu = @layout.dbu
-      x0, x1 = [x0, x1].minmax
-      y0, y1 = [y0, y1].minmax
-      @cell.shapes(layer(name)).insert(RBA::Box.new((x0 / dbu).round, (y0 / dbu).round, (x1 / dbu).round, (y1 / dbu).round))
+      left, right = [left, right].minmax
+      bottom, top = [bottom, top].minmax
+      @cell.shapes(layer(name)).insert(RBA::Box.new((left / dbu).round, (bottom / dbu).round, (right / dbu).round, (top / dbu).round))
     end
 
-    def centred(name, xc, yc, w, h)
-      box(name, xc - w / 2, yc - h / 2, xc + w / 2, yc + h / 2)
+    def centred(name, x_centre, y_centre, width, height)
+      box(name, x_centre - width / 2, y_centre - height / 2, x_centre + width / 2, y_centre + height / 2)
     end
 
-    def label(name, text, xc, yc)
+    def label(name, text, x_centre, y_centre)
       dbu = @layout.dbu
-      @cell.shapes(layer(name)).insert(RBA::Text.new(text, RBA::Trans.new((xc / dbu).round, (yc / dbu).round)))
+      @cell.shapes(layer(name)).insert(RBA::Text.new(text, RBA::Trans.new((x_centre / dbu).round, (y_centre / dbu).round)))
     end
 
     # Frame: boundary, wells, implant and rails
     def frame
-      s = @style
-      t = @template
-      box("prBoundary", 0, 0, @width, s.height)
-      over = t.number("nwell", "side_overhang")
-      box("NWell", -over, t.number("nwell", "y_low"), @width + over, t.number("nwell", "y_high"))
-      over = t.number("psd", "side_overhang")
-      box("pSD", -over, t.number("psd", "y_low"), @width + over, t.number("psd", "y_high"))
+      box("prBoundary", 0, 0, @width, @style.height)
+      over = @template.number("nwell", "side_overhang")
+      box("NWell", -over, @template.number("nwell", "y_low"), @width + over, @template.number("nwell", "y_high"))
+      over = @template.number("psd", "side_overhang")
+      box("pSD", -over, @template.number("psd", "y_low"), @width + over, @template.number("psd", "y_high"))
       # Carry the substrate-tie pSD under VSS so a neighbour's tie strip keeps pSD.k
-      low, high = t.pair("tie", "vss_psd")
+      low, high = @template.pair("tie", "vss_psd")
       box("pSD", -over, low, @width + over, high)
-      half = t.number("rail", "width") / 2
+      half = @template.number("rail", "width") / 2
       pin("VSS", "Metal1", 0, -half, @width, half)
-      pin("VDD", "Metal1", 0, s.height - half, @width, s.height + half)
+      pin("VDD", "Metal1", 0, @style.height - half, @width, @style.height + half)
     end
 
     # Substrate and NWell ties under both rails
     def ties
-      t = @template
-      low, high = t.pair("tie", "vss_activ")
+      low, high = @template.pair("tie", "vss_activ")
       box("Activ", 0, low, @width, high)
-      plow, phigh = t.pair("tie", "vss_psd")
-      over = t.number("psd", "side_overhang")
-      box("pSD", -over, plow, @width + over, phigh)
-      nlow, nhigh = t.pair("tie", "vdd_activ")
-      box("Activ", 0, nlow, @width, nhigh)
+      psd_low, psd_high = @template.pair("tie", "vss_psd")
+      over = @template.number("psd", "side_overhang")
+      box("pSD", -over, psd_low, @width + over, psd_high)
+      vdd_low, vdd_high = @template.pair("tie", "vdd_activ")
+      box("Activ", 0, vdd_low, @width, vdd_high)
       (0...@columns).each do |column|
-        centred("Cont", x(column), (low + high) / 2, Style::CONT, Style::CONT)
-        centred("Cont", x(column), (nlow + nhigh) / 2, Style::CONT, Style::CONT)
+        centred("Cont", x(column), (low + high) / 2, Style::CONTACT, Style::CONTACT)
+        centred("Cont", x(column), (vdd_low + vdd_high) / 2, Style::CONTACT, Style::CONTACT)
       end
     end
 
     # Diffusion strip from one contact column to another, on :n or :p
     def strip(side, first, last)
-      s = @style
-      enclosure = @template.rule("Cnt_c") + Style::CONT / 2
-      low, high = side == :n ? [s.nmos_low, s.nmos_high] : [s.pmos_low, s.pmos_high]
+      enclosure = @template.rule("Cnt_c") + Style::CONTACT / 2
+      low, high = side == :n ? [@style.nmos_low, @style.nmos_high] : [@style.pmos_low, @style.pmos_high]
       box("Activ", x(first) - enclosure, low, x(last) + enclosure, high)
     end
 
     # Gate column with its pad at the pad row
     def gate(column)
-      s = @style
-      xc = x(column)
-      box("GatPoly", xc - s.gate_length / 2, s.poly_low, xc + s.gate_length / 2, s.poly_high)
-      pad = Style::CONT + 2 * @template.rule("Cnt_d")
-      centred("GatPoly", xc, s.pad_y, pad, pad)
-      centred("Cont", xc, s.pad_y, Style::CONT, Style::CONT)
-      centred("Metal1", xc, s.pad_y, Style::PAD1_W, Style::PAD1_H)
+      x_centre = x(column)
+      box("GatPoly", x_centre - @style.gate_length / 2, @style.poly_low, x_centre + @style.gate_length / 2, @style.poly_high)
+      pad = Style::CONTACT + 2 * @template.rule("Cnt_d")
+      centred("GatPoly", x_centre, @style.pad_y, pad, pad)
+      centred("Cont", x_centre, @style.pad_y, Style::CONTACT, Style::CONTACT)
+      centred("Metal1", x_centre, @style.pad_y, Style::PAD1_WIDTH, Style::PAD1_HEIGHT)
     end
 
     # Diffusion contacts of one side; to: :rail joins them to the side's rail.
     # vias lists y values where a Via1 will land, so the stub reaches them.
     def contact(column, side, to: nil, vias: [])
-      s = @style
-      xc = x(column)
-      conts = side == :n ? s.nmos_conts : s.pmos_conts
-      conts.each { |y| centred("Cont", xc, y, Style::CONT, Style::CONT) }
-      low = conts.first - Style::CONT / 2 - Style::VIA_END
-      high = conts.last + Style::CONT / 2 + Style::VIA_END
+      x_centre = x(column)
+      contacts = side == :n ? @style.nmos_contacts : @style.pmos_contacts
+      contacts.each { |y| centred("Cont", x_centre, y, Style::CONTACT, Style::CONTACT) }
+      low = contacts.first - Style::CONTACT / 2 - Style::VIA_END
+      high = contacts.last + Style::CONTACT / 2 + Style::VIA_END
       vias.each do |y|
         low = [low, y - Style::VIA / 2 - Style::VIA_END].min
         high = [high, y + Style::VIA / 2 + Style::VIA_END].max
       end
       if to == :rail
         if side == :n
-          box("Metal1", xc - Style::CONT / 2, 0, xc + Style::CONT / 2, high)
+          box("Metal1", x_centre - Style::CONTACT / 2, 0, x_centre + Style::CONTACT / 2, high)
         else
-          box("Metal1", xc - Style::CONT / 2, low, xc + Style::CONT / 2, s.height)
+          box("Metal1", x_centre - Style::CONTACT / 2, low, x_centre + Style::CONTACT / 2, @style.height)
         end
       else
-        box("Metal1", xc - Style::STUB_W / 2, low, xc + Style::STUB_W / 2, high)
+        box("Metal1", x_centre - Style::STUB_WIDTH / 2, low, x_centre + Style::STUB_WIDTH / 2, high)
       end
     end
 
     # Metal1 strap joining the NMOS and PMOS contacts of a column
-    def strap(column, width: Style::STUB_W)
-      s = @style
-      xc = x(column)
-      low = s.nmos_conts.first - Style::CONT / 2 - Style::VIA_END
-      high = s.pmos_conts.last + Style::CONT / 2 + Style::VIA_END
-      box("Metal1", xc - width / 2, low, xc + width / 2, high)
+    def strap(column, width: Style::STUB_WIDTH)
+      x_centre = x(column)
+      low = @style.nmos_contacts.first - Style::CONTACT / 2 - Style::VIA_END
+      high = @style.pmos_contacts.last + Style::CONTACT / 2 + Style::VIA_END
+      box("Metal1", x_centre - width / 2, low, x_centre + width / 2, high)
     end
 
     # Vias and wires
 
     # Via1 with its landings; metal2: :horizontal turns the Metal2 endcap
-    def via1(xc, yc, metal2: :vertical)
-      centred("Via1", xc, yc, Style::VIA, Style::VIA)
-      centred("Metal1", xc, yc, Style::VIA + 0.02, Style::VIA + 2 * Style::VIA_END)
+    def via1(x_centre, y_centre, metal2: :vertical)
+      centred("Via1", x_centre, y_centre, Style::VIA, Style::VIA)
+      centred("Metal1", x_centre, y_centre, Style::VIA + 0.02, Style::VIA + 2 * Style::VIA_END)
       if metal2 == :horizontal
-        centred("Metal2", xc, yc, Style::VIA + 2 * Style::VIA_END, Style::WIRE2)
+        centred("Metal2", x_centre, y_centre, Style::VIA + 2 * Style::VIA_END, Style::WIRE2)
       else
-        centred("Metal2", xc, yc, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
+        centred("Metal2", x_centre, y_centre, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
       end
     end
 
-    def via2(xc, yc)
-      centred("Via2", xc, yc, Style::VIA, Style::VIA)
-      centred("Metal2", xc, yc, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
-      centred("Metal3", xc, yc, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
+    def via2(x_centre, y_centre)
+      centred("Via2", x_centre, y_centre, Style::VIA, Style::VIA)
+      centred("Metal2", x_centre, y_centre, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
+      centred("Metal3", x_centre, y_centre, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
     end
 
     # Extent of a vertical Metal2 between two via centres, long enough for M2.d
-    def metal2_extent(y0, y1)
-      low, high = [y0, y1].minmax
+    def metal2_extent(y_start, y_end)
+      low, high = [y_start, y_end].minmax
       low -= Style::VIA / 2 + Style::VIA_END
       high += Style::VIA / 2 + Style::VIA_END
-      if high - low < Style::MIN_M2_LENGTH
+      if high - low < Style::MIN_METAL2_LENGTH
         middle = (low + high) / 2
-        low = middle - Style::MIN_M2_LENGTH / 2
-        high = middle + Style::MIN_M2_LENGTH / 2
+        low = middle - Style::MIN_METAL2_LENGTH / 2
+        high = middle + Style::MIN_METAL2_LENGTH / 2
       end
       [low, high]
     end
 
     # Vertical Metal2 in a column between two y values
-    def metal2_vertical(xc, y0, y1)
-      low, high = metal2_extent(y0, y1)
-      box("Metal2", xc - Style::WIRE2 / 2, low, xc + Style::WIRE2 / 2, high)
+    def metal2_vertical(x_centre, y_start, y_end)
+      low, high = metal2_extent(y_start, y_end)
+      box("Metal2", x_centre - Style::WIRE2 / 2, low, x_centre + Style::WIRE2 / 2, high)
     end
 
     # Horizontal wire between x values on Metal2 or Metal3
-    def horizontal(name, yc, x0, x1)
-      low, high = [x0, x1].minmax
+    def horizontal(name, y_centre, x_start, x_end)
+      low, high = [x_start, x_end].minmax
       reach = Style::VIA / 2 + Style::VIA_END
-      box(name, low - reach, yc - 0.1, high + reach, yc + 0.1)
+      box(name, low - reach, y_centre - 0.1, high + reach, y_centre + 0.1)
     end
 
-    # Drop from a terminal at (xc, y_from) on Metal1 to a Metal3 track
-    def drop(xc, y_from, track)
-      via1(xc, y_from)
-      metal2_vertical(xc, y_from, track)
-      via2(xc, track)
+    # Drop from a terminal at (x_centre, y_from) on Metal1 to a Metal3 track
+    def drop(x_centre, y_from, track)
+      via1(x_centre, y_from)
+      metal2_vertical(x_centre, y_from, track)
+      via2(x_centre, track)
     end
 
     # Metal3 local net: terminals are [x, y on Metal1]
     def net3(track, terminals)
-      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.tracks3.include?(track)
-      terminals.each { |xc, y| drop(xc, y, track) }
-      xs = terminals.map(&:first)
-      horizontal("Metal3", track, xs.min, xs.max)
+      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.metal3_tracks.include?(track)
+      terminals.each { |x_centre, y| drop(x_centre, y, track) }
+      x_values = terminals.map(&:first)
+      horizontal("Metal3", track, x_values.min, x_values.max)
     end
 
     # Metal2 net on a horizontal track over the diffusion, by name or y
-    def net2(track, xs)
-      yc = track.is_a?(Symbol) ? @style.tracks2.fetch(track) : track
-      raise "kotile.rb: #{@name}: #{track} is no Metal2 track" unless @style.tracks2.value?(yc) || @style.tracks2n.include?(yc)
-      xs.each { |xc| via1(xc, yc, metal2: :horizontal) }
-      horizontal("Metal2", yc, xs.min, xs.max)
+    def net2(track, x_values)
+      y_centre = track.is_a?(Symbol) ? @style.metal2_tracks.fetch(track) : track
+      raise "kotile.rb: #{@name}: #{track} is no Metal2 track" unless @style.metal2_tracks.value?(y_centre) || @style.metal2_nmos_tracks.include?(y_centre)
+      x_values.each { |x_centre| via1(x_centre, y_centre, metal2: :horizontal) }
+      horizontal("Metal2", y_centre, x_values.min, x_values.max)
     end
 
     # Metal3 net that leaves at a cell edge as a pin, for a neighbour to meet
     def edge3(text, track, side, terminals)
-      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.tracks3.include?(track)
-      terminals.each { |xc, y| drop(xc, y, track) }
-      xs = terminals.map(&:first)
+      raise "kotile.rb: #{@name}: #{track} is no local Metal3 track" unless @style.metal3_tracks.include?(track)
+      terminals.each { |x_centre, y| drop(x_centre, y, track) }
+      x_values = terminals.map(&:first)
       reach = Style::VIA / 2 + Style::VIA_END
       if side == :left
-        pin(text, "Metal3", 0, track - 0.1, xs.max + reach, track + 0.1)
+        pin(text, "Metal3", 0, track - 0.1, x_values.max + reach, track + 0.1)
       else
-        pin(text, "Metal3", xs.min - reach, track - 0.1, @width, track + 0.1)
+        pin(text, "Metal3", x_values.min - reach, track - 0.1, @width, track + 0.1)
       end
     end
 
     # Slice bus: every stripe full width; listed ones are pins
     def bus(pins: [])
-      s = @style
       half = @template.number("bus", "width") / 2
-      s.bus.each do |signal, yc|
+      @style.bus.each do |signal, y_centre|
         if pins.include?(signal)
-          pin(signal, "Metal3", 0, yc - half, @width, yc + half)
+          pin(signal, "Metal3", 0, y_centre - half, @width, y_centre + half)
         else
-          box("Metal3", 0, yc - half, @width, yc + half)
+          box("Metal3", 0, y_centre - half, @width, y_centre + half)
         end
       end
     end
 
     # Drop from a bus stripe to a gate pad
     def bus_drop(signal, column)
-      xc = x(column)
-      via1(xc, @style.pad_y)
-      metal2_vertical(xc, @style.pad_y, @style.bus.fetch(signal))
-      via2(xc, @style.bus.fetch(signal))
+      x_centre = x(column)
+      via1(x_centre, @style.pad_y)
+      metal2_vertical(x_centre, @style.pad_y, @style.bus.fetch(signal))
+      via2(x_centre, @style.bus.fetch(signal))
     end
 
     # Chain pin on Metal1 at the left or right edge, reaching x_inner. When
@@ -398,24 +390,24 @@ module Kotile
         pin(text, "Metal1", x_inner, y - half, @width, y + half)
       end
       return unless drop
-      xc, track = drop
+      x_centre, track = drop
       low, high = metal2_extent(y, track)
-      pin(text, "Metal2", xc - Style::WIRE2 / 2, low, xc + Style::WIRE2 / 2, high)
+      pin(text, "Metal2", x_centre - Style::WIRE2 / 2, low, x_centre + Style::WIRE2 / 2, high)
     end
 
     # Pins: drawn metal, pin shape and label
-    def pin(text, metal, x0, y0, x1, y1)
-      box(metal, x0, y0, x1, y1)
-      box("#{metal}.pin", x0, y0, x1, y1)
-      label("#{metal}.text", text, (x0 + x1) / 2, (y0 + y1) / 2)
+    def pin(text, metal, left, bottom, right, top)
+      box(metal, left, bottom, right, top)
+      box("#{metal}.pin", left, bottom, right, top)
+      label("#{metal}.text", text, (left + right) / 2, (bottom + top) / 2)
       @pins << text
     end
 
     # Gate pad as a pin
     def pad_pin(text, column)
-      xc = x(column)
+      x_centre = x(column)
       y = @style.pad_y
-      pin(text, "Metal1", xc - Style::PAD1_W / 2, y - Style::PAD1_H / 2, xc + Style::PAD1_W / 2, y + Style::PAD1_H / 2)
+      pin(text, "Metal1", x_centre - Style::PAD1_WIDTH / 2, y - Style::PAD1_HEIGHT / 2, x_centre + Style::PAD1_WIDTH / 2, y + Style::PAD1_HEIGHT / 2)
     end
 
     # Place drawn cells side by side from the left edge, flattened into this
@@ -423,16 +415,16 @@ module Kotile
     # cell's own pins stay
     def butt(names, gds_dir: GDS_DIR)
       dbu = @layout.dbu
-      x0 = 0.0
+      offset = 0.0
       names.each do |name|
         path = File.join(gds_dir, "#{name}.gds")
         raise "kotile.rb: #{@name}: #{path} is missing; draw #{name} first" unless File.exist?(path)
         @layout.read(path)
         part = @layout.cell(name)
-        @cell.insert(RBA::CellInstArray.new(part.cell_index, RBA::Trans.new((x0 / dbu).round, 0)))
-        x0 += part.bbox_per_layer(layer("prBoundary")).width * dbu
+        @cell.insert(RBA::CellInstArray.new(part.cell_index, RBA::Trans.new((offset / dbu).round, 0)))
+        offset += part.bbox_per_layer(layer("prBoundary")).width * dbu
       end
-      raise "kotile.rb: #{@name}: parts are #{x0.round(3)} um wide, not #{@width.round(3)}" unless (x0 - @width).abs < 1e-6
+      raise "kotile.rb: #{@name}: parts are #{offset.round(3)} um wide, not #{@width.round(3)}" unless (offset - @width).abs < 1e-6
       @cell.flatten(true)
       %w[prBoundary Metal1.pin Metal1.text Metal2.pin Metal2.text Metal3.pin Metal3.text].each { |name| @cell.shapes(layer(name)).clear }
     end

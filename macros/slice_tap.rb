@@ -8,14 +8,14 @@
 require_relative "kotile"
 
 cell = Kotile::Cell.new("slice_tap", 2)
-s = cell.style
+style = cell.style
 
 cell.frame
 cell.ties
 cell.bus
 
 # Pass the chain through
-half = s.chain_width / 2
-cell.box("Metal1", 0, s.chain_y - half, cell.width, s.chain_y + half)
+half = style.chain_width / 2
+cell.box("Metal1", 0, style.chain_y - half, cell.width, style.chain_y + half)
 
 cell.write

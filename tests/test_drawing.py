@@ -1,10 +1,4 @@
-"""Drawing library against the template.
-
-The Ruby drawing library reads template values by path (number, pair, rule,
-layer). These tests list every path that macros/kotile.rb reads, check that
-build/template.json holds each one, and check that a template copy missing a
-value stops the drawing with a message naming it.
-"""
+"""Drawing library template tests."""
 
 import copy
 import json

@@ -1,11 +1,4 @@
-"""Tapcell script of the routed block.
-
-flow/tapcell.tcl takes the tie distance from build/template.json. These tests
-run its procedures in OpenROAD on copies of the template: a changed distance
-must change the tap spacing, a missing template or a template without the
-distance must stop it, and on a small floorplan every site must lie within
-the distance of a slice_tap.
-"""
+"""Tapcell script tests."""
 
 import json
 import os

@@ -1,15 +1,4 @@
 # Chain track QA deck
-#
-# Flags, in one cell's layout, any chain pin that is off the chain track or
-# does not touch its cell edge, a cell that lacks a chain pin it must have,
-# and any slice-bus stripe that is off its track, narrower than the cell, or
-# missing. Positions are compared exactly, in database units.
-#
-# Run with:
-#   klayout -b -r macros/qa/chain_track.drc -rd input=build/gds/CELL.gds \
-#     -rd template=build/template.json [-rd report=build/qa/CELL.lyrdb]
-# It prints "chain_track: CELL: N violations" and one line per violation,
-# and exits non-zero when the input cannot be read.
 
 require "json"
 
@@ -23,6 +12,7 @@ CHAIN_PINS = {
 BUS_CELLS = %w[cfgsmux2 cfgdff cfgbit slice_tap].freeze
 CHAIN_NAMES = CHAIN_PINS.values.flat_map(&:keys).uniq.freeze
 
+# Stop with a non-zero exit when an input cannot be read
 input = $input or raise "chain_track: give -rd input=GDS"
 template_path = $template or raise "chain_track: give -rd template=JSON"
 raise "chain_track: #{input} is missing" unless File.exist?(input)
@@ -76,7 +66,8 @@ pins_of = lambda do |metal|
   found
 end
 
-# Check chain pins
+# Check chain pins, exactly in database units, so a pin half a grid step
+# off its track or edge is flagged too
 chain_y = template.fetch("chain").fetch("y")
 chain_width = template.fetch("chain").fetch("width")
 chain_low = units.call(chain_y - chain_width / 2)
@@ -112,9 +103,12 @@ full.each do |box|
   next if tracks.values.any? { |low, high| box.bottom == low && box.top == high }
   flag.call(format("Metal3 stripe off the bus tracks at y %.4f..%.4f", box.bottom * dbu, box.top * dbu), box)
 end
+# Require Metal3 over each track's whole band; a stripe's bounding box
+# would hide a notch
 if BUS_CELLS.include?(name)
   tracks.each do |signal, (low, high)|
-    next if full.any? { |box| box.bottom == low && box.top == high }
+    band = RBA::Region.new(RBA::Box.new(boundary.left, low, boundary.right, high))
+    next if (band - metal3).is_empty?
     flag.call("#{signal}: bus stripe missing or narrower than the cell", boundary)
   end
 end
