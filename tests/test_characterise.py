@@ -17,7 +17,8 @@ from liberty.parser import parse_liberty
 
 from kotile.characterise import run
 from kotile.characterise.cells import CELLS, Cell
-from kotile.characterise.tables import Replay, Undecided, bisect, slowest
+from kotile.characterise import plan
+from kotile.characterise.tables import Replay, Undecided, bisect, greatest, side_states, slowest
 from kotile.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,6 +117,98 @@ def test_slowest_picks_larger_in_either_order():
     assert slowest({"B=1": 2.0e-10, "B=0": 3.0e-10}) == ("B=0", 3.0e-10)
 
 
+def test_greatest_in_either_order():
+    print("picking the largest of unequal values in both orders")
+    assert greatest([1.0, 3.0, 2.0]) == 3.0
+    assert greatest([3.0, 1.0, 2.0]) == 3.0
+    assert greatest([2.0, 1.0, 3.0]) == 3.0
+    assert greatest([-2.0, -1.0]) == -1.0
+    with pytest.raises(ValueError, match="no value"):
+        greatest([])
+
+
+def test_side_states_take_each_worst_in_either_order():
+    print("taking the slowest delay and the largest slew from different side states, in both orders")
+    states = {"A=0": (1.0e-10, 4.0e-11, 1.0e-15), "A=1": (2.0e-10, 3.0e-11, 3.0e-15)}
+    assert side_states(states) == ("A=1", 2.0e-10, 4.0e-11, pytest.approx(2.0e-15))
+    reversed_states = dict(reversed(list(states.items())))
+    assert side_states(reversed_states) == ("A=1", 2.0e-10, 4.0e-11, pytest.approx(2.0e-15))
+    swapped = {"A=0": (2.0e-10, 3.0e-11, 1.0e-15), "A=1": (1.0e-10, 4.0e-11, 3.0e-15)}
+    assert side_states(swapped)[:3] == ("A=0", 2.0e-10, 4.0e-11)
+    with pytest.raises(ValueError):
+        side_states({})
+
+
+def constraint_deck():
+    """A cfgbit deck with its searches laid out, whose SHIFT setup has one race for each stored level."""
+    deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+    deck._searches()
+    return deck
+
+
+def replayed(deck, limits):
+    """Printed trials of every search, each passing from its limit in limits (else from the bracket's middle) on."""
+    trials = {}
+    for search in deck.searches:
+        limit = limits.get(search.index, (search.failing + search.passing) / 2)
+        steps = []
+        bisect(lambda value: steps.append((value, value >= limit)) or value >= limit, search.failing, search.passing, deck.settings.steps)
+        trials[search.index] = steps
+    return trials
+
+
+@pytest.mark.parametrize("order", ["larger first", "larger last"])
+def test_constraint_takes_the_largest_race(order):
+    deck = constraint_deck()
+    slews = (deck.settings.constraint_slews[0],) * 2
+    pair = [search for search in deck.searches if search.race.kind == "setup" and search.race.pin == "SHIFT" and search.race.edge == 1
+            and tuple(search.slews.values()) == slews]
+    assert len(pair) == 2 and pair[0].race.stake != pair[1].race.stake, "SHIFT's setup has no race for each stored level"
+    low, high = 0.05e-9, 0.15e-9
+    limits = {pair[0].index: high, pair[1].index: low} if order == "larger first" else {pair[0].index: low, pair[1].index: high}
+    print(f"SHIFT setup races {pair[0].index} and {pair[1].index}, the {order}")
+    entries = run._constraints(deck, replayed(deck, limits))
+    table = next(entry for entry in entries if entry["pin"] == "SHIFT" and entry["timing_type"] == "setup_rising")["rise_constraint"]
+    resolution = max(search.passing - search.failing for search in pair) / 2 ** deck.settings.steps
+    print(f"table corner {table[0][0]} ns")
+    assert high * 1e9 <= table[0][0] < (high + resolution) * 1e9
+
+
+def test_search_brackets_lie_on_the_right_sides():
+    print("checking each race's bracket against the side its constrained edge must lie")
+    deck = constraint_deck()
+    for search in deck.searches:
+        if search.race.kind in ("setup", "recovery", "hold", "removal"):
+            assert search.failing < 0 < search.passing, f"search {search.index} ({search.race.kind}) brackets no crossing of the clock"
+        else:
+            assert search.failing == 0 < search.passing
+        assert search.end > search.decide
+    kinds = {search.race.kind for search in deck.searches}
+    assert kinds == {"setup", "hold", "recovery", "removal", "high", "low"}
+    moving = {(search.race.kind, search.race.pin) for search in deck.searches if search.decide_moves}
+    assert moving == {("low", "CLK")}, "only a low clock pulse stores at its moving edge"
+
+
+def test_reference_lines_must_pass_and_be_complete():
+    deck = constraint_deck()
+    searches = {search.index: search for search in deck.searches}
+    switching = next(search for search in deck.searches if search.race.switching)
+    standing = next(search for search in deck.searches if not search.race.switching)
+    good = "".join(f"@reference {index} {0 if not search.race.switching else 3e-10} 1\n" for index, search in searches.items())
+    print(f"{len(searches)} reference lines")
+    assert run.read_references(good, searches)[switching.index] == pytest.approx(3e-10)
+    with pytest.raises(run.CharacteriseError, match="does not settle"):
+        run.read_references(good.replace(f"@reference {switching.index} 3e-10 1", f"@reference {switching.index} 3e-10 0"), searches)
+    with pytest.raises(run.CharacteriseError, match="no reference line"):
+        run.read_references(good.replace(f"@reference {standing.index} 0 1\n", ""), searches)
+    with pytest.raises(run.CharacteriseError, match="cannot read"):
+        run.read_references(good + "@reference 0 soon 1\n", searches)
+    with pytest.raises(run.CharacteriseError, match="cannot read"):
+        run.read_references(good + f"@reference {switching.index} 3e-10 1\n", searches)
+    with pytest.raises(run.CharacteriseError, match="before its deciding edge"):
+        run.read_references(good.replace(f"@reference {switching.index} 3e-10 1", f"@reference {switching.index} -1e-11 1"), searches)
+
+
 @pytest.mark.parametrize("past", [+1e-6, -1e-6])
 def test_bisection_just_past_a_grid_point(past):
     failing, passing, steps = -1.0, 1.0, 6
@@ -186,7 +279,7 @@ def small_results():
         "thresholds": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
         "driver": {"waveform": "straight ramp", "ramp_per_slew": 1.666667},
         "index": {"slew": [0.02, 0.4], "load": [0.001, 0.06], "constraint_slew": [0.02, 0.4]},
-        "search": {"load": 0.001, "window": 1.0, "steps": 6, "settled_pct": 10.0},
+        "search": {"load": 0.001, "window": 1.0, "steps": 8, "push_out_pct": 10.0, "settled_pct": 10.0, "glitch_pct": 10.0},
     }
     table = [[0.05, 0.2], [0.1, 0.3]]
     gate = common | {
@@ -231,7 +324,7 @@ def test_liberty_writer_output_parses(tmp_path):
     assert library.args == ["kotile_typ_1p20V_25C"]
     cells = {cell.args[0]: cell for cell in library.get_groups("cell")}
     assert sorted(cells) == ["flop", "nand", "tie"]
-    assert [group.args[0] for group in library.get_groups("lu_table_template")] == ["delay_3x5", "constraint_2x2", "pulse_2"]
+    assert [group.args[0] for group in library.get_groups("lu_table_template")] == ["delay_2x2", "constraint_2x2", "pulse_2"]
     assert library.get_groups("operating_conditions")[0]["voltage"] == 1.2
     flop = cells["flop"]
     ff = flop.get_groups("ff")[0]
@@ -247,6 +340,27 @@ def test_liberty_writer_output_parses(tmp_path):
     assert len(cells["nand"].get_groups("leakage_power")) == 2
     assert cells["tie"]["cell_leakage_power"] == 0 and not cells["tie"].get_groups("pin")
     print(f"{len(text.splitlines())} lines, cells {sorted(cells)}")
+
+
+@pytest.mark.parametrize("key", ["steps", "push_out_pct", "window"])
+def test_liberty_writer_refuses_missing_search_settings(key):
+    print(f"writing a library whose results lack the search setting {key}")
+    cells = small_results()
+    del cells["flop"]["search"][key]
+    with pytest.raises(liberty.LibertyError, match=key):
+        liberty.library("typ_1p20V_25C", cells)
+    cells = small_results()
+    for cell in cells.values():
+        del cell["search"]
+    with pytest.raises(liberty.LibertyError, match="no search settings"):
+        liberty.library("typ_1p20V_25C", cells)
+
+
+def test_liberty_writer_refuses_mixed_search_settings():
+    cells = small_results()
+    cells["tie"]["search"] = dict(cells["tie"]["search"], steps=6)
+    with pytest.raises(liberty.LibertyError, match="other settings"):
+        liberty.library("typ_1p20V_25C", cells)
 
 
 def test_liberty_writer_refuses_mixed_corners(tmp_path):

@@ -11,17 +11,17 @@ module cfgbit (SDI, D, SHIFT, LOAD, CLK, RESET_B, Q);
   specify
     (posedge CLK => (Q : SHIFT)) = (0.3102, 0.3222);
     (negedge RESET_B => (Q : 1'b0)) = (0.4414, 0.4414);
-    $setuphold(posedge CLK, posedge SDI, 0.3281, 0.0234);
-    $setuphold(posedge CLK, negedge SDI, 0.3281, 0.0234);
-    $setuphold(posedge CLK, posedge D, 0.3281, 0.0234);
-    $setuphold(posedge CLK, negedge D, 0.3281, 0.0234);
-    $setuphold(posedge CLK, posedge SHIFT, 0.3281, 0.0234);
-    $setuphold(posedge CLK, negedge SHIFT, 0.3281, 0.0234);
-    $setuphold(posedge CLK, posedge LOAD, 0.3516, 0.0000);
-    $setuphold(posedge CLK, negedge LOAD, 0.3516, 0.0000);
-    $width(posedge CLK, 0.4688);
-    $width(negedge CLK, 0.4167);
-    $width(negedge RESET_B, 0.3906);
-    $recrem(posedge RESET_B, posedge CLK, 0.0938, 0.0938);
+    $setuphold(posedge CLK, posedge SDI, 0.4250, 0.0563);
+    $setuphold(posedge CLK, negedge SDI, 0.4250, 0.0563);
+    $setuphold(posedge CLK, posedge D, 0.4469, 0.0672);
+    $setuphold(posedge CLK, negedge D, 0.4469, 0.0672);
+    $setuphold(posedge CLK, posedge SHIFT, 0.4797, 0.0453);
+    $setuphold(posedge CLK, negedge SHIFT, 0.4797, 0.0453);
+    $setuphold(posedge CLK, posedge LOAD, 0.4578, 0.0344);
+    $setuphold(posedge CLK, negedge LOAD, 0.4578, 0.0344);
+    $width(posedge CLK, 0.5078);
+    $width(negedge CLK, 0.4297);
+    $width(negedge RESET_B, 0.4427);
+    $recrem(posedge RESET_B, posedge CLK, 0.0969, 0.0672);
   endspecify
 endmodule

@@ -10,11 +10,11 @@ module cfgdff (D_N, CLK, RESET_B, Q);
   specify
     (posedge CLK => (Q : D_N)) = (0.2954, 0.3071);
     (negedge RESET_B => (Q : 1'b0)) = (0.4199, 0.4199);
-    $setuphold(posedge CLK, posedge D_N, 0.1641, 0.1406);
-    $setuphold(posedge CLK, negedge D_N, 0.1641, 0.1406);
-    $width(posedge CLK, 0.4688);
-    $width(negedge CLK, 0.4167);
-    $width(negedge RESET_B, 0.3646);
-    $recrem(posedge RESET_B, posedge CLK, 0.0938, 0.0938);
+    $setuphold(posedge CLK, posedge D_N, 0.2938, 0.1573);
+    $setuphold(posedge CLK, negedge D_N, 0.2938, 0.1573);
+    $width(posedge CLK, 0.4948);
+    $width(negedge CLK, 0.4297);
+    $width(negedge RESET_B, 0.4427);
+    $recrem(posedge RESET_B, posedge CLK, 0.0969, 0.0781);
   endspecify
 endmodule

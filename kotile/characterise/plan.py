@@ -300,7 +300,13 @@ def pulse_races(model):
 
 @dataclasses.dataclass
 class Search:
-    """One bisection: the race, its variable and bracket, and when and how its output is judged."""
+    """One bisection: the race, its variable and bracket, and when and how its output is judged.
+
+    The deciding edge is the one whose clock-to-output delay the push-out
+    criterion bounds: the clock's rising edge for a race, a pulse's storing
+    or clearing edge. Where that edge moves with the variable (the rising
+    edge that ends a low clock pulse), decide_moves is set.
+    """
 
     index: int
     race: Race
@@ -309,7 +315,9 @@ class Search:
     failing: float
     passing: float
     start: float = 0.0
-    check: float = 0.0
+    decide: float = 0.0  # 50 % crossing of the deciding edge, at a shift of zero
+    decide_moves: bool = False
+    end: float = 0.0  # the output must have settled by then
 
 
 def timing_plan(model, found_arcs, slews, settle, quick, lone_edges=False):
@@ -372,54 +380,72 @@ def leakage_plan(model, states, settle, quick, hold):
     return timeline, reads
 
 
-def search_plan(model, entries, settle, quick, window, margin, first=0):
-    """Races laid one after another, each behind a prefix that stores its start; [Search] with their brackets.
+def search_plan(model, entries, settle, quick, window, margin, near, first=0):
+    """Races laid one after another, each behind a prefix from a home state that stores its start; [Search] with their brackets.
 
-    A race's bracket reaches past the overlap of its two ramps by margin;
-    a pulse's runs from nothing to its ramp and the window.
+    A race's bracket reaches past the overlap of its two ramps: by margin on
+    the side where the constrained edge is far from the clock, and by near on
+    the side where it is past the clock. A pulse's runs from nothing to its
+    ramp and the window.
     """
     timeline = Timeline(model, _first_levels(model), settle, quick)
     searches = []
+    home = _first_levels(model)
     for index, (race, slews) in enumerate(entries, first):
+        # Start every race from the same home state, so that the charge left on a cell's inner nodes does not
+        # depend on the race before it.
+        reach(timeline, home)
         reach(timeline, race.before)
         variable = f"gap{index}"
         if race.kind in ("high", "low"):
             searches.append(_lay_pulse(timeline, index, race, slews, variable, window))
         else:
-            searches.append(_lay_race(timeline, index, race, slews, variable, window, margin))
+            searches.append(_lay_race(timeline, index, race, slews, variable, window, margin, near))
     return timeline, searches
 
 
-def _lay_race(timeline, index, race, slews, variable, window, margin):
-    """The constrained edge at the clock's time shifted by the variable, earlier for setup and recovery."""
+def _lay_race(timeline, index, race, slews, variable, window, margin, near):
+    """The constrained edge at the clock's time shifted by the variable, earlier for setup and recovery.
+
+    Setup and recovery fail with the edge past the clock and pass with it
+    early; hold and removal fail with it early and pass with it past the clock.
+    """
     clock = race.related
     data, related = ramp(slews[race.pin]), ramp(slews[clock])
-    reach_out = (data + related) / 2 + margin
-    failing, passing = -reach_out, reach_out
+    overlap = (data + related) / 2
     sign = -1 if race.kind in ("setup", "recovery") else 1
+    if sign < 0:
+        failing, passing = -(overlap + near), overlap + margin
+    else:
+        failing, passing = -(overlap + margin), overlap + near
     starts = [sign * shift - data / 2 for shift in (failing, passing)]
     earliest, latest = min(*starts, -related / 2), max(max(starts) + data, related / 2)
     at = timeline.now - earliest
     moved = Edge(race.pin, race.edge, slews[race.pin], at, start=at + min(starts), shift=(variable, sign))
     struck = Edge(clock, 1, slews[clock], at, start=at - related / 2)
     timeline.edges += [moved, struck]
-    check = at + window
-    timeline.now = max(check, at + latest) + GUARD
+    end = at + window
+    timeline.now = max(end, at + latest) + GUARD
     timeline.levels = dict(timeline.levels, **{race.pin: race.edge, clock: 1}, IQ=None)
     # The clock stays high: the next prefix lowers it along with its data.
-    return Search(index, race, slews, variable, failing, passing, start=at + earliest, check=check)
+    return Search(index, race, slews, variable, failing, passing, start=at + earliest, decide=at, end=end)
 
 
 def _lay_pulse(timeline, index, race, slews, variable, window):
-    """A pulse from the pin's level and back, as wide as the variable between its 50 % crossings."""
+    """A pulse from the pin's level and back, as wide as the variable between its 50 % crossings.
+
+    A low pulse of the clock stores at its second edge, which moves with the
+    width; a high pulse of the clock and a pulse of the clear decide at their first.
+    """
     length = ramp(slews[race.pin])
     failing, passing = 0.0, length + window
     first = timeline.now + length / 2
     edge = Edge(race.pin, race.edge, slews[race.pin], first, start=timeline.now, pulse=variable)
     timeline.edges.append(edge)
-    check = first + passing + length / 2 + window
-    search = Search(index, race, slews, variable, failing, passing, start=timeline.now, check=check)
+    end = first + passing + length / 2 + window
+    second = race.pin == timeline.model.storage.clocked_on and race.edge == 0
+    search = Search(index, race, slews, variable, failing, passing, start=timeline.now, decide=first, decide_moves=second, end=end)
     level = {race.pin: race.before[race.pin]}
     timeline.levels = dict(timeline.levels, **level, IQ=None)
-    timeline.now = check + GUARD
+    timeline.now = end + GUARD
     return search

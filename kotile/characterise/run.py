@@ -3,8 +3,6 @@
 One deck and one ngspice process for each cell and corner: every table
 point, leakage state and constraint search of the cell runs in that process,
 and the results come back as printed measurements.
-
-    python -m kotile.characterise --corner all --cells cfgsmux2 cfgdff --jobs 4 --out build/char
 """
 
 import argparse
@@ -25,13 +23,14 @@ import jinja2
 from . import plan
 from .cells import CELLS
 from .logic import ExpressionError, Model
-from .tables import Replay, Undecided, bisect, mean, slowest
+from .tables import Replay, Undecided, bisect, greatest, mean, side_states
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/kotile.limits.toml"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)")
 SEARCH = re.compile(r"^@search\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+REFERENCE = re.compile(r"^@reference\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 READ_EARLY = 5e-12  # slot ends are read this much before the next slot's edges start
 TAIL = 0.1e-9  # simulated past a run's last slot
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -50,28 +49,31 @@ class Settings:
 
     slews: tuple = (0.02e-9, 0.1e-9, 0.4e-9)
     loads: tuple = (0.001e-12, 0.004e-12, 0.01e-12, 0.025e-12, 0.06e-12)
-    constraint_slews: tuple = (0.02e-9, 0.4e-9)
+    constraint_slews: tuple = (0.02e-9, 0.1e-9, 0.4e-9)
     quick: float = 0.05e-9  # slew of the edges that only lead up to a measurement
     settle: float = 1.2e-9  # quiet time after each edge, at no load
     settle_per_farad: float = 40e-9 / 1e-12  # and more for each farad of load
-    # A search judges the output this long after its clock edge, and its bracket reaches this far past the
-    # overlap of its two ramps; the slow corner's gates take about twice as long as the typical's.
+    # A search judges the output's final level this long after its deciding edge, and its bracket reaches this far
+    # past the overlap of its two ramps on the side where the constrained edge is far from the clock. The far end
+    # gives the settled delay of the reference run, so it must lie well past the longest setup; the slow corner's
+    # gates take about twice as long as the typical's.
     window: tuple = (("tt", 1.0e-9), ("ss", 1.5e-9), ("ff", 1.0e-9))
-    margin: tuple = (("tt", 0.4e-9), ("ss", 0.8e-9), ("ff", 0.3e-9))
-    steps: int = 6  # halvings of each search's bracket
+    margin: tuple = (("tt", 0.6e-9), ("ss", 1.0e-9), ("ff", 0.5e-9))
+    near: float = 0.1e-9  # and this far on the side where the constrained edge is past the clock
+    steps: int = 7  # halvings of each search's bracket
+    push_out: float = 0.10  # a passing race delays the output by at most this share of its settled delay
     search_settle: float = 0.8e-9  # quiet time after each edge of a search's prefix
-    settled: float = 0.1  # share of the swing within which a searched output must lie
-    glitch: float = 0.5  # share of the swing that an output that should stand may move
+    settled: float = 0.1  # share of the swing within which a searched output must end
+    glitch: float = 0.1  # share of the swing that an output that should stand may move
     hold: float = 50e-6  # a leakage state's quiet time, for stacked nodes to settle
     capacitance_slew: float = 0.1e-9  # input edges up to this slew give the pin capacitance
     end_level: float = 0.02  # share of the swing within which an output ends each measured slot
-    # ngspice's own charge tolerance is too coarse for the slews of femtofarad loads. signoff's arcs check
-    # uses trtol=0.15; trtol=1 stays within 1 ps of it on these cells and takes half the time.
+    # ngspice's own charge tolerance is too coarse for the slews of femtofarad loads, so the light loads take a finer one.
     timing_options: str = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-10"
-    heavy_load: float = 0.01e-12  # from this load on, a coarser charge tolerance keeps slews within 2.5 %
+    heavy_load: float = 0.01e-12  # from this load on, the coarser charge tolerance
     heavy_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=1 abstol=1e-10"
-    # Searches at the fastest slews, which signoff simulates again, keep the tolerances of the heavier loads;
-    # the others, coarser, move by at most one bisection step. Coarser still (trtol=7) stalls on metastable races.
+    # Searches at the fastest slews keep the tolerances of the heavier loads; the others take a coarser time-step
+    # tolerance, which tests/test_constraints.py holds to a separate bisection at 0.1 ns.
     fastest_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=1 abstol=1e-10"
     search_options: str = "method=gear reltol=1e-3 chgtol=1e-15 trtol=2 abstol=1e-10"
     leakage_options: str = "method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1e-14"
@@ -302,19 +304,22 @@ class Deck:
 
     def _search_run(self, entries, options):
         settings, vdd = self.settings, self.corner.vdd
-        timeline, searches = plan.search_plan(self.model, entries, settings.search_settle, settings.quick,
-                                              settings.at("window", self.corner), settings.at("margin", self.corner), first=len(self.searches))
+        timeline, searches = plan.search_plan(self.model, entries, settings.search_settle, settings.quick, settings.at("window", self.corner),
+                                              settings.at("margin", self.corner), settings.near, first=len(self.searches))
         self.searches += searches
         output = node(next(iter(self.cell.outputs)))
         vectors, moving = self._vectors(timeline)
         items = []
         for search in searches:
-            target = search.race.expected * vdd
+            expected = search.race.expected
             items.append({"index": search.index, "failing": f"{search.failing:.12g}", "passing": f"{search.passing:.12g}",
-                          "node": output, "check": f"{search.check:.12g}", "start": f"{search.start:.12g}",
-                          "target": f"{target:.9g}", "settled": f"{settings.settled * vdd:.9g}", "glitch": f"{settings.glitch * vdd:.9g}",
-                          "standing": not search.race.switching, "extreme": "max" if search.race.expected == 0 else "min"})
-        self.runs.append({"kind": "search", "title": f"{len(searches)} bisections of {settings.steps} steps, side by side",
+                          "node": output, "start": f"{search.start:.12g}", "end": f"{search.end:.12g}",
+                          "decide": f"{search.decide:.12g}", "decide_moves": search.decide_moves,
+                          "target": f"{expected * vdd:.9g}", "half": f"{vdd / 2:.9g}", "sense": 1 if expected else -1,
+                          "direction": "rise" if expected else "fall", "pushed": f"{1 + settings.push_out:.6g}",
+                          "settled": f"{settings.settled * vdd:.9g}", "glitch": f"{settings.glitch * vdd:.9g}",
+                          "standing": not search.race.switching, "extreme": "max" if expected == 0 else "min"})
+        self.runs.append({"kind": "search", "title": f"{len(searches)} bisections of {settings.steps} steps after a reference run, side by side",
                           "options": options, "vectors": vectors, "moving": moving, "searches": items, "steps": settings.steps,
                           "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
                           "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"]})
@@ -370,6 +375,30 @@ def read_searches(text, count, steps):
     return found
 
 
+def read_references(text, searches):
+    """{search: settled delay} from the @reference lines; each passing end must pass, and a switching output must move."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("@reference"):
+            match = REFERENCE.match(line)
+            try:
+                index, delay, verdict = int(match[1]), float(match[2]), float(match[3])
+            except (TypeError, ValueError):
+                raise CharacteriseError(f"cannot read the reference line {line.strip()!r}") from None
+            if index not in searches or index in found or verdict not in (0.0, 1.0) or not math.isfinite(delay):
+                raise CharacteriseError(f"cannot read the reference line {line.strip()!r}")
+            search = searches[index]
+            if verdict != 1.0:
+                raise CharacteriseError(f"search {index}: the output does not settle at the passing end of the bracket ({search.passing:.4g} s)")
+            if search.race.switching and delay <= 0:
+                raise CharacteriseError(f"search {index}: the settled delay is {delay:.4g} s; the output moved before its deciding edge")
+            found[index] = delay
+    missing = [index for index in searches if index not in found]
+    if missing:
+        raise CharacteriseError(f"ngspice printed no reference line for search {missing[0]}")
+    return found
+
+
 def simulate(folder, deck):
     """Run ngspice in batch mode in folder, its output going to ngspice.log as it runs; that output, or an error."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -413,6 +442,7 @@ def results(deck, text):
         found["timing"].append(entry)
     found["leakage"] = _leakages(deck, values)
     if deck.searches:
+        read_references(text, {search.index: search for search in deck.searches})
         trials = read_searches(text, len(deck.searches), settings.steps)
         found["constraints"] = _constraints(deck, trials)
         found["measurements"] += sum(len(steps) for steps in trials.values())
@@ -444,7 +474,7 @@ def _timing(deck, values):
 
 
 def _tables(deck, values):
-    """{(arc, output level): (delay, transition, energy, slowest states)}: delays and slews of the slowest side state, mean energy."""
+    """{(arc, output level): (delay, transition, energy, slowest states)}: the slowest side state's delay, the largest slew, mean energy."""
     settings, vdd = deck.settings, deck.corner.vdd
     gathered = {}
     for row, load in enumerate(settings.loads):
@@ -464,10 +494,10 @@ def _tables(deck, values):
     for (arc, level, slew_row, load_row), states in gathered.items():
         delay, transition, energy, names = tables.setdefault((arc, level), tuple(
             [[None] * len(settings.loads) for _ in settings.slews] for _ in range(4)))
-        state, worst = slowest({state: values[0] for state, values in states.items()})
+        state, worst, slew, charge = side_states(states)
         delay[slew_row][load_row] = round(worst * 1e9, 6)
-        transition[slew_row][load_row] = round(max(values[1] for values in states.values()) * 1e9, 6)
-        energy[slew_row][load_row] = round(mean(values[2] for values in states.values()) * 1e12, 9)
+        transition[slew_row][load_row] = round(slew * 1e9, 6)
+        energy[slew_row][load_row] = round(charge * 1e12, 9)
         names[slew_row][load_row] = state
     for key, parts in tables.items():
         if any(entry is None for part in parts for row in part for entry in row):
@@ -510,7 +540,7 @@ def _constraints(deck, trials):
             for level, edge in ((1, "rise"), (0, "fall")):
                 cells = [[limits.get((kind, pin, level, ((pin, data), (storage.clocked_on, clock)))) for clock in slews] for data in slews]
                 if all(cell for row in cells for cell in row):
-                    entry[f"{edge}_constraint"] = [[round(max(value for value, _ in cell) * 1e9, 6) for cell in row] for row in cells]
+                    entry[f"{edge}_constraint"] = [[round(greatest(value for value, _ in cell) * 1e9, 6) for cell in row] for row in cells]
                     entry[f"{edge}_races"] = sorted({state for row in cells for cell in row for _, state in cell})
             if len(entry) > 3:
                 entries.append(entry)
@@ -520,7 +550,7 @@ def _constraints(deck, trials):
             first = 1 if kind == "high" else 0
             cells = [limits.get((kind, pin, first, ((pin, slew),))) for slew in slews]
             if all(cells):
-                entry[f"{edge}_constraint"] = [round(max(value for value, _ in cell) * 1e9, 6) for cell in cells]
+                entry[f"{edge}_constraint"] = [round(greatest(value for value, _ in cell) * 1e9, 6) for cell in cells]
         if len(entry) > 3:
             entries.append(entry)
     return entries
@@ -550,7 +580,8 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
         "index": {"slew": [round(slew * 1e9, 6) for slew in settings.slews], "load": [round(load * 1e12, 6) for load in settings.loads],
                   "constraint_slew": [round(slew * 1e9, 6) for slew in settings.constraint_slews]},
         "search": {"load": round(settings.loads[0] * 1e12, 6), "window": round(settings.at("window", corner) * 1e9, 6), "steps": settings.steps,
-                   "settled_pct": settings.settled * 100},
+                   "push_out_pct": round(settings.push_out * 100, 6), "settled_pct": round(settings.settled * 100, 6),
+                   "glitch_pct": round(settings.glitch * 100, 6)},
         "ff": ({"state": ["IQ", "IQN"], "clocked_on": cell.storage.clocked_on, "next_state": cell.storage.next_state,
                 "clear": cell.storage.clear} if cell.storage else None),
         **found,
@@ -571,7 +602,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once")
     parser.add_argument("--out", default="build/char", help="folder for the JSON files and run folders")
     parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
-    parser.add_argument("--lef", default="lef", help="folder of the LEF views, for the cell areas")
+    parser.add_argument("--lef", default="build/lef", help="folder of the built LEF views, for the cell areas")
     args = parser.parse_args(argv)
     try:
         known = corners()

@@ -13,6 +13,24 @@ def slowest(values):
     return state, values[state]
 
 
+def greatest(values):
+    """The largest of values."""
+    values = list(values)
+    if not values:
+        raise ValueError("no value to compare")
+    return max(values)
+
+
+def side_states(states):
+    """(slowest state, its delay, the largest transition, the mean energy) over {state: (delay, transition, energy)}.
+
+    The delay and the transition may come from different states: each table
+    holds its own worst case.
+    """
+    state, delay = slowest({state: values[0] for state, values in states.items()})
+    return state, delay, greatest(values[1] for values in states.values()), mean(values[2] for values in states.values())
+
+
 def bisect(passes, failing, passing, steps):
     """The passing end of the bracket after steps halvings; passes(value) is the oracle.
 

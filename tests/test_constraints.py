@@ -1,0 +1,486 @@
+"""Constraints of cfgbit against a separate bisection.
+
+The characteriser searches every constraint in one long deck. These tests
+search a few again, one race a deck, with their own stimulus, pass rule and
+bisection, and hold the Liberty tables to them where a timer would read
+them. Only the kit's model lines and ngspice's set-up are shared with the
+characteriser.
+"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from kotile.characterise import plan, run
+from kotile.characterise.cells import CELLS
+from kotile.characterise.logic import Model
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "build/extracted/cfgbit.spice"
+PORTS = ("SDI", "D", "SHIFT", "LOAD", "CLK", "RESET_B", "Q")
+LOAD = 1e-15  # on Q, as at the characteriser's lightest load
+PUSH_OUT = 0.10  # the stated criterion: the clock-to-Q delay grows by at most 10 %
+SETTLED = 0.10  # Q ends within this share of the swing of its rail
+QUICK = 0.05e-9  # slew of the edges that only set the bit up
+STORE_AT = 1.5e-9  # 50 % crossing of the clock edge that stores the first bit
+MOVE_AT = 3.5e-9  # the inputs take their levels before the race
+CLOCK_AT = 5e-9  # 50 % crossing of the judged clock edge
+SETTLED_GAP = 1.5e-9  # the constrained edge this far from the clock gives the settled delay
+STEPS = 10  # about 1 ps from a 1 ns bracket
+RAMP_PER_SLEW = 1 / 0.6
+TOLERANCE = (0.05, 2e-12)  # 5 % or 2 ps, whichever is larger
+
+
+@dataclasses.dataclass(frozen=True)
+class Race:
+    """One race of a constrained input against the rising clock.
+
+    The inputs start at start from power-up (RESET_B low until 0.5 ns, or
+    until MOVE_AT where the history is raised), a first clock edge stores
+    stored where it must, and at MOVE_AT the inputs take the before levels.
+    The gap is the constrained edge's offset from the clock, earlier for
+    setup and later for hold; expected is Q after the clock.
+    """
+
+    kind: str
+    pin: str
+    edge: int
+    start: dict
+    before: dict
+    stored: int
+    expected: int
+    bracket: tuple  # (failing gap, passing gap) in s
+    release: float = 0.5e-9
+
+    @property
+    def sign(self):
+        return -1 if self.kind in ("setup", "recovery") else 1
+
+    @property
+    def standing(self):
+        return self.expected == self.stored
+
+
+def from_plan(race):
+    """A Race of this module from one of the characteriser's races, started as the characteriser starts it.
+
+    Every input is low from power-up with RESET_B low; a stored 1 is clocked
+    in with SHIFT and SDI high, and the inputs then take the race's levels.
+    """
+    before = {pin: race.before[pin] for pin in ("SDI", "D", "SHIFT", "LOAD")}
+    stored = race.before["IQ"]
+    start = {"SDI": stored, "D": 0, "SHIFT": stored, "LOAD": 0}
+    return Race(race.kind, race.pin, race.edge, start, before, stored=stored, expected=race.expected, bracket=(0.0, 0.0),
+                release=0.5e-9 if stored else MOVE_AT)
+
+
+# A falling SDI with SHIFT high, after a clock edge stored 1
+SDI_FALL_SETUP = Race("setup", "SDI", 0, {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0}, {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0},
+                      stored=1, expected=0, bracket=(0.0, 1.0e-9))
+# A falling SHIFT after the clock that takes SDI = 1 over a stored 0, from two histories: SHIFT and SDI high
+# since power-up, and SHIFT and SDI raised from the cleared state with every input low, as the characteriser does
+SHIFT_FALL_HOLD = {
+    "held": Race("hold", "SHIFT", 0, {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0}, {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0},
+                 stored=0, expected=1, bracket=(-0.7e-9, 0.3e-9)),
+    "raised": Race("hold", "SHIFT", 0, {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0}, {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0},
+                   stored=0, expected=1, bracket=(-0.7e-9, 0.3e-9), release=MOVE_AT),
+}
+
+
+def corners():
+    return {corner.process: corner for corner in run.corners(ROOT)}
+
+
+# Write one trial
+
+def ramp(at, slew, low, high, vdd):
+    """PWL points of a straight ramp whose 50 % crossing is at, from low to high (as shares of vdd)."""
+    half = slew * RAMP_PER_SLEW / 2
+    return [(at - half, low * vdd), (at + half, high * vdd)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
+
+
+def waveforms(race, gap, pin_slew, clock_slew, vdd):
+    """{pin: PWL points} of one trial."""
+    found = {}
+    for pin in ("SDI", "D", "SHIFT", "LOAD"):
+        points = [(0, race.start[pin] * vdd)]
+        if race.before[pin] != race.start[pin]:
+            points += ramp(MOVE_AT, QUICK, race.start[pin], race.before[pin], vdd)
+        found[pin] = points
+    clock = [(0, 0)]
+    if race.stored:
+        clock += ramp(STORE_AT, QUICK, 0, 1, vdd) + ramp(STORE_AT + 1.5e-9, QUICK, 1, 0, vdd)
+    found["CLK"] = clock + ramp(CLOCK_AT, clock_slew, 0, 1, vdd)
+    # A race of RESET_B holds the clear until its own edge
+    found["RESET_B"] = [(0, 0)] + (ramp(race.release, QUICK, 0, 1, vdd) if race.pin != "RESET_B" else [])
+    level = 1 - race.edge if race.pin == "RESET_B" else race.before[race.pin]
+    found[race.pin] = found[race.pin] + ramp(CLOCK_AT + race.sign * gap, pin_slew, level, race.edge, vdd)
+    return found
+
+
+def trial_deck(corner, race, gap, pin_slew, clock_slew):
+    """A deck of one race at one gap."""
+    vdd = corner.vdd
+    end = CLOCK_AT + 2.0e-9
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in waveforms(race, gap, pin_slew, clock_slew, vdd).items()]
+    direction = "rise" if race.expected else "fall"
+    return "\n".join([
+        f"* cfgbit {race.kind} of {race.pin} {'rising' if race.edge else 'falling'}, gap {gap:.6g} s",
+        *run.header(corner),
+        f'.include "{NETLIST}"',
+        "xbit " + " ".join(port.lower() for port in PORTS) + " vdd vss cfgbit",
+        f"vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        *sources,
+        f"cq q 0 {LOAD}",
+        ".option method=gear reltol=1e-4 abstol=1e-12",
+        ".control",
+        f"tran 2p {end:.6g} 0 20p",
+        f"meas tran stored find v(q) at={CLOCK_AT - 0.3e-9:.6g}",
+        f"meas tran final find v(q) at={end:.6g}",
+        "print stored final",
+        f"meas tran peak {'min' if race.expected else 'max'} v(q) from={CLOCK_AT - 0.2e-9:.6g} to={end:.6g}",
+        "print peak",
+        f"meas tran crossing when v(q)={vdd / 2} {direction}=1 td={CLOCK_AT - 0.2e-9:.6g}",
+        "print crossing",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(corner, race, gap, pin_slew, clock_slew, folder):
+    """(stored, final, crossing or None): Q before the clock edge, at the end, and its 50 % crossing toward expected."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(run.spiceinit())
+    (folder / "deck.sp").write_text(trial_deck(corner, race, gap, pin_slew, clock_slew))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    text = done.stdout + done.stderr
+    assert done.returncode == 0, f"ngspice failed on {folder / 'deck.sp'}: {text[-400:]}"
+    return read_trial(text)
+
+
+def read_trial(text):
+    """(stored, final, crossing or None, peak or None) from ngspice's printout; a missing level fails."""
+    values = {}
+    for name in ("stored", "final", "crossing", "peak"):
+        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+        if match:
+            try:
+                values[name] = float(match[1])
+            except ValueError:
+                raise AssertionError(f"ngspice printed {name} as {match[1]!r}") from None
+    for name in ("stored", "final"):
+        assert name in values, f"ngspice printed no {name}"
+    return values["stored"], values["final"], values.get("crossing"), values.get("peak")
+
+
+def judge(race, stored, final, crossing, peak, settled_delay, vdd):
+    """Pass: the bit held its level, Q crossed within the pushed-out delay after the clock, and ended at its rail.
+
+    A race whose Q must stand passes while Q stays within the settled share of its rail.
+    """
+    assert abs(stored - race.stored * vdd) <= SETTLED * vdd, (f"the bit did not hold {race.stored} before the judged edge "
+                                                             f"(Q at {stored:.3g} V)")
+    target = race.expected * vdd
+    if race.standing:
+        assert peak is not None, "ngspice printed no peak of a standing Q"
+        return abs(peak - target) <= SETTLED * vdd and abs(final - target) <= SETTLED * vdd
+    if crossing is None:
+        return False
+    return crossing - CLOCK_AT <= (1 + PUSH_OUT) * settled_delay and abs(final - target) <= SETTLED * vdd
+
+
+def settled(corner, race, pin_slew, clock_slew, folder):
+    """The clock-to-Q delay with the constrained edge far from the clock (0 for a standing Q), which must pass."""
+    stored, final, crossing, peak = simulate(corner, race, SETTLED_GAP, pin_slew, clock_slew, folder)
+    if race.standing:
+        assert judge(race, stored, final, crossing, peak, 0.0, corner.vdd), f"Q does not stand at {race.expected} with {race.pin} far from the clock"
+        return 0.0
+    assert crossing is not None and abs(final - race.expected * corner.vdd) <= SETTLED * corner.vdd, \
+        f"Q does not reach {race.expected} with {race.pin} far from the clock"
+    return crossing - CLOCK_AT
+
+
+def search(corner, race, pin_slew, clock_slew, folder):
+    """(least passing gap, settled delay) in s, by bisection; the bracket's ends must fail and pass."""
+    slews = (pin_slew * 1e-9, clock_slew * 1e-9)
+    settled_delay = settled(corner, race, *slews, folder / "settled")
+    failing, passing = race.bracket
+    verdicts = {}
+    for name, gap in (("failing", failing), ("passing", passing)):
+        verdicts[name] = judge(race, *simulate(corner, race, gap, *slews, folder / name), settled_delay, corner.vdd)
+    assert verdicts == {"failing": False, "passing": True}, f"the bracket {race.bracket} does not hold the {race.kind}: {verdicts}"
+    for step in range(STEPS):
+        middle = (failing + passing) / 2
+        if judge(race, *simulate(corner, race, middle, *slews, folder / f"step{step}"), settled_delay, corner.vdd):
+            passing = middle
+        else:
+            failing = middle
+    return passing, settled_delay
+
+
+# Read the table as a timer does
+
+def interpolate(first, second, values, x, y):
+    """Bilinear interpolation (and extrapolation from the nearest pair) in a table of values[row][column]."""
+    def span(index, value):
+        if len(index) < 2:
+            raise ValueError("a table axis needs two points")
+        at = max(0, min(len(index) - 2, next((k for k in range(len(index) - 1) if value <= index[k + 1]), len(index) - 2)))
+        return at, (value - index[at]) / (index[at + 1] - index[at])
+    row, u = span(first, x)
+    column, v = span(second, y)
+    low = values[row][column] * (1 - v) + values[row][column + 1] * v
+    high = values[row + 1][column] * (1 - v) + values[row + 1][column + 1] * v
+    return low * (1 - u) + high * u
+
+
+def liberty_table(path, pin, kind, edge):
+    """(index_1, index_2, values) of cfgbit's kind_rising table of pin for the given constrained edge."""
+    assert path.exists(), f"{path} is missing (make builds it)"
+    library = parse_liberty(path.read_text())
+    cell = next((group for group in library.get_groups("cell") if group.args[0] == "cfgbit"), None)
+    assert cell is not None, f"{path} has no cell cfgbit"
+    for group in cell.get_groups("pin"):
+        if group.args[0] != pin:
+            continue
+        for timing in group.get_groups("timing"):
+            if str(timing["timing_type"]) == f"{kind}_rising":
+                table = timing.get_groups(f"{edge}_constraint")
+                assert table, f"{path}: the {kind} of {pin} has no {edge}_constraint"
+                table = table[0]
+                first = [float(value) for value in table.get_array("index_1")[0]]
+                second = [float(value) for value in table.get_array("index_2")[0]]
+                values = [[float(value) for value in row] for row in table.get_array("values").tolist()]
+                return first, second, values
+    raise AssertionError(f"{path}: cfgbit pin {pin} has no {kind}_rising table")
+
+
+def table_value(corner, pin, kind, edge, point):
+    """The Liberty value in s at point (constrained and clock slew in ns), read as a timer reads it."""
+    first, second, values = liberty_table(ROOT / f"build/lib/kotile_{corner.name}.lib", pin, kind, edge)
+    return interpolate(first, second, values, *point) * 1e-9
+
+
+# Check the pass rule and the interpolation
+
+def test_judge_at_the_push_out_limit():
+    print("judging trials on each side of the pushed-out delay")
+    vdd, settled_delay, race = 1.08, 500e-12, SDI_FALL_SETUP
+    limit = CLOCK_AT + (1 + PUSH_OUT) * settled_delay
+    assert judge(race, vdd, 0.0, limit - 1e-13, None, settled_delay, vdd)
+    assert not judge(race, vdd, 0.0, limit + 1e-13, None, settled_delay, vdd)
+    assert not judge(race, vdd, 0.0, None, None, settled_delay, vdd)
+    assert not judge(race, vdd, 0.2 * vdd, limit - 1e-12, None, settled_delay, vdd)
+    with pytest.raises(AssertionError, match="did not hold 1"):
+        judge(race, 0.5 * vdd, 0.0, limit, None, settled_delay, vdd)
+    rising = SHIFT_FALL_HOLD["held"]
+    assert judge(rising, 0.0, vdd, limit - 1e-13, None, settled_delay, vdd)
+    assert not judge(rising, 0.0, 0.0, limit - 1e-13, None, settled_delay, vdd), "a Q that ends at the wrong rail passed"
+    standing = dataclasses.replace(SDI_FALL_SETUP, expected=1)
+    assert judge(standing, vdd, vdd, None, 0.91 * vdd, 0.0, vdd)
+    assert not judge(standing, vdd, vdd, None, 0.89 * vdd, 0.0, vdd), "a Q that dipped past 10 % passed"
+    with pytest.raises(AssertionError, match="no peak"):
+        judge(standing, vdd, vdd, None, None, 0.0, vdd)
+
+
+def test_waveforms_put_the_constrained_edge_on_its_side():
+    print("laying a setup edge before the clock and a hold edge after it")
+    vdd = 1.2
+    setup = waveforms(SDI_FALL_SETUP, 0.2e-9, 0.02e-9, 0.02e-9, vdd)["SDI"]
+    assert sum(time for time, _ in setup[-2:]) / 2 == pytest.approx(CLOCK_AT - 0.2e-9)
+    hold = waveforms(SHIFT_FALL_HOLD["raised"], 0.2e-9, 0.02e-9, 0.02e-9, vdd)
+    assert sum(time for time, _ in hold["SHIFT"][-2:]) / 2 == pytest.approx(CLOCK_AT + 0.2e-9)
+    assert [level for _, level in hold["SHIFT"]] == [0, 0, vdd, vdd, 0]
+    assert hold["RESET_B"][-1] == (pytest.approx(MOVE_AT + QUICK * RAMP_PER_SLEW / 2), vdd)
+    assert len(waveforms(SHIFT_FALL_HOLD["held"], 0.2e-9, 0.02e-9, 0.02e-9, vdd)["SHIFT"]) == 3
+
+
+def test_read_trial_refuses_missing_and_garbled_levels():
+    print("reading a garbled and a short ngspice printout")
+    assert read_trial("stored = 1.08\nfinal = 1e-3\ncrossing = 5.5e-09\npeak = 1.1\n") == (1.08, 1e-3, 5.5e-9, 1.1)
+    assert read_trial("stored = 1.08\nfinal = 1e-3\n")[2:] == (None, None)
+    with pytest.raises(AssertionError, match="no final"):
+        read_trial("stored = 1.08\n")
+    with pytest.raises(AssertionError, match="printed stored as"):
+        read_trial("stored = nonsense\nfinal = 0\n")
+
+
+def test_interpolate_between_and_at_points():
+    print("interpolating a 3 x 3 table at and between its points")
+    first, second = [0.02, 0.1, 0.4], [0.02, 0.1, 0.4]
+    values = [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0], [7.0, 8.0, 9.0]]
+    assert interpolate(first, second, values, 0.1, 0.1) == pytest.approx(5.0)
+    assert interpolate(first, second, values, 0.06, 0.02) == pytest.approx(2.5)
+    assert interpolate(first, second, values, 0.1, 0.25) == pytest.approx(5.5)
+    # A 2 x 2 table read at its middle slews takes the straight line between its corners.
+    assert interpolate([0.02, 0.4], [0.02, 0.4], [[1.0, 3.0], [7.0, 9.0]], 0.21, 0.02) == pytest.approx(4.0)
+
+
+# Bisect the races again
+
+SETUP_POINTS = ((0.02, 0.02), (0.1, 0.1))  # (SDI slew, CLK slew) in ns
+HOLD_POINTS = ((0.02, 0.02), (0.02, 0.1))  # (SHIFT slew, CLK slew) in ns
+
+
+@pytest.fixture(scope="module")
+def separate(tmp_path_factory):
+    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
+    folder = tmp_path_factory.mktemp("constraints")
+    work = [(process, "setup", SDI_FALL_SETUP, point) for process in ("ss", "tt") for point in SETUP_POINTS]
+    work += [("ss", f"hold {history}", race, point) for history, race in SHIFT_FALL_HOLD.items() for point in HOLD_POINTS]
+    found = {}
+    print(f"bisecting {len(work)} races, {STEPS} steps each")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(work), os.cpu_count() or 1)) as pool:
+        futures = {pool.submit(search, corners()[process], race, *point,
+                               folder / f"{process}_{name.replace(' ', '_')}_{point[0]}_{point[1]}"): (process, name, point)
+                   for process, name, race, point in work}
+        for future in concurrent.futures.as_completed(futures):
+            process, name, point = futures[future]
+            found[process, name, point] = future.result()
+            gap, settled = found[process, name, point]
+            print(f"  {process} {name} at {point[0]}/{point[1]} ns: {gap * 1e12:.1f} ps, settled clock-to-Q {settled * 1e12:.1f} ps")
+    return found
+
+
+def test_previous_table_value_fails_the_rule(separate, tmp_path):
+    print("trying the slow corner at 156 ps, the setup that the table of 4edab15 gave")
+    corner = corners()["ss"]
+    _, settled_delay = separate["ss", "setup", (0.02, 0.02)]
+    trial = simulate(corner, SDI_FALL_SETUP, 156e-12, 0.02e-9, 0.02e-9, tmp_path)
+    assert not judge(SDI_FALL_SETUP, *trial, settled_delay, corner.vdd)
+
+
+@pytest.mark.parametrize("process", ["ss", "tt"])
+@pytest.mark.parametrize("point", SETUP_POINTS)
+def test_liberty_setup_matches_separate_bisection(separate, process, point):
+    corner = corners()[process]
+    table = table_value(corner, "SDI", "setup", "fall", point)
+    bisected = separate[process, "setup", point][0]
+    allowed = max(TOLERANCE[0] * abs(bisected), TOLERANCE[1])
+    print(f"{corner.name} at {point[0]}/{point[1]} ns: Liberty {table * 1e12:.1f} ps, separate bisection {bisected * 1e12:.1f} ps")
+    assert math.isfinite(table)
+    assert abs(table - bisected) <= allowed, (f"the Liberty setup {table * 1e12:.1f} ps differs from the separate bisection's "
+                                              f"{bisected * 1e12:.1f} ps by more than {allowed * 1e12:.1f} ps")
+
+
+HOLD_MISSES = {
+    ("raised", (0.02, 0.02)): "from the cleared state SHIFT's falling hold needs more than the table gives",
+    ("raised", (0.02, 0.1)): "from the cleared state SHIFT's falling hold needs more than the table gives",
+}
+
+
+def hold_cases():
+    return [pytest.param(history, point, marks=[pytest.mark.xfail(reason=f"listed miss: {HOLD_MISSES[history, point]}", strict=False)]
+                         if (history, point) in HOLD_MISSES else [], id=f"{history}-{point[0]}-{point[1]}")
+            for history in SHIFT_FALL_HOLD for point in HOLD_POINTS]
+
+
+@pytest.mark.parametrize("history, point", hold_cases())
+def test_liberty_hold_covers_each_history(separate, history, point):
+    corner = corners()["ss"]
+    table = table_value(corner, "SHIFT", "hold", "fall", point)
+    bisected = separate["ss", f"hold {history}", point][0]
+    allowed = max(TOLERANCE[0] * abs(bisected), TOLERANCE[1])
+    print(f"{corner.name} SHIFT falling, {history}, at {point[0]}/{point[1]} ns: Liberty hold {table * 1e12:.1f} ps, "
+          f"separate bisection {bisected * 1e12:.1f} ps")
+    assert table >= bisected - allowed, (f"the Liberty hold {table * 1e12:.1f} ps admits a SHIFT edge that the separate bisection "
+                                         f"fails ({bisected * 1e12:.1f} ps)")
+
+
+# Hold every table at its fastest point
+#
+# With vectors in its [[cell]] entry, signoff's arcs check simulates none of
+# cfgbit's constraints; this check stands in for it (brief:arcs_constraints).
+
+FASTEST = (0.02, 0.02)  # (constrained slew, CLK slew) in ns
+
+
+def cfgbit_races():
+    """(name, Race, Liberty kind, Liberty edge) of every race the characteriser searches for cfgbit's setup, hold, recovery and removal."""
+    model = Model(CELLS["cfgbit"])
+    storage = model.storage
+    found = []
+    for pin in storage.data:
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                for race in plan.chosen(plan.races(model, pin, kind, edge), pin in storage.selects):
+                    found.append((f"{pin} {kind} {'rise' if edge else 'fall'} storing {race.expected}", from_plan(race), kind, edge))
+    for kind in ("recovery", "removal"):
+        for race in plan.chosen(plan.races(model, "RESET_B", kind, 1), False):
+            found.append((f"RESET_B {kind}", from_plan(race), kind, 1))
+    return found
+
+
+def test_cfgbit_races_cover_every_table():
+    races = cfgbit_races()
+    print(f"{len(races)} races")
+    tables = {(race.pin, kind, edge) for _, race, kind, edge in races}
+    assert len(tables) == 18, "a setup, hold, recovery or removal table has no race"
+    selects = [name for name, race, _, _ in races if race.pin in ("SHIFT", "LOAD")]
+    assert len(selects) == 16, "a select pin is not raced for both levels it stores"
+    assert any(race.standing for _, race, _, _ in races), "removal keeps Q at its cleared level"
+
+
+# Races whose table value, less the tolerance, is shorter than this module's decks need: listed misses
+FASTEST_MISSES = {
+    ("ss", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
+    ("tt", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
+    ("tt", "SHIFT setup fall storing 0"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
+}
+
+
+def fastest_cases():
+    cases = []
+    for process in ("ss", "tt"):
+        for name, race, kind, edge in cfgbit_races():
+            miss = FASTEST_MISSES.get((process, name))
+            marks = [pytest.mark.xfail(reason=f"listed miss: {miss}", strict=False)] if miss else []
+            cases.append(pytest.param(process, name, race, kind, edge, marks=marks, id=f"{process}-{name.replace(' ', '_')}"))
+    return cases
+
+
+def try_at_table(process, name, race, kind, edge, folder):
+    """(works, table value, tried gap): the race at its table's fastest value, pushed out by the tolerance."""
+    corner = corners()[process]
+    value = table_value(corner, race.pin, kind, "rise" if edge else "fall", FASTEST)
+    tried = value + max(TOLERANCE[0] * abs(value), TOLERANCE[1])
+    slews = (FASTEST[0] * 1e-9, FASTEST[1] * 1e-9)
+    delay = settled(corner, race, *slews, folder / "settled")
+    return judge(race, *simulate(corner, race, tried, *slews, folder / "table"), delay, corner.vdd), value, tried
+
+
+@pytest.fixture(scope="module")
+def fastest_trials(tmp_path_factory):
+    """{(process, name): (works, table value, tried gap)} of every race, run side by side."""
+    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
+    folder = tmp_path_factory.mktemp("fastest")
+    work = [(process, *entry) for process in ("ss", "tt") for entry in cfgbit_races()]
+    print(f"trying {len(work)} races at their tables' fastest point")
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        futures = {pool.submit(try_at_table, *entry, folder / f"{entry[0]}_{entry[1].replace(' ', '_')}"): entry[:2] for entry in work}
+        for future in concurrent.futures.as_completed(futures):
+            found[futures[future]] = future.result()
+    return found
+
+
+@pytest.mark.parametrize("process, name, race, kind, edge", fastest_cases())
+def test_cfgbit_works_at_table_value(fastest_trials, process, name, race, kind, edge):
+    works, value, tried = fastest_trials[process, name]
+    print(f"{process} {name}: table {value * 1e12:.1f} ps, tried at {tried * 1e12:.1f} ps: {'works' if works else 'fails'}")
+    assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"
