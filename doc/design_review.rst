@@ -91,10 +91,13 @@ limits, errors and mode changes; budgets.
        cell with side metal, ``slice_tap`` included, gets one site of
        padding on each side. The template reports the side clearance of
        kit cells.
-     - ``kotile/template.py`` reports the side clearance of every kit cell
-       (today's least is 0.105 um, ``sg13g2_and2_1``, left side); the block
-       pads every Kotile cell by one site and fills with kit fill cells only;
-       ``signoff`` ``routed`` runs DRC and LVS on the block (built).
+     - ``kotile/template.py`` reports the side clearance of every kit cell,
+       and ``tests/test_template.py`` holds each to the kit's LEF, the least
+       (0.105 um, at the left side of ``sg13g2_and2_1``) as a value read from
+       that LEF; the block pads every Kotile cell by one site, its padding
+       check (``tests/test_padding.py``) fails on a flush Kotile or kit
+       neighbour, and it fills with kit fill cells only; ``signoff``
+       ``routed`` runs DRC and LVS on the block (built).
    * - DR-8
      - Nothing shifts the chain at transistor level through a slice end, the
        end-column link or a mirrored slice. If the model and the bitstream
@@ -139,8 +142,8 @@ limits, errors and mode changes; budgets.
 Second review of the plan
 -------------------------
 
-A later review read the Kotile architecture again and found three more
-faults. They were found by reading the plan; nothing was simulated.
+A later review of the Kotile architecture found three more faults. They
+were found from the plan's text; nothing was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -193,22 +196,23 @@ faults. They were found by reading the plan; nothing was simulated.
        core-minutes, with ``macro_path`` holding the configuration for one
        clock cycle instead of four and shorter ``chain16`` and ``chain2x4``
        ``logic`` vectors; after RC-4 and RC-5 it holds 54 wall-minutes on
-       2 cores (96 core-minutes). Every check and corner is kept.
+       2 cores (96 core-minutes, which take 51 of them). Every check and
+       corner is kept.
      - ``.ci/run`` prints the minutes of each stage. The stages are not all
        built yet (``brief:budget``).
 
 The second review's fixes change the plan, so the project records them here
-and in the README. A design reviewer's report on those changes follows in
-section "Review of the changes"; its fixes amend SR-2 and SR-3.
+and in the README. The design review of those changes follows in section
+"Review of the changes"; its fixes amend SR-2 and SR-3.
 
 Review of the changes
 ---------------------
 
-One design reviewer, who had no part in the design, read the Kotile
-architecture, the specification's limits and the three fixes above, and
-reported faults with failing cases. Nothing was simulated; the figures are the
-reviewer's estimates from the plan's own numbers. Each fix below now belongs to
-the second review's rows, and the part it touches is not built yet.
+A design review of the three fixes above, held on the Kotile architecture
+and the specification's limits alone, found five faults with failing cases.
+Nothing was simulated; the figures are estimates from the plan's own numbers.
+Each fix below now belongs to the second review's rows, and the part it
+touches is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -282,14 +286,47 @@ the second review's rows, and the part it touches is not built yet.
        62 minutes.
      - breaks a requirement
      - The budget is kept in wall-minutes along the critical path with
-       10 % margin: at most 54 wall-minutes on 2 cores, which is at most 96
-       core-minutes with at most 6 on one core (README, section Budget).
+       10 % margin: at most 54 wall-minutes on 2 cores. Its 96 core-minutes,
+       at most 6 of them on one core, take (96 - 6) / 2 + 6 = 51
+       wall-minutes on 2 cores, inside the 54 (README, section Budget).
        ``.ci/run`` prints each stage's minutes.
      - ``.ci/run`` timing; the stages are not all built yet
        (``brief:budget``).
 
-The reviewer found sound: the hold argument for the chain input (an even
+The review found sound: the hold argument for the chain input (an even
 number of inverters keeps the clock's edge, and ``SHIFT_IN`` shares the
 clock's path); the snake links between slices; the capture race of a bit that
 reads its own switch's track; ``SHIFT``'s priority over ``LOAD`` and reset's
 priority over both; and the arithmetic of the restated budget.
+
+Review of the sizing and chain work
+-----------------------------------
+
+These rows are those of the section "Review of the sizing and chain work" of
+"Design review of the Kotile plan", held with the figures of the built
+``cfgbit`` at commit 4edab15. Nothing was simulated in that review. Its other
+rows (WR-1, WR-3 and WR-4) belong to the shift work and are not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR-2
+     - A 2 x 2 setup table (0.02 and 0.4 ns) cannot hold the 0.1 ns point:
+       the setup of a falling ``SDI`` at the slow corner rises from its
+       0.02 ns value to a plateau by 0.1 ns, so exact corner values
+       interpolate short at the slew that the benches use.
+     - breaks a requirement
+     - Constraint tables are 3 x 3 at the delay tables' slews (0.02, 0.1 and
+       0.4 ns), taken by a stated 10 % push-out of the settled clock-to-``Q``
+       delay, and one point off the fastest slews is held to a separate
+       bisection.
+     - ``tests/test_constraints.py`` bisects the setup of a falling ``SDI`` in
+       decks of its own at 0.02/0.02 and 0.1/0.1 ns, at both corners, and
+       holds the Liberty table, read as a timer reads it, to it within 5 %
+       or 2 ps (built).

@@ -37,7 +37,7 @@ The build runs on a machine that has the IHP SG13G2 kit in `$PDK_ROOT` and these
 
 Each of these passes `signoff`'s `drc`, `abutment`, `lvs`, `lef` and `original` checks, and the three with logic pass `logic` against their Verilog at both corners (`signoff run signoff/kotile.toml`).
 
-`cfgbit` is 117.9 um2 inside its cell outline (the `lvs` figure `cfgbit.area_um2` of that run), beside 63.5 um2 for the kit's `sg13g2_sdfrbpq_1`, also taken from its outline. The specification row `cfgbit_area` of the same run prints 139.1 um2, because `signoff`'s `spec` check takes the layout's bounding box, which holds the NWell's 0.24 um overhang and half rails past the outline. The gate-matrix style costs the difference: every diffusion node takes a whole 0.48 um column, and each NAND of the flip-flop is a strip of its own.
+`cfgbit` is 117.9 um2 inside its cell outline (the `lvs` figure `cfgbit.area_um2` of that run), beside 63.5 um2 for the kit's `sg13g2_sdfrbpq_1`, also taken from its outline. The specification row `cfgbit_area` of the same run prints 139.1 um2, because `signoff`'s `spec` check takes the layout's bounding box, 31.68 x 4.39 um: the NWell reaches 0.24 um past each side and up to y = 4.17 um, 0.39 um above the outline, and the VSS rail's lower half reaches y = -0.22 um. The gate-matrix style costs the difference: every diffusion node takes a whole 0.48 um column, and each NAND of the flip-flop is a strip of its own.
 
 ### The configuration bit
 
@@ -66,7 +66,7 @@ The other cells and arrays of the architecture are listed in `signoff/kotile.tom
 
 ## How a cell is drawn
 
-`kotile/template.py` reads the kit's `sg13g2_stdcell` GDS, LEF, layer properties and DRC rule values, checks that `sg13g2_nand2_1`, `sg13g2_dfrbpq_1` and `sg13g2_fill_1` agree on rails, NWell and pSD, and writes `build/template.json`. It also fixes the chain track and the slice-bus tracks, and reports how close each kit cell's Metal1 comes to its sides (design review, DR-7).
+`kotile/template.py` reads the kit's `sg13g2_stdcell` GDS, LEF, layer properties and DRC rule values, checks that `sg13g2_nand2_1`, `sg13g2_dfrbpq_1` and `sg13g2_fill_1` agree on rails, NWell and pSD, and writes `build/template.json`. It also fixes the chain track and the slice-bus tracks, and reports how close each kit cell's Metal1 comes to its sides (design review, DR-7). You run it as `python -m kotile.template --out build/template.json`; `--gds`, `--rules`, `--lyp` and `--lef` name other kit files than those under `$PDK_ROOT`.
 
 `macros/kotile.rb` is the drawing library. A cell is a row of columns on the site grid, x = 0.24 + 0.48 k; each column holds a diffusion contact, a gate or a pin:
 
@@ -82,7 +82,29 @@ Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads
 
 `cfgsmux2` puts its seven compound-gate transistors on one Euler path in each network, gates `LOAD_B`, `Q_HOLD`, `SDI`, `SHIFT`, `SHIFT_B`, `D`, `LOAD`. Its two select inverters sit on a strip of their own at the left. `cfgdff` is six NAND strips; with `D_N` on the data input of the classic six-NAND flip-flop, the output latch's second node is `!D_N`, so that node is `Q`, and `RESET_B` presets the first node, which clears `Q`. Each three-input NAND takes `RESET_B` on the gate outside the Metal2 link that joins its PMOS drain to its output strap.
 
-`macros/qa/chain_track.drc` is a KLayout Ruby QA deck: it flags a chain pin off the chain track or off its cell edge, a missing chain pin, and a slice-bus stripe off its track, compared exactly in database units. `make qa` runs it on every built cell; `tests/test_chain_track.py` also runs it on damaged copies.
+`macros/qa/chain_track.drc` is a KLayout Ruby QA deck: it flags a chain pin off the chain track or off its cell edge, a missing chain pin, and a slice-bus stripe off its track or short of the cell's full width, compared exactly in database units. `make qa` runs it on every built cell; `tests/test_chain_track.py` also runs it on damaged copies. To run it on one layout: `klayout -b -r macros/qa/chain_track.drc -rd input=build/gds/CELL.gds -rd template=build/template.json`; it prints `chain_track: CELL: N violations` and a line for each.
+
+## Logic and faults
+
+`signoff`'s `logic` check walks the inputs and states of each cell by itself, except where `signoff/kotile.toml` gives a cell its own `vectors`.
+
+| Cell | What `logic` walks |
+|---|---|
+| `cfgbit` | 20 vectors: reset at either clock level and released in the vector before an edge; shift with `LOAD` high and `SDI` unlike `D`, at both levels; load with `SHIFT` low and `SDI` unlike `D`, at both levels; hold with `SDI` and `D` both unlike `Q`, at both stored levels |
+| `cfgdff`, `cfgsmux2` | `signoff`'s own walk |
+
+With `vectors`, `signoff`'s `arcs` check simulates none of the cell's setup, hold, recovery, removal or pulse widths. So `cfgdff` keeps `signoff`'s own walk, and its constraints stay under `arcs`; `cfgbit`'s are held instead by `tests/test_constraints.py`, which tries every race of its setup, hold, recovery and removal tables at their fastest point at both corners, in decks of its own (`brief:arcs_constraints:cfgbit`).
+
+Each planted fault is a patch in `tests/faults/` that `signoff`'s `faults` check applies to a copy of the project:
+
+| Fault | What it plants | Must fail |
+|---|---|---|
+| `cfgsmux2_sdi_hold_swap` | `SDI` and `Q_HOLD` exchange gates inside `cfgsmux2`, in layout and schematic alike; every pin stays on its track | `logic:cfgsmux2*` |
+| `cfgbit_load_over_shift` | `LOAD` takes priority over `SHIFT` in `cfgbit`'s Verilog model | `logic:cfgbit*` |
+| `cfgdff_inner_cut` | the latch's inner node cut in `cfgdff`'s layout | `lvs:cfgdff*` |
+| `chain_port_off_track` | a chain pin moved off its track | the QA deck (`make qa`) |
+
+The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be planted in today's `cfgsmux2` with every pin in place: `D`'s pin is the contact of its own gate (column 18), so `D` can reach `SDI`'s gate (column 12) only by moving its pin, and the four local Metal3 tracks between the two columns and the bus drops at columns 14 to 17 leave no route for `SDI` to column 18. `brief:fault:cfgsmux2_d_sdi_swap` holds it open until the multiplexer is redrawn.
 
 ## Characterisation
 
@@ -91,14 +113,16 @@ Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads
 | Item | How it is taken |
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
-| Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each value is the slowest side state that makes the arc sensitive |
-| Setup, hold, recovery, removal | 2 x 2 tables (0.02 and 0.4 ns on the constrained pin and on `CLK`), by bisection on the data edge; a select pin is searched for both levels it stores |
-| Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels |
+| Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states |
+| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), by bisection of the data edge's offset from the clock edge, 7 halvings, the passing end given; a select pin is searched for both levels it stores |
+| Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail |
+| History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it |
+| Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears |
 | Pin capacitance | charge over swing of a rising and a falling ramp |
 | Leakage | three states and their mean |
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 
-`kotile/views/verilog.py` copies each model in `cells/` to `build/verilog/` with a `specify` block: path delays at the table point nearest to 0.1 ns and 0.01 pF, and the largest setup, hold, recovery, removal and pulse width of the typical Liberty. `make views-commit` copies `build/lib/` and `build/verilog/` to the committed `lib/` and `verilog/`, which `signoff` reads and its `rebuilt` check compares with the ones just built.
+`kotile/views/verilog.py` copies each model in `cells/` to `build/verilog/` with a `specify` block: path delays at the table point nearest to 0.1 ns and 0.01 pF, and the largest setup, hold, recovery, removal and pulse width of the typical Liberty. `make views-commit` copies `build/lef/`, `build/lib/` and `build/verilog/` to the committed `lef/`, `lib/` and `verilog/`, which `signoff` reads and its `rebuilt` check compares with the ones just built.
 
 The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners takes about 19 core-minutes (457 s on 8 cores; `cfgbit` alone takes about 7.5 minutes a corner, 300 s of it in its 114 constraint searches). That is already past the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates, and `cfgbit`'s constraints need fewer searches. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
 
@@ -113,11 +137,11 @@ The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both c
 | No decap cell beside a Kotile pin (DR-7) | `FILL_CELLS` holds the kit's fill cells only |
 | No power-grid via beside Kotile metal | `flow/grid_vias.tcl` removes the platform's via stacks where they meet a Kotile cell or its padding |
 
-The last rule stands in for a fix in the cells: the `CLK` and `RESET_B` bus tracks at y = 0.42 and 3.36 um bring a bus drop's Metal2 and the stripes' Metal3 within 0.13 to 0.18 um of a rail via stack's landings, so no via stack fits on a rail over a Kotile cell. `brief:bus_tracks` holds it open; the tracks must move inward before the tiler draws via stacks over the tie columns.
+The last rule stands in for a fix in the cells: the `CLK` and `RESET_B` bus tracks at y = 0.42 and 3.36 um bring a bus drop's Metal2 and the stripes' Metal3 closer to a rail via stack's landings than M2.b and M3.b allow (SG13G2 Layout Rules, Metal2 and Metal3), so no via stack fits on a rail over a Kotile cell. `brief:bus_tracks` holds it open; the tracks must move inward before the tiler draws via stacks over the tie columns.
 
 ## Budget
 
-CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10 % margin and counts the stages that run on one core: the whole run holds at most 54 wall-minutes on 2 cores, which is at most 96 core-minutes with at most 6 of them on one core. The architecture's table adds up to 119 core-minutes; the project's budget keeps every check and corner (second review of the plan, SR-3, and its review, RC-4 and RC-5):
+CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10 % margin and counts the stages that run on one core: the whole run holds at most 54 wall-minutes on 2 cores. The budget below holds 96 core-minutes with at most 6 of them on one core, which take (96 - 6) / 2 + 6 = 51 wall-minutes on 2 cores, inside the 54. The architecture's table adds up to 119 core-minutes; the project's budget keeps every check and corner (second review of the plan, SR-3, and its review, RC-4 and RC-5):
 
 | Stage | Core-minutes |
 |---|---|
@@ -149,4 +173,4 @@ CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10
 | `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed views; `make views-commit` refreshes them from `build/`, and `signoff`'s `rebuilt` check compares the two |
 | `doc/` | `design_review.rst`, the design-review table |
-| `tests/` | unit tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted-bug patches that `signoff`'s `faults` check applies to a copy |
+| `tests/` | unit tests; `cases/` holds inputs written here, `faults/` planted-bug patches that `signoff`'s `faults` check applies to a copy (no test uses files taken from elsewhere yet, so there is no `fixtures/`) |
