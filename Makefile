@@ -7,6 +7,7 @@
 PYTHON_VERSION ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+VENV_STAMP := $(VENV)/installed
 KLAYOUT ?= klayout
 
 # Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
@@ -25,16 +26,18 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 all: venv template layout extract characterise views block
 
 # Create the virtual environment
-$(PYTHON): pyproject.toml
+# The stamp, not the interpreter, carries the install time: .venv/bin/python
+# is a link, and touching it would touch the machine's own interpreter.
+$(VENV_STAMP): pyproject.toml
 	$(PYTHON_VERSION) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --upgrade pip
 	$(PYTHON) -m pip install --quiet -e .
-	touch $(PYTHON)
+	touch $@
 
-venv: $(PYTHON)
+venv: $(VENV_STAMP)
 
 # Measure the kit
-build/template.json: kotile/template.py $(PYTHON)
+build/template.json: kotile/template.py $(VENV_STAMP)
 	$(PYTHON) -m kotile.template --out $@
 
 template: build/template.json

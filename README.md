@@ -122,6 +122,8 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 | Leakage | three states and their mean |
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 
+Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps.
+
 `kotile/views/verilog.py` copies each model in `cells/` to `build/verilog/` with a `specify` block: path delays at the table point nearest to 0.1 ns and 0.01 pF, and the largest setup, hold, recovery, removal and pulse width of the typical Liberty. `make views-commit` copies `build/lef/`, `build/lib/` and `build/verilog/` to the committed `lef/`, `lib/` and `verilog/`, which `signoff` reads and its `rebuilt` check compares with the ones just built.
 
 The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners takes about 19 core-minutes (457 s on 8 cores; `cfgbit` alone takes about 7.5 minutes a corner, 300 s of it in its 114 constraint searches). That is already past the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates, and `cfgbit`'s constraints need fewer searches. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
