@@ -41,11 +41,13 @@ limits, errors and mode changes; budgets.
        by bisection would take hours.
      - breaks a requirement
      - The budget is in core-minutes, at most 110 for 2 cores. Delay tables
-       are 5 loads x 3 slews, constraints 2 x 2, one ngspice process per
-       cell and corner. ``.ci/run`` prints the minutes of each stage.
+       are 5 loads x 3 slews, constraints 2 x 2 (3 x 3 since WR-2), one
+       ngspice process per cell and corner. ``.ci/run`` prints the minutes
+       of each stage.
      - ``.ci/run`` prints the minutes of each stage, characterisation among
        them (built). The characterisation of the four cells drawn so far
-       takes about 19 core-minutes against 10 (``brief:budget``).
+       took 49 core-minutes against 10 in ``.ci/run`` at commit 2242cac
+       (``brief:budget``).
    * - DR-3
      - A macro path limit of 1000 ps cannot be met at ss: four tiles mean
        four multiplexers at 335 to 410 ps each with a tile-length track.

@@ -37,7 +37,7 @@ The build runs on a machine that has the IHP SG13G2 kit in `$PDK_ROOT` and these
 
 Each of these passes `signoff`'s `drc`, `abutment`, `lvs`, `lef` and `original` checks, and the three with logic pass `logic` against their Verilog at both corners (`signoff run signoff/kotile.toml`).
 
-`cfgbit` is 117.9 um2 inside its cell outline (the `lvs` figure `cfgbit.area_um2` of that run), beside 63.5 um2 for the kit's `sg13g2_sdfrbpq_1`, also taken from its outline. The specification row `cfgbit_area` of the same run prints 139.1 um2, because `signoff`'s `spec` check takes the layout's bounding box, 31.68 x 4.39 um: the NWell reaches 0.24 um past each side and up to y = 4.17 um, 0.39 um above the outline, and the VSS rail's lower half reaches y = -0.22 um. The gate-matrix style costs the difference: every diffusion node takes a whole 0.48 um column, and each NAND of the flip-flop is a strip of its own.
+`cfgbit` is 117.9 um2 inside its cell outline (the `lvs` figure `cfgbit.area_um2` of `signoff run signoff/kotile.toml` in `.ci/run` at commit 2242cac), beside 63.5 um2 for the kit's `sg13g2_sdfrbpq_1`, also taken from its outline (16.8 x 3.78 um in the kit's LEF). The specification row `cfgbit_area` of the same run prints 139.1 um2, because `signoff`'s `spec` check takes the layout's bounding box, 31.68 x 4.39 um: the NWell reaches 0.24 um past each side and up to y = 4.17 um, 0.39 um above the outline, and the VSS rail's lower half reaches y = -0.22 um. The gate-matrix style costs the difference: every diffusion node takes a whole 0.48 um column, and each NAND of the flip-flop is a strip of its own.
 
 ### The configuration bit
 
@@ -122,11 +122,20 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 | Leakage | three states and their mean |
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 
-Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps.
+Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps. The run of that test on the build of `.ci/run` at commit 2242cac (6 cores) gave:
+
+| Falling `SDI` of `cfgbit`, setup | Liberty | separate bisection |
+|---|---|---|
+| slow corner, 0.02/0.02 ns | 513.8 ps | 513.7 ps |
+| slow corner, 0.1/0.1 ns | 506.0 ps | 514.6 ps |
+| typical corner, 0.02/0.02 ns | 309.9 ps | 314.5 ps |
+| typical corner, 0.1/0.1 ns | 306.5 ps | 313.5 ps |
+
+The same test holds `SHIFT`'s falling hold at the slow corner to two histories: with `SHIFT` and `SDI` high since power-up the separate decks need -167.8 ps at 0.02/0.02 ns, and from the cleared state -39.8 ps, where the table gives -49.0 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
 
 `kotile/views/verilog.py` copies each model in `cells/` to `build/verilog/` with a `specify` block: path delays at the table point nearest to 0.1 ns and 0.01 pF, and the largest setup, hold, recovery, removal and pulse width of the typical Liberty. `make views-commit` copies `build/lef/`, `build/lib/` and `build/verilog/` to the committed `lef/`, `lib/` and `verilog/`, which `signoff` reads and its `rebuilt` check compares with the ones just built.
 
-The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners takes about 19 core-minutes (457 s on 8 cores; `cfgbit` alone takes about 7.5 minutes a corner, 300 s of it in its 114 constraint searches). That is already past the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates, and `cfgbit`'s constraints need fewer searches. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
+The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners took 49 core-minutes in `.ci/run` at commit 2242cac on 6 cores (`taskset -c 0-5`, beside a 2-core run on the other two): 1208 s and 1272 s for `cfgbit` at the slow and typical corners, 170 s a corner for `cfgdff`, about 60 s for `cfgsmux2`. Most of `cfgbit`'s time is its 249 constraint searches a corner (3 x 3 tables, a reference run and 7 halvings). That is five times the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `cfgbit`'s constraints need a cheaper search, and `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
 
 ## Routed block
 
@@ -163,6 +172,13 @@ CI must finish within 60 minutes on a machine with 2 cores. The project keeps 10
 |---|---|---|---|---|---|---|---|
 | 8 cores | 0.1 | 1.4 | 8.6 | 0.0 | 2.3 | 4.5 | 16 min |
 | 2 cores (`taskset -c 0,1`) | 0.0 | 1.3 | 11.1 | 0.0 | 2.9 | 7.9 | 23 min |
+
+| `.ci/run`, clean clone | set-up | layout | characterise | views | block | test | total |
+|---|---|---|---|---|---|---|---|
+| commit 2242cac, 6 cores (`taskset -c 0-5`) | 0.1 | 1.4 | 21.2 | 0.0 | 2.2 | 4.4 | 29 min |
+| commit 7765fc6, 2 cores (`taskset -c 6,7`) | 0.1 | 1.4 | 23.8 | 0.0 | 2.8 | 8.4 | 36 min |
+
+The two runs overlapped in time on one 8-core machine. Between the two commits only the `Makefile`'s virtual-environment stamp and the README differ.
 
 ## Repository
 
