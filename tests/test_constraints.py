@@ -3,8 +3,9 @@
 The characteriser searches every constraint in one long deck. These tests
 search a few again, one race a deck, with their own stimulus, pass rule and
 bisection, and hold the Liberty tables to them where a timer would read
-them. Only the kit's model lines and ngspice's set-up are shared with the
-characteriser.
+them; they also try every race of cfgbit at its tables' fastest point. The
+kit's model lines, ngspice's set-up and the list of races (the logic of
+kotile.characterise.plan) are shared with the characteriser.
 """
 
 import concurrent.futures
@@ -69,7 +70,7 @@ class Race:
 
 
 def from_plan(race):
-    """A Race of this module from one of the characteriser's races, started as the characteriser starts it.
+    """A Race of this module from one of the characteriser's races, started from the cleared state like the characteriser's home.
 
     Every input is low from power-up with RESET_B low; a stored 1 is clocked
     in with SHIFT and SDI high, and the inputs then take the race's levels.
@@ -405,7 +406,7 @@ def test_liberty_hold_covers_each_history(separate, history, point):
 # Hold every table at its fastest point
 #
 # With vectors in its [[cell]] entry, signoff's arcs check simulates none of
-# cfgbit's constraints; this check stands in for it (brief:arcs_constraints).
+# cfgbit's constraints; this check stands in for it (brief:arcs_constraints:cfgbit).
 
 FASTEST = (0.02, 0.02)  # (constrained slew, CLK slew) in ns
 
