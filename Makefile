@@ -69,6 +69,11 @@ extract: $(EXTRACTED) $(KIT_EXTRACTED)
 build/lef/%.lef: build/gds/%.gds cells/%.v kotile/views/lef.py build/template.json
 	$(PYTHON) -m kotile.views.lef --gds $< --cell $* --verilog cells/$*.v --layers build/template.json --out $@
 
+# Write the via that reaches a bus pin
+VIAS := build/lef/kotile_vias.lef
+$(VIAS): build/template.json kotile/views/vias.py
+	$(PYTHON) -m kotile.views.vias --template $< --out $@
+
 # Characterise every cell at every corner, one ngspice process per cell and corner
 build/char/done: $(EXTRACTED) $(LEF) $(wildcard kotile/characterise/*.py kotile/characterise/templates/*)
 	@start=$$(date +%s); \
@@ -89,11 +94,11 @@ $(VERILOG) &: build/lib/kotile_typ_1p20V_25C.lib $(CELLS:%=cells/%.v) kotile/vie
 $(CDL): $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.v) kotile/views/cdl.py $(VENV_STAMP)
 	$(PYTHON) -m kotile.views.cdl --cells $(CELLS) --source cells --verilog cells --out $@
 
-views: $(LEF) $(LIBS) $(VERILOG) $(CDL)
+views: $(VIAS) $(LEF) $(LIBS) $(VERILOG) $(CDL)
 
 # Refresh the committed views
 views-commit: views
-	cp $(LEF) lef/
+	cp $(VIAS) $(LEF) lef/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
 
@@ -102,7 +107,7 @@ include flow/block.mk
 
 # Run the chain track QA deck on every built cell
 qa: layout template
-	$(PYTHON) -m pytest -q tests/test_chain_track.py -k built_cells
+	$(PYTHON) -m pytest -q tests/test_chain_track.py tests/test_rail_stack.py -k built_cells
 
 # Run the unit tests, then the whole sign-off
 test: all

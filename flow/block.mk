@@ -23,9 +23,8 @@ BLOCK_WORK := $(abspath $(BLOCK_DIR))
 BLOCK_RESULTS := $(BLOCK_DIR)/results/ihp-sg13g2/kotile_block/base
 BLOCK_CORES ?= $(shell nproc)
 BLOCK_SOURCES := flow/config.mk flow/kotile_block.v flow/kotile_block.sdc \
-	flow/tapcell.tcl flow/padding.tcl flow/padding_check.tcl \
-	flow/grid_vias.tcl
-BLOCK_VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) \
+	flow/tapcell.tcl flow/padding.tcl flow/padding_check.tcl
+BLOCK_VIEWS := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) build/lef/kotile_vias.lef \
 	build/lib/kotile_typ_1p20V_25C.lib build/template.json
 
 .PHONY: block
@@ -43,7 +42,7 @@ $(BLOCK_DIR)/6_final.odb $(BLOCK_DIR)/6_final.gds &: $(BLOCK_SOURCES) $(BLOCK_VI
 	{ $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk \
 		WORK_HOME=$(BLOCK_WORK) FLOW_VARIANT=base NUM_CORES=$(BLOCK_CORES) \
 		KOTILE_CELLS="$(CELLS)" 2>&1; echo $$? > $(BLOCK_DIR)/flow.status; } \
-		| tee $(BLOCK_DIR)/flow.log | sed -u -n 's/^Running \(.*\), stage \(.*\)/block: \2 (\1)/p; s/^\(tapcell\|padding\|grid vias\): /block: &/p'; \
+		| tee $(BLOCK_DIR)/flow.log | sed -u -n 's/^Running \(.*\), stage \(.*\)/block: \2 (\1)/p; s/^\(tapcell\|padding\): /block: &/p'; \
 	status=$$(cat $(BLOCK_DIR)/flow.status); \
 	echo "block: ORFS took $$(( $$(date +%s) - start )) s, exit $$status (log $(BLOCK_DIR)/flow.log)"; \
 	if [ "$$status" != 0 ]; then tail -n 40 $(BLOCK_DIR)/flow.log; exit 1; fi

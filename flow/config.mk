@@ -19,7 +19,9 @@ export KOTILE_TEMPLATE = $(KOTILE_ROOT)/build/template.json
 export VERILOG_FILES = $(KOTILE_ROOT)/flow/kotile_block.v
 export SDC_FILE = $(KOTILE_ROOT)/flow/kotile_block.sdc
 
-export ADDITIONAL_LEFS = $(foreach cell,$(KOTILE_CELLS),$(KOTILE_ROOT)/build/lef/$(cell).lef)
+# The bus-pin via first, then every cell
+export ADDITIONAL_LEFS = $(KOTILE_ROOT)/build/lef/kotile_vias.lef \
+	$(foreach cell,$(KOTILE_CELLS),$(KOTILE_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(KOTILE_CELLS),$(KOTILE_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(KOTILE_ROOT)/build/lib/kotile_typ_1p20V_25C.lib
 # The platform reads its typical list, not ADDITIONAL_LIBS
@@ -43,14 +45,14 @@ export PRE_DETAIL_PLACE_TCL = $(KOTILE_ROOT)/flow/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(KOTILE_ROOT)/flow/padding.tcl
 export PRE_CTS_TCL = $(KOTILE_ROOT)/flow/padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(KOTILE_ROOT)/flow/padding.tcl
-export PRE_DETAIL_ROUTE_TCL = $(KOTILE_ROOT)/flow/grid_vias.tcl
 export PRE_FILLCELL_TCL = $(KOTILE_ROOT)/flow/padding_check.tcl
 
 # Fill with kit fill cells only; decap cells break M1.b beside Kotile pins
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
 # Land vias inside Kotile's Metal3 pins
-# The slice-bus stripes are 0.20 um wide at 0.22 um spacing, so a via whose
-# enclosure bulges out of its stripe breaks M3.b.
+# The slice-bus stripes are 0.20 um wide at 0.21 um spacing, so a via whose
+# enclosure bulges out of its stripe breaks M3.b; kotile_vias.lef holds one
+# that does not.
 export VIA_IN_PIN_MIN_LAYER = Metal3
 export VIA_IN_PIN_MAX_LAYER = Metal3

@@ -40,14 +40,21 @@ for _via in ("Via1", "Via2", "Via3"):
     LAYER_ENTRIES[_via] = _via + ".drawing"
 
 # Project constants, fixed here once.
-CHAIN = {"layer": "Metal1", "y": 1.68, "width": 0.26}
+# Eight Metal3 tracks at width plus space (0.41 um) fill the cell from 0.455
+# to 3.325 um: the outer two are as close to the rails as a via stack on a
+# rail allows (check_constants), and the chain runs on the fourth.
+CHAIN = {"layer": "Metal1", "y": 1.685, "width": 0.26}
 # Q returns from cfgdff to cfgsmux2's Q_HOLD at their common edge on Metal3
-CHAIN_RETURN = {"layer": "Metal3", "y": 1.68, "width": 0.20}
+CHAIN_RETURN = {"layer": "Metal3", "y": 1.685, "width": 0.20}
 BUS = {
     "layer": "Metal3",
     "width": 0.20,
-    "y": {"CLK": 0.42, "SHIFT": 0.84, "LOAD": 2.94, "RESET_B": 3.36},
+    "y": {"CLK": 0.455, "SHIFT": 0.865, "LOAD": 2.915, "RESET_B": 3.325},
 }
+# The cells' own Metal3 tracks, the chain return among them
+LOCAL = {"layer": "Metal3", "width": 0.20, "y": [1.275, 1.685, 2.095, 2.505]}
+# Layers a via stack from Metal4 to a rail lands on
+STACK_LAYERS = ("Metal2", "Metal3", "Metal4")
 ROUTING = {"metal2_pitch": 0.48, "metal2_offset": 0.24, "metal3_pitch": 0.42}
 
 # Slack for comparing sums of decimal micron values.
@@ -350,14 +357,36 @@ def least_clearance(clearances):
 
 # ---- project constants ----
 
-def check_constants(height, chain, bus, rules):
-    """Require the chain and bus tracks inside the cell and the bus tracks
-    spaced for Metal3 width plus space."""
+def rail_stack(rules):
+    """The band on each rail that a via stack's landings may fill, and the space around it.
+
+    A stack's landing on Metal2 to Metal4 reaches half a via plus an endcap
+    enclosure from the rail's centre, when the stack turns its endcaps
+    across the rail.
+    """
+    try:
+        via = max(rules["V1_a"], rules["Vn_a"])
+        landing = via / 2 + rules["Vn_c1"]
+        space = rules["Mn_b"]
+    except KeyError as missing:
+        raise TemplateError("rules have no %s for a via stack on a rail" % missing) from None
+    return {"layers": list(STACK_LAYERS), "landing": round(landing, 3), "space": space,
+            "clear": round(landing + space, 3)}
+
+
+def check_constants(height, chain, bus, rules, local=None):
+    """Require the chain and every Metal3 track inside the cell, the tracks
+    spaced for Metal3 width plus space, and a bus drop at either outer track
+    clear of a via stack on the rail beside it."""
+    local = LOCAL if local is None else local
     if not 0 < chain["y"] < height:
         raise TemplateError("chain y %.3f lies outside the cell (0..%.3f)" % (chain["y"], height))
     if not 0 < CHAIN_RETURN["y"] < height or CHAIN_RETURN["y"] in bus["y"].values():
         raise TemplateError("chain return y %.3f lies outside the cell or on a bus track" % CHAIN_RETURN["y"])
-    for name, y in bus["y"].items():
+    if CHAIN_RETURN["y"] not in local["y"]:
+        raise TemplateError("chain return y %.3f is no local track" % CHAIN_RETURN["y"])
+    tracks = list(bus["y"].items()) + [("track %.3f" % y, y) for y in local["y"]]
+    for name, y in tracks:
         if not 0 < y < height:
             raise TemplateError("bus track %s at y %.3f lies outside the cell (0..%.3f)"
                                 % (name, y, height))
@@ -365,11 +394,25 @@ def check_constants(height, chain, bus, rules):
     if not isinstance(space, (int, float)):
         raise TemplateError("rules have neither M3_b nor Mn_b for Metal3 space")
     needed = bus["width"] + space
-    tracks = sorted(bus["y"].items(), key=lambda item: item[1])
+    tracks.sort(key=lambda item: item[1])
     for (lower_name, lower), (upper_name, upper) in zip(tracks, tracks[1:]):
         if upper - lower < needed - EPSILON:
             raise TemplateError("bus tracks %s and %s are %.3f apart, need %.3f (width %.3f + space %.3f)"
                                 % (lower_name, upper_name, upper - lower, needed, bus["width"], space))
+    # A drop's Via2 turns its Metal2 endcaps along the track, so its Metal2
+    # reaches half a via plus the least enclosure towards the rail.
+    clear = rail_stack(rules)["clear"]
+    try:
+        reach = rules["Vn_a"] / 2 + rules["Vn_c"]
+    except KeyError as missing:
+        raise TemplateError("rules have no %s for a bus drop's Via2" % missing) from None
+    (low_name, low), (high_name, high) = tracks[0], tracks[-1]
+    if low - reach < clear - EPSILON:
+        raise TemplateError("bus track %s at y %.3f: a drop's Metal2 reaches %.3f, inside a rail via stack's %.3f"
+                            % (low_name, low, low - reach, clear))
+    if height - high - reach < clear - EPSILON:
+        raise TemplateError("bus track %s at y %.3f: a drop's Metal2 reaches %.3f, inside a rail via stack's %.3f"
+                            % (high_name, high, high + reach, height - clear))
 
 
 # ---- template ----
@@ -450,6 +493,8 @@ def measure(kit, gds, rules, lyp, lef=None, pdk_root=None):
         "chain": dict(CHAIN),
         "chain_return": dict(CHAIN_RETURN),
         "bus": {"layer": BUS["layer"], "width": BUS["width"], "y": dict(BUS["y"])},
+        "local_tracks": {"layer": LOCAL["layer"], "width": LOCAL["width"], "y": list(LOCAL["y"])},
+        "rail_stack": rail_stack(drc_rules),
         "routing": dict(ROUTING),
         "side_clearance": clearance,
         "abutment_cells": abutment,

@@ -17,7 +17,7 @@ cell.frame
 cell.bus(pins: %w[CLK SHIFT LOAD RESET_B])
 
 # Label the pins on the parts' metal
-cell.chain_pin("SDI", :left, cell.x(0) + 0.02 + 0.145, drop: [cell.x(0) + 0.02, 2.10])
+cell.chain_pin("SDI", :left, cell.x(0) + 0.02 + 0.145, drop: [cell.x(0) + 0.02, cell.style.metal3_tracks[2]])
 cell.chain_pin("Q", :right, cell.width - 0.26 - 0.105)
 cell.pad_pin("D", 18)
 

@@ -22,6 +22,8 @@ cell = Kotile::Cell.new("cfgdff", 42)
 style = cell.style
 x = ->(column) { cell.x(column) }
 pad = style.pad_y
+# Local Metal3 tracks, bottom to top; the second is the chain return
+low_track, back_track, middle_track, high_track = style.metal3_tracks
 link = style.metal2_tracks[:p2]
 
 # Keep the edge columns' Activ, vias and Metal3 clear of the sides
@@ -104,7 +106,8 @@ cell.contact(41, :p)
 cell.strap(41)
 
 # Drop the bus to its gates
-[2, 16, 30].each { |column| cell.bus_drop("RESET_B", column) }
+# Keep RESET_B's Via2 landings clear of the links that start one column right
+[2, 16, 30].each { |column| cell.bus_drop("RESET_B", column, shift: -0.025) }
 [12, 26].each { |column| cell.bus_drop("CLK", column) }
 
 # Join each output to its PMOS drain
@@ -113,15 +116,15 @@ cell.strap(41)
 end
 
 # Route the local nets
-cell.net3(1.26, [[x[0], pad], [x[6], pad]])
-cell.net3(2.10, [[x[4], pad], [x[9], 2.10], [x[40], pad]])
-cell.net3(2.52, [[x[7], 2.52], [x[10], pad], [x[18], pad]])
-cell.net3(1.26, [[x[14], pad], [x[20], pad], [x[27], 1.26], [x[32], pad]])
-cell.net3(2.52, [[x[21], 2.52], [x[24], pad]])
-cell.net3(1.26, [[x[35], 1.26], [x[38], pad]])
+cell.net3(low_track, [[x[0], pad], [x[6], pad]])
+cell.net3(middle_track, [[x[4], pad], [x[9], middle_track], [x[40], pad]])
+cell.net3(high_track, [[x[7], high_track], [x[10], pad], [x[18], pad]])
+cell.net3(low_track, [[x[14], pad], [x[20], pad], [x[27], low_track], [x[32], pad]])
+cell.net3(high_track, [[x[21], high_track], [x[24], pad]])
+cell.net3(low_track, [[x[35], low_track], [x[38], pad]])
 
 # Place the pins
-cell.chain_pin("D_N", :left, x[0] + 0.145, drop: [x[0], 1.26])
+cell.chain_pin("D_N", :left, x[0] + 0.145, drop: [x[0], low_track])
 cell.chain_pin("Q", :right, x[41] - 0.105)
 cell.edge3("Q", style.return_y, :left, [[x[34], pad], [x[37], style.pmos_via]])
 

@@ -19,6 +19,8 @@ cell = Kotile::Cell.new("cfgsmux2", 23)
 style = cell.style
 x = ->(column) { cell.x(column) }
 pad = style.pad_y
+# Local Metal3 tracks, bottom to top; the second is the chain return
+low_track, back_track, middle_track, high_track = style.metal3_tracks
 back = style.return_y
 
 # Keep the edge columns' Activ, vias and Metal3 clear of the sides
@@ -75,17 +77,17 @@ cell.bus_drop("SHIFT", 14)
 cell.bus_drop("LOAD", 20)
 
 # Route the local nets
-cell.net3(2.10, [[x[0], pad], [x[12], pad]])
-cell.net3(2.52, [[x[1], 2.52], [x[16], pad]])
-cell.net3(1.68, [[x[5], 1.68], [x[8], pad]])
-cell.net3(2.10, [[x[15], style.nmos_via], [x[17], style.pmos_via], [x[21], style.pmos_via], [x[22], pad]])
-cell.net3(1.26, [[x[7], style.nmos_via], [x[17], style.nmos_via]])
+cell.net3(middle_track, [[x[0], pad], [x[12], pad]])
+cell.net3(high_track, [[x[1], high_track], [x[16], pad]])
+cell.net3(back_track, [[x[5], back_track], [x[8], pad]])
+cell.net3(middle_track, [[x[15], style.nmos_via], [x[17], style.pmos_via], [x[21], style.pmos_via], [x[22], pad]])
+cell.net3(low_track, [[x[7], style.nmos_via], [x[17], style.nmos_via]])
 cell.net2(2.80, [x[7], x[11], x[15]])
 cell.net2(3.22, [x[9], x[19]])
 
 # Place the pins
-cell.chain_pin("SDI", :left, x[0] + 0.145, drop: [x[0], 2.10])
-cell.chain_pin("Y_N", :right, x[22] - 0.145, drop: [x[22], 2.10])
+cell.chain_pin("SDI", :left, x[0] + 0.145, drop: [x[0], middle_track])
+cell.chain_pin("Y_N", :right, x[22] - 0.145, drop: [x[22], middle_track])
 cell.edge3("Q_HOLD", back, :right, [[x[10], pad]])
 cell.pad_pin("D", 18)
 

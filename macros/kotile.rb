@@ -14,7 +14,8 @@
 #
 # Routing: Metal1 holds rails, diffusion stubs, straps and gate pads; Metal2
 # runs vertically in columns and on three horizontal tracks over the
-# diffusion; Metal3 holds the slice bus and four local tracks.
+# diffusion; Metal3 holds the slice bus and four local tracks, and keeps
+# clear of a via stack on either rail.
 
 require "json"
 require "fileutils"
@@ -62,6 +63,12 @@ module Kotile
       found.to_f
     end
 
+    def numbers(*path)
+      found = value(*path)
+      raise "kotile.rb: template's #{path.join('.')} is not a list of numbers" unless found.is_a?(Array) && !found.empty? && found.all? { |item| item.is_a?(Numeric) }
+      found.map(&:to_f)
+    end
+
     def pair(*path)
       found = value(*path)
       raise "kotile.rb: template's #{path.join('.')} is not a pair of numbers" unless found.is_a?(Array) && found.size == 2 && found.all? { |item| item.is_a?(Numeric) }
@@ -76,6 +83,9 @@ module Kotile
       pair("layers", name).map(&:to_i)
     end
   end
+
+  # Drawing grid of the kit, in um
+  GRID = 0.005
 
   # Drawing style derived from the template
   class Style
@@ -119,7 +129,7 @@ module Kotile
       # Metal2 tracks over the diffusion and Metal3 local tracks
       @metal2_tracks = { n: 0.63, p1: 2.80, p2: 3.22 }
       @metal2_nmos_tracks = [0.63, 1.05]
-      @metal3_tracks = [1.26, 1.68, 2.10, 2.52]
+      @metal3_tracks = template.numbers("local_tracks", "y")
       # Via1 landing on a stub for a drop to a local track
       @nmos_via = 1.05
       @pmos_via = 2.31
@@ -128,6 +138,12 @@ module Kotile
 
     def round(value)
       (value / 0.005).round * 0.005
+    end
+
+    # A bus stripe next to a rail
+    def outer_bus?(signal)
+      y_bus = @bus.fetch(signal)
+      y_bus == @bus.values.min || y_bus == @bus.values.max
     end
 
     def check(condition, message)
@@ -303,8 +319,9 @@ module Kotile
       high += Style::VIA / 2 + Style::VIA_END
       if high - low < Style::MIN_METAL2_LENGTH
         middle = (low + high) / 2
-        low = middle - Style::MIN_METAL2_LENGTH / 2
-        high = middle + Style::MIN_METAL2_LENGTH / 2
+        # Round outward, since the middle of two track values may fall between grid steps
+        low = ((middle - Style::MIN_METAL2_LENGTH / 2) / GRID + 1e-6).floor * GRID
+        high = ((middle + Style::MIN_METAL2_LENGTH / 2) / GRID - 1e-6).ceil * GRID
       end
       [low, high]
     end
@@ -370,12 +387,25 @@ module Kotile
       end
     end
 
-    # Drop from a bus stripe to a gate pad
-    def bus_drop(signal, column)
+    # Drop from a bus stripe to a gate pad. A stripe next to a rail turns its
+    # Via2's Metal2 endcaps along the stripe and ends the drop at the via, so
+    # that a via stack on the rail keeps M2.b; shift moves that via along x,
+    # clear of a neighbour's Metal2.
+    def bus_drop(signal, column, shift: 0.0)
       x_centre = x(column)
+      y_bus = @style.bus.fetch(signal)
       via1(x_centre, @style.pad_y)
-      metal2_vertical(x_centre, @style.pad_y, @style.bus.fetch(signal))
-      via2(x_centre, @style.bus.fetch(signal))
+      unless @style.outer_bus?(signal)
+        metal2_vertical(x_centre, @style.pad_y, y_bus)
+        via2(x_centre, y_bus)
+        return
+      end
+      reach = Style::VIA / 2 + Style::VIA_END
+      toward = y_bus < @style.pad_y ? -1 : 1
+      box("Metal2", x_centre - Style::WIRE2 / 2, @style.pad_y - toward * reach, x_centre + Style::WIRE2 / 2, y_bus + toward * Style::WIRE2 / 2)
+      centred("Via2", x_centre + shift, y_bus, Style::VIA, Style::VIA)
+      centred("Metal2", x_centre + shift, y_bus, Style::VIA + 2 * Style::VIA_END, Style::WIRE2)
+      centred("Metal3", x_centre + shift, y_bus, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
     end
 
     # Chain pin on Metal1 at the left or right edge, reaching x_inner. When

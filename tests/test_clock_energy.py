@@ -534,10 +534,7 @@ def library(corner):
 POINTS = (("typ_1p20V_25C", 0.1e-9), ("slow_1p08V_125C", 0.02e-9))  # (corner, clock slew in s)
 
 # Checks of a point that fail: listed misses
-MISSES = {
-    ("apart", "typ_1p20V_25C"): "the Liberty's rise and fall lie 0.1 % apart here, within twice the tolerance, so a swap cannot be "
-                                "caught at this point (the slow corner's point catches it)",
-}
+MISSES = {}
 
 
 def cases(check):

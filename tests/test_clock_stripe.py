@@ -285,12 +285,18 @@ BAD = [
     ("LEF without SIZE", {"cell_lef": CASES / "clock_stripe_no_size.lef"}, "has no SIZE"),
     ("LEF SIZE without its height", {"cell_lef": CASES / "clock_stripe_garbled_size.lef"}, "has no SIZE"),
     ("CLK stripe short of the cell", {"cell_lef": CASES / "clock_stripe_short_clk.lef"}, "no Metal3 stripe across"),
+    ("CLK stripe with a gap between its pin ends", {"cell_lef": CASES / "clock_stripe_gap_clk.lef"}, "no Metal3 stripe across"),
     ("LEF without cfgbit", {"cell_lef": CASES / "clock_stripe_tech.lef"}, "has no MACRO cfgbit"),
     ("tech LEF without Metal3 RPERSQ", {"tech_lef": CASES / "clock_stripe_no_rpersq.lef"}, "Metal3 has no RESISTANCE RPERSQ"),
     ("tech LEF Metal3 RPERSQ no number", {"tech_lef": CASES / "clock_stripe_garbled_rpersq.lef"}, "no number"),
     ("extraction without metal3", {"extraction": CASES / "clock_stripe_no_metal3.tech"}, "no resist for metal3"),
     ("extraction not Magic's", {"extraction": CASES / "clock_stripe_tech.lef"}, "no extract section"),
 ]
+
+
+def test_stripe_from_pin_ends_and_obs():
+    print("a CLK pin at the stripe's ends, with OBS between, is the whole stripe")
+    assert study.read_stripe_width(CASES / "clock_stripe_ends_clk.lef", "cfgbit", "CLK", "Metal3", 31.2) == near(0.2)
 
 
 @pytest.mark.parametrize("case", BAD, ids=[case[0] for case in BAD])

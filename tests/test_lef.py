@@ -208,10 +208,34 @@ def test_metal3_pin(tmp_path):
                             "module kt_shift (input wire SHIFT);\nendmodule\n")
     text = write_lef(gds, "kt_shift", verilog)
     pins, obstructions, _ = parse_lef(text)
-    assert pins["SHIFT"]["layers"] == {"Metal3": [(0.0, 1.7, 2.88, 2.0)]}
+    # A stripe across the cell is a pin for 0.96 um at each end, and OBS between
+    assert pins["SHIFT"]["layers"] == {"Metal3": [(0.0, 1.7, 0.96, 2.0), (1.92, 1.7, 2.88, 2.0)]}
     assert pins["SHIFT"]["direction"] == "INPUT"
+    assert obstructions == {"Metal3": [(0.96, 1.7, 1.92, 2.0)]}
+
+
+@pytest.mark.parametrize("width, cut", [(4, False), (5, True)], ids=["twice the ends", "one site more"])
+def test_stripe_just_past_twice_the_ends_is_cut(tmp_path, width, cut):
+    drawing = CellDrawing("kt_stripe", width)
+    drawing.rails()
+    drawing.pin(METAL3_LAYERS, "SHIFT", 0, 1.70, drawing.width, 2.00)
+    gds = drawing.save(tmp_path)
+    verilog = write_verilog(tmp_path, "kt_stripe", "module kt_stripe (input wire SHIFT);\nendmodule\n")
+    pins, obstructions, _ = parse_lef(write_lef(gds, "kt_stripe", verilog))
+    print(f"{drawing.width} um stripe: {pins['SHIFT']['layers']}")
+    assert (len(pins["SHIFT"]["layers"]["Metal3"]) == 2) == cut
+    assert bool(obstructions) == cut
+
+
+def test_pin_at_one_edge_stays_whole(tmp_path):
+    drawing = CellDrawing("kt_edge", 6)
+    drawing.rails()
+    drawing.pin(METAL3_LAYERS, "SHIFT", 0.48, 1.70, drawing.width, 2.00)
+    gds = drawing.save(tmp_path)
+    verilog = write_verilog(tmp_path, "kt_edge", "module kt_edge (input wire SHIFT);\nendmodule\n")
+    pins, obstructions, _ = parse_lef(write_lef(gds, "kt_edge", verilog))
+    assert pins["SHIFT"]["layers"] == {"Metal3": [(0.48, 1.7, 2.88, 2.0)]}
     assert obstructions == {}
-    assert "  OBS" not in text
 
 
 def test_l_shaped_obstruction(tmp_path):

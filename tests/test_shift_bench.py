@@ -10,7 +10,9 @@ signoff supplies, at most two ngspice processes at a time:
 - the whole deck, whose runs must replay as a bisection of each bracket;
 - the found periods and the periods one step shorter, fixed: they must pass and fail;
 - a copy with one expected bit wrong, at the found periods and the longest: it must never pass;
-- copies that stop short, quit early, run out of time or lose a figure: they must fail.
+- copies that stop short, quit early or lose a figure, and a run stopped after its first runs: they must fail.
+
+The whole deck's run prints its core-minutes.
 
 Each found period is held to the Liberty: clock-to-Q into 10 fF and the
 next stage's shift input, plus that input's setup, the worse edge, within a
@@ -28,6 +30,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from conftest import REPORTS
 from kotile.characterise import run
 from separate_decks import interpolate
 
@@ -53,8 +56,8 @@ TRAN = "  tran $&step $&stop\n"
 SLEW = 0.1
 LOAD = 0.01
 BAND = (0.85, 1.15)
-WHOLE_SECONDS = 1800  # time limit of the whole deck (it takes about 3 min)
-SHORT_SECONDS = 600
+# A copy of the whole deck is stopped once it has printed this many run lines
+STOPPED_AFTER = 2
 
 
 class BenchError(AssertionError):
@@ -134,28 +137,40 @@ def bracketed(text, cfg, kit, steps):
 
 # Run a deck and read it
 
-def simulate(folder, deck, seconds):
-    """ngspice's output of deck run in folder; a time-out, a non-zero exit or an error line raises BenchError."""
+def simulate(folder, deck, stop_after=None):
+    """(ngspice's output, its processor seconds) of deck run in folder; a non-zero exit or an error line raises BenchError.
+
+    With stop_after, ngspice is killed once it has printed that many run lines, as a deck that does not finish.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(run.spiceinit())
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=seconds)
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired as expired:
-        said = expired.stdout.decode(errors="replace") if isinstance(expired.stdout, bytes) else expired.stdout or ""
-        raise BenchError(f"ngspice did not finish {folder / 'deck.sp'} within {seconds} s", said) from None
-    text = done.stdout + done.stderr
+    lines, runs = [], 0
+    for line in process.stdout:
+        lines.append(line)
+        if RUN.match(line):
+            runs += 1
+            if stop_after is not None and runs >= stop_after:
+                process.kill()
+                break
+    process.stdout.close()
+    # Wait for this child alone, so that its own processor time comes back with it.
+    _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = "".join(lines)
     (folder / "ngspice.log").write_text(text)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with code {done.returncode} on {folder / 'deck.sp'}", text)
+    if code != 0:
+        raise BenchError(f"ngspice exited with code {code} on {folder / 'deck.sp'}", text)
     said = run.errors(text)
     if said:
         raise BenchError(f"ngspice reported an error in {folder / 'deck.sp'}: {said[0]}", text)
-    return text
+    return text, usage.ru_utime + usage.ru_stime
 
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)\s*$")
@@ -230,12 +245,16 @@ def replay(trials, steps, shortest, longest):
 
 # Run the decks, two at a time
 
-def attempt(folder, deck, seconds):
+def attempt(folder, deck, stop_after=None):
     """(ngspice's output, None) or (as far as it came, the BenchError)."""
     try:
-        return simulate(folder, deck, seconds), None
+        text, seconds = simulate(folder, deck, stop_after)
     except BenchError as error:
         return error.text, error
+    if stop_after is None and folder.name == "whole":
+        REPORTS.append(f"shift bench: the whole deck at the typical corner took {seconds / 60:.1f} core-minutes")
+        print(REPORTS[-1])
+    return text, None
 
 
 @pytest.fixture(scope="module")
@@ -254,9 +273,9 @@ def outcomes(tmp_path_factory):
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         print("running the whole shift bench at the typical corner, and beside it the copies that must fail")
-        whole = pool.submit(attempt, folder / "whole", standalone(text, corner), WHOLE_SECONDS)
-        jobs = {name: pool.submit(attempt, folder / name, standalone(deck, corner), SHORT_SECONDS) for name, deck in short.items()}
-        jobs["timed"] = pool.submit(attempt, folder / "timed", standalone(text, corner), 5)
+        whole = pool.submit(attempt, folder / "whole", standalone(text, corner))
+        jobs = {name: pool.submit(attempt, folder / name, standalone(deck, corner)) for name, deck in short.items()}
+        jobs["killed"] = pool.submit(attempt, folder / "killed", standalone(text, corner), STOPPED_AFTER)
         found["whole"] = whole.result()
         try:
             figures = read_figures(found["whole"][0]) if not found["whole"][1] else None
@@ -268,8 +287,8 @@ def outcomes(tmp_path_factory):
                   + "; running them fixed, one step shorter, and with a wrong bit")
             fixed = bracketed(text, (periods["cfg"] - RESOLUTION, periods["cfg"]), (periods["kit"] - RESOLUTION, periods["kit"]), 0)
             wrong = bracketed(edit(text, EXPECTED, WRONG), (periods["cfg"], LONGEST), (periods["kit"], LONGEST), 0)
-            jobs["fixed"] = pool.submit(attempt, folder / "fixed", standalone(fixed, corner), SHORT_SECONDS)
-            jobs["wrong"] = pool.submit(attempt, folder / "wrong", standalone(wrong, corner), SHORT_SECONDS)
+            jobs["fixed"] = pool.submit(attempt, folder / "fixed", standalone(fixed, corner))
+            jobs["wrong"] = pool.submit(attempt, folder / "wrong", standalone(wrong, corner))
             found["periods"] = periods
         for name, job in jobs.items():
             found[name] = job.result()
@@ -338,9 +357,12 @@ def test_deck_that_quits_early_fails(outcomes):
         read_figures(text)
 
 
-def test_deck_past_its_time_limit_fails(outcomes):
-    _, error = outcomes["timed"]
-    assert error is not None and "did not finish" in str(error), f"a 5 s limit on the whole deck gave {error}"
+def test_deck_that_does_not_finish_fails(outcomes):
+    text, error = outcomes["killed"]
+    assert error is not None and "exited with code" in str(error), f"the whole deck stopped after {STOPPED_AFTER} runs gave {error}"
+    assert len([line for line in text.splitlines() if RUN.match(line)]) == STOPPED_AFTER
+    with pytest.raises(BenchError, match="printed no fmax_mhz"):
+        read_figures(text)
 
 
 def test_lost_figure_fails(outcomes):

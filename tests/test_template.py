@@ -13,7 +13,7 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 TOP_KEYS = {
     "generated_by", "generator", "kit", "dbu", "grid", "site", "rail", "nwell", "psd", "tie",
-    "layers", "rules", "chain", "bus", "routing", "side_clearance", "abutment_cells",
+    "layers", "rules", "chain", "bus", "local_tracks", "rail_stack", "routing", "side_clearance", "abutment_cells",
 }
 
 
@@ -97,7 +97,8 @@ def test_real_kit_output_keys(kit_files, tmp_path, capsys):
     assert next(iter(document)) == "generated_by"
     assert "kotile/template.py" in document["generated_by"]
     assert document["generator"] == "kotile/template.py"
-    assert document["bus"]["y"]["RESET_B"] == 3.36
+    assert document["bus"]["y"]["RESET_B"] == 3.325
+    assert document["rail_stack"]["clear"] == 0.355
     assert document["rules"]["LU_a"] == 20.0
     assert "side clearance" in capsys.readouterr().out
 
@@ -175,25 +176,58 @@ def test_rules_without_latchup(kit_files, tmp_path):
                          lef=kit_files["lef"])
 
 
+RULES = {"Mn_b": 0.21, "V1_a": 0.19, "Vn_a": 0.19, "Vn_c": 0.005, "Vn_c1": 0.05}
+
+
 def test_bus_spacing():
-    rules = {"Mn_b": 0.21}
-    bus = {"layer": "Metal3", "width": 0.20, "y": {"CLK": 0.42, "SHIFT": 0.72}}
+    bus = {"layer": "Metal3", "width": 0.20, "y": {"CLK": 0.455, "SHIFT": 0.86}}
     chain = dict(template.CHAIN)
-    print("checking bus tracks 0.3 apart")
+    print("checking bus tracks one grid step closer than width plus space")
     with pytest.raises(template.TemplateError, match="CLK and SHIFT"):
-        template.check_constants(3.78, chain, bus, rules)
+        template.check_constants(3.78, chain, bus, RULES)
     print("checking bus tracks at width plus space")
-    bus["y"]["SHIFT"] = 0.42 + 0.20 + 0.21
-    template.check_constants(3.78, chain, bus, rules)
-    print("checking the project bus tracks")
-    template.check_constants(3.78, template.CHAIN, template.BUS, rules)
+    bus["y"]["SHIFT"] = 0.455 + 0.20 + 0.21
+    template.check_constants(3.78, chain, bus, RULES)
+    print("checking the project tracks")
+    template.check_constants(3.78, template.CHAIN, template.BUS, RULES)
+
+
+def test_bus_track_beside_a_local_track():
+    print("checking a bus track one grid step too close to a local track")
+    bus = dict(template.BUS, y=dict(template.BUS["y"], SHIFT=0.87))
+    with pytest.raises(template.TemplateError, match="SHIFT and track 1.275"):
+        template.check_constants(3.78, template.CHAIN, bus, RULES)
+
+
+def test_outer_tracks_clear_a_rail_via_stack():
+    stack = template.rail_stack(RULES)
+    print(f"a rail via stack's landing reaches {stack['landing']} um, and needs {stack['clear']} um with its space")
+    assert stack["landing"] == pytest.approx(0.145) and stack["clear"] == pytest.approx(0.355)
+    for signal, y, limit in (("CLK", 0.45, "0.355"), ("RESET_B", 3.33, "3.425")):
+        print(f"checking {signal} one grid step nearer its rail, at {y}")
+        bus = dict(template.BUS, y=dict(template.BUS["y"], **{signal: y}))
+        with pytest.raises(template.TemplateError, match=f"bus track {signal} .* inside a rail via stack's {limit}"):
+            template.check_constants(3.78, template.CHAIN, bus, RULES)
+
+
+def test_rail_stack_needs_its_rules():
+    for missing in ("Vn_c1", "Mn_b", "V1_a"):
+        rules = {key: value for key, value in RULES.items() if key != missing}
+        with pytest.raises(template.TemplateError, match=missing):
+            template.rail_stack(rules)
+
+
+def test_chain_return_off_the_local_tracks():
+    local = dict(template.LOCAL, y=[1.275, 1.69, 2.095, 2.505])
+    with pytest.raises(template.TemplateError, match="chain return y 1.685 is no local track"):
+        template.check_constants(3.78, template.CHAIN, template.BUS, RULES, local=local)
 
 
 def test_track_outside_cell():
     print("checking a bus track above the cell")
     bus = {"layer": "Metal3", "width": 0.20, "y": {"CLK": 3.9}}
     with pytest.raises(template.TemplateError, match="outside the cell"):
-        template.check_constants(3.78, template.CHAIN, bus, {"Mn_b": 0.21})
+        template.check_constants(3.78, template.CHAIN, bus, RULES)
 
 
 def test_side_clearance_matches_kit_lef(kit_template):

@@ -13,19 +13,19 @@ module cfgbit (SDI, D, SHIFT, LOAD, CLK, RESET_B, Q);
   reg notifier;
   always @(notifier) #0 Q <= 1'bx;
   specify
-    (posedge CLK => (Q : (SHIFT & SDI) | (!SHIFT & LOAD & D) | (!SHIFT & !LOAD & Q))) = (0.3102, 0.3222);
-    (negedge RESET_B => (Q : 1'b0)) = (0.4414, 0.4414);
+    (posedge CLK => (Q : (SHIFT & SDI) | (!SHIFT & LOAD & D) | (!SHIFT & !LOAD & Q))) = (0.3158, 0.3257);
+    (negedge RESET_B => (Q : 1'b0)) = (0.4478, 0.4478);
     $setuphold(posedge CLK, posedge SDI, 0.4250, 0.0563, notifier);
     $setuphold(posedge CLK, negedge SDI, 0.4250, 0.0563, notifier);
     $setuphold(posedge CLK, posedge D, 0.4469, 0.0672, notifier);
     $setuphold(posedge CLK, negedge D, 0.4469, 0.0672, notifier);
-    $setuphold(posedge CLK, posedge SHIFT, 0.4797, 0.0453, notifier);
-    $setuphold(posedge CLK, negedge SHIFT, 0.4797, 0.0453, notifier);
-    $setuphold(posedge CLK, posedge LOAD, 0.4578, 0.0344, notifier);
-    $setuphold(posedge CLK, negedge LOAD, 0.4578, 0.0344, notifier);
+    $setuphold(posedge CLK, posedge SHIFT, 0.4906, 0.0453, notifier);
+    $setuphold(posedge CLK, negedge SHIFT, 0.4906, 0.0453, notifier);
+    $setuphold(posedge CLK, posedge LOAD, 0.4688, 0.0344, notifier);
+    $setuphold(posedge CLK, negedge LOAD, 0.4688, 0.0344, notifier);
     $width(posedge CLK, 0.5078, 0, notifier);
     $width(negedge CLK, 0.4297, 0, notifier);
     $width(negedge RESET_B, 0.4427, 0, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.0969, 0.0672, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0969, 0.0781, notifier);
   endspecify
 endmodule

@@ -12,13 +12,13 @@ module cfgdff (D_N, CLK, RESET_B, Q);
   reg notifier;
   always @(notifier) #0 Q <= 1'bx;
   specify
-    (posedge CLK => (Q : D_N)) = (0.2954, 0.3071);
-    (negedge RESET_B => (Q : 1'b0)) = (0.4199, 0.4199);
+    (posedge CLK => (Q : D_N)) = (0.3006, 0.3102);
+    (negedge RESET_B => (Q : 1'b0)) = (0.4259, 0.4259);
     $setuphold(posedge CLK, posedge D_N, 0.2938, 0.1573, notifier);
     $setuphold(posedge CLK, negedge D_N, 0.2938, 0.1573, notifier);
-    $width(posedge CLK, 0.4948, 0, notifier);
+    $width(posedge CLK, 0.5078, 0, notifier);
     $width(negedge CLK, 0.4297, 0, notifier);
     $width(negedge RESET_B, 0.4427, 0, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.0969, 0.0781, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0859, 0.0781, notifier);
   endspecify
 endmodule

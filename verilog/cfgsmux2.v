@@ -5,10 +5,10 @@ module cfgsmux2 (SDI, D, Q_HOLD, SHIFT, LOAD, Y_N);
   output Y_N;
   assign Y_N = ~(SHIFT ? SDI : (LOAD ? D : Q_HOLD));
   specify
-    (SDI => Y_N) = (0.1673, 0.1513);
-    (D => Y_N) = (0.2014, 0.1648);
-    (Q_HOLD => Y_N) = (0.2719, 0.2105);
-    (SHIFT => Y_N) = (0.1795, 0.2133);
-    (LOAD => Y_N) = (0.2547, 0.2154);
+    (SDI => Y_N) = (0.1680, 0.1515);
+    (D => Y_N) = (0.2026, 0.1657);
+    (Q_HOLD => Y_N) = (0.2747, 0.2121);
+    (SHIFT => Y_N) = (0.1794, 0.2144);
+    (LOAD => Y_N) = (0.2562, 0.2165);
   endspecify
 endmodule

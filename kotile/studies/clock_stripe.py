@@ -137,22 +137,47 @@ def read_size(path, name):
     return width, height
 
 
-def read_stripe_width(path, name, pin, layer, cell_width):
-    """Width in um of the pin's full-width stripe on layer."""
-    body = _macro(_text(path, "LEF"), path, name)
-    found = re.search(rf"^\s*PIN\s+{re.escape(pin)}\s*$(.*?)^\s*END\s+{re.escape(pin)}\s*$", body, re.M | re.S)
-    if not found:
-        raise StudyError(f"{path}: MACRO {name} has no PIN {pin}")
-    widths, current = [], None
-    for words in _statements(found[1]):
+def _rectangles(text, layer, what):
+    """(left, bottom, right, top) of every RECT on layer in a LEF PIN or OBS body."""
+    found, current = [], None
+    for words in _statements(text):
         if words[0] == "LAYER" and len(words) > 1:
             current = words[1]
         elif words[0] == "RECT" and current == layer:
             if len(words) != 5:
-                raise StudyError(f"{path}: a RECT of {name}/{pin} has {len(words) - 1} numbers")
-            left, bottom, right, top = (_number(word, f"{path}: a RECT of {name}/{pin}") for word in words[1:])
-            if math.isclose(right - left, cell_width, abs_tol=1e-6):
-                widths.append(round(top - bottom, 6))
+                raise StudyError(f"a RECT of {what} has {len(words) - 1} numbers")
+            found.append(tuple(_number(word, f"a RECT of {what}") for word in words[1:]))
+    return found
+
+
+def read_stripe_width(path, name, pin, layer, cell_width):
+    """Width in um of the pin's stripe across the cell on layer.
+
+    The LEF may offer the pin at the stripe's ends only and cover the rest
+    with OBS on the same layer and height, so the stripe is the pin's
+    rectangles and the OBS rectangles of the same height, end to end.
+    """
+    body = _macro(_text(path, "LEF"), path, name)
+    found = re.search(rf"^\s*PIN\s+{re.escape(pin)}\s*$(.*?)^\s*END\s+{re.escape(pin)}\s*$", body, re.M | re.S)
+    if not found:
+        raise StudyError(f"{path}: MACRO {name} has no PIN {pin}")
+    try:
+        pins = _rectangles(found[1], layer, f"{name}/{pin}")
+        blocked = re.search(r"^\s*OBS\s*$(.*?)^\s*END\s*$", body, re.M | re.S)
+        others = _rectangles(blocked[1], layer, f"{name} OBS") if blocked else []
+    except StudyError as error:
+        raise StudyError(f"{path}: {error}") from None
+    widths = []
+    for bottom, top in sorted({(rect[1], rect[3]) for rect in pins}):
+        spans = sorted((rect[0], rect[2]) for rect in pins + others
+                       if math.isclose(rect[1], bottom, abs_tol=1e-6) and math.isclose(rect[3], top, abs_tol=1e-6))
+        reach = 0.0
+        for left, right in spans:
+            if left > reach + 1e-6:
+                break
+            reach = max(reach, right)
+        if spans and spans[0][0] <= 1e-6 and reach >= cell_width - 1e-6:
+            widths.append(round(top - bottom, 6))
     if not widths:
         raise StudyError(f"{path}: {name}/{pin} has no {layer} stripe across the cell")
     return min(widths)

@@ -63,6 +63,12 @@ AREA_STEP = decimal.Decimal("0.0001")
 
 RAILS = {"VDD": "POWER", "VSS": "GROUND"}
 
+# A pin stripe that spans the cell is offered at its two ends only, this
+# long each, with OBS between. A router's pin access tries every track along
+# a pin: on full-width slice-bus pins OpenROAD took 48 processor-minutes for
+# the 50 cells of the routed block, against about 1 with the ends alone.
+ACCESS = 0.96
+
 DIRECTION_WORDS = ("input", "output", "inout")
 NET_TYPE_WORDS = {
     "wire", "reg", "logic", "tri", "tri0", "tri1", "wand", "wor",
@@ -289,6 +295,26 @@ def _collect_pins(layout, cell, layers):
     return pins, pin_regions
 
 
+def _access_ends(pins, pin_regions, outline, dbu):
+    """Cut every pin rectangle that spans the outline down to ACCESS at each end; the middles leave the pin regions."""
+    reach = round(ACCESS / dbu)
+    for name, shapes in pins.items():
+        if name in RAILS:
+            continue
+        for metal, rectangles in shapes.items():
+            kept = []
+            for shape in rectangles:
+                spans = isinstance(shape, db.Box) and shape.left <= outline.left and shape.right >= outline.right
+                if not spans or shape.width() <= 2 * reach:
+                    kept.append(shape)
+                    continue
+                kept += [db.Box(shape.left, shape.bottom, shape.left + reach, shape.top),
+                         db.Box(shape.right - reach, shape.bottom, shape.right, shape.top)]
+                middle = db.Box(shape.left + reach, shape.bottom, shape.right - reach, shape.top)
+                pin_regions[metal] = pin_regions[metal] - db.Region(middle)
+            shapes[metal] = kept
+
+
 def _collect_obstructions(layout, cell, layers, pin_regions):
     """Return {metal: [shapes]} of drawn metal not covered by pin shapes."""
     obstructions = {}
@@ -472,11 +498,12 @@ def _read_cell(gds_path, cell):
     return layout, top
 
 
-def write_lef(gds_path, cell, verilog_path, layers=None):
+def write_lef(gds_path, cell, verilog_path, layers=None, block=False):
     """Return the LEF abstract of one cell as text.
 
     `layers` is a layer map like DEFAULT_LAYERS, or a path to a JSON file
-    with a `layers` key, or None for the defaults.
+    with a `layers` key, or None for the defaults. A block (an array of the
+    tiler) is CLASS BLOCK, with no site or symmetry.
     """
     layer_map = _layer_map(layers)
     layout, top = _read_cell(gds_path, cell)
@@ -486,8 +513,9 @@ def write_lef(gds_path, cell, verilog_path, layers=None):
 
     outline = _outline(layout, top, layer_map)
     pins, pin_regions = _collect_pins(layout, top, layer_map)
-    obstructions = _collect_obstructions(layout, top, layer_map, pin_regions)
     antennas = _antenna_areas(layout, top, layer_map, pins)
+    _access_ends(pins, pin_regions, outline, layout.dbu)
+    obstructions = _collect_obstructions(layout, top, layer_map, pin_regions)
     dbu = layout.dbu
 
     # Check ports against the model
@@ -511,13 +539,13 @@ def write_lef(gds_path, cell, verilog_path, layers=None):
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell}",
-        "  CLASS CORE ;",
+        "  CLASS BLOCK ;" if block else "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {_number(outline.width(), dbu)} BY {_number(outline.height(), dbu)} ;",
-        "  SYMMETRY X Y ;",
-        "  SITE CoreSite ;",
     ]
+    if not block:
+        lines += ["  SYMMETRY X Y ;", "  SITE CoreSite ;"]
 
     # Write pins
     for name in sorted(pins):

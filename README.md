@@ -46,7 +46,7 @@ To use the cells in a block of your own, read the user guide, `doc/user_guide.md
 
 `cfgbit` has no wiring of its own: the two cells join by abutment. `SDI` enters on the chain track at the left edge, `Y_N` meets `D_N` on the chain track at the common edge, and `Q` leaves on the chain track at the right edge, where it meets the next bit's `SDI`.
 
-`Q` returns to `cfgsmux2`'s `Q_HOLD` on a second track that `cfgdff` brings to its left edge: the chain-return track, Metal3 at y = 1.68 um. The architecture offers a second Metal1 track in `cfgdff` or a return drawn in `cfgbit`. In this style Metal1 inside a cell holds the diffusion stubs and the gate pads, so no horizontal Metal1 track can cross a cell, and a return drawn in `cfgbit` would have to land on `Q_HOLD` through the Metal3 tracks that `cfgsmux2` uses for its own nets. A Metal3 track that both cells keep free from `Q_HOLD` to the common edge joins them by abutment, like the chain, and leaves `cfgbit` nothing to draw.
+`Q` returns to `cfgsmux2`'s `Q_HOLD` on a second track that `cfgdff` brings to its left edge: the chain-return track, Metal3 at y = 1.685 um. The architecture offers a second Metal1 track in `cfgdff` or a return drawn in `cfgbit`. In this style Metal1 inside a cell holds the diffusion stubs and the gate pads, so no horizontal Metal1 track can cross a cell, and a return drawn in `cfgbit` would have to land on `Q_HOLD` through the Metal3 tracks that `cfgsmux2` uses for its own nets. A Metal3 track that both cells keep free from `Q_HOLD` to the common edge joins them by abutment, like the chain, and leaves `cfgbit` nothing to draw.
 
 | Signal | `SHIFT` | `LOAD` | Next `Q` |
 |---|---|---|---|
@@ -61,10 +61,10 @@ The other cells and arrays of the architecture are listed in `signoff/kotile.tom
 
 | Pin | Layer | Place |
 |---|---|---|
-| `SDI`, `D_N` (chain in); `Y_N`, `Q` (chain out) | Metal1 | touch the left and right cell edge on the chain track, y = 1.68 um, 0.26 um wide |
-| `Q_HOLD` on `cfgsmux2`, `Q` on `cfgdff` (chain return) | Metal3 | touch the common edge of the two cells on the chain-return track, y = 1.68 um, 0.20 um wide |
-| `CLK`, `SHIFT`, `LOAD`, `RESET_B` (slice bus) | Metal3 | full-width stripes at y = 0.42, 0.84, 2.94 and 3.36 um, 0.20 um wide; a cell that uses one labels it, a cell that only passes it carries it unlabelled |
-| `D` | Metal1 | a gate pad at y = 1.68 um, 0.26 x 0.36 um, holding a Via1 landing |
+| `SDI`, `D_N` (chain in); `Y_N`, `Q` (chain out) | Metal1 | touch the left and right cell edge on the chain track, y = 1.685 um, 0.26 um wide |
+| `Q_HOLD` on `cfgsmux2`, `Q` on `cfgdff` (chain return) | Metal3 | touch the common edge of the two cells on the chain-return track, y = 1.685 um, 0.20 um wide |
+| `CLK`, `SHIFT`, `LOAD`, `RESET_B` (slice bus) | Metal3 | full-width stripes at y = 0.455, 0.865, 2.915 and 3.325 um, 0.20 um wide; a cell that uses one labels it, a cell that only passes it carries it unlabelled; the LEF offers a router each pin's first and last 0.96 um and marks the rest `OBS` (`kotile/views/lef.py`), because OpenROAD's pin access on whole stripes took 48 processor-minutes for the routed block |
+| `D` | Metal1 | a gate pad at y = 1.685 um, 0.26 x 0.36 um, holding a Via1 landing |
 | `VDD`, `VSS` | Metal1 | rails centred on y = 3.78 and y = 0, 0.44 um wide |
 
 ## How a cell is drawn
@@ -77,13 +77,36 @@ The other cells and arrays of the architecture are listed in `signoff/kotile.tom
 |---|---|---|
 | VSS rail | -0.22 .. 0.22 | Metal1 |
 | NMOS Activ | 0.48 .. 1.22 | 0.74 um devices, two contacts a column |
-| gate pads | 1.68 | one poly contact a gate, on the chain track's y |
+| gate pads | 1.685 | one poly contact a gate, on the chain track's y |
 | PMOS Activ | 2.10 .. 3.30 | 1.20 um devices, three contacts a column |
 | VDD rail | 3.56 .. 4.00 | Metal1 |
 
-Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads. Metal2 runs vertically in a column and on three horizontal tracks over the diffusion (y = 0.63, 2.80, 3.22). Metal3 holds the slice bus and four local tracks (y = 1.26, 1.68, 2.10, 2.52). The NMOS and PMOS heights follow from the kit: NMOS starts pSD.j (0.30 um) above the neighbours' substrate-tie pSD, and PMOS ends pSD.i (0.30 um) below the row's pSD edge.
+Metal1 holds the rails, the diffusion stubs, the output straps and the gate pads. Metal2 runs vertically in a column and on three horizontal tracks over the diffusion (y = 0.63, 2.80, 3.22). Metal3 holds the slice bus and four local tracks (y = 1.275, 1.685, 2.095, 2.505). The NMOS and PMOS heights follow from the kit: NMOS starts pSD.j (0.30 um) above the neighbours' substrate-tie pSD, and PMOS ends pSD.i (0.30 um) below the row's pSD edge.
 
 `cfgsmux2` puts its seven compound-gate transistors on one Euler path in each network, gates `LOAD_B`, `Q_HOLD`, `SDI`, `SHIFT`, `SHIFT_B`, `D`, `LOAD`. Its two select inverters sit on a strip of their own at the left. `cfgdff` is six NAND strips; with `D_N` on the data input of the classic six-NAND flip-flop, the output latch's second node is `!D_N`, so that node is `Q`, and `RESET_B` presets the first node, which clears `Q`. Each three-input NAND takes `RESET_B` on the gate outside the Metal2 link that joins its PMOS drain to its output strap.
+
+### Room for a rail via stack
+
+A via stack from Metal4 down to either rail fits anywhere over a Kotile cell, so the platform's power grid and the tiler's Metal4 stripes need no exception for Kotile cells. A stack's landings on Metal2 to Metal4 reach 0.145 um from the rail's centre (half a 0.19 um via and a 0.05 um endcap, when the stack turns its endcaps across the rail), and M2.b to M4.b ask 0.21 um beside them (SG13G2 Layout Rules, Metal2 to Metal4), so a cell keeps every Metal2, Metal3 and Metal4 shape 0.355 um from each rail's centre.
+
+| Metal3 track | y (um) | Holds |
+|---|---|---|
+| 1 | 0.455 | `CLK` stripe |
+| 2 | 0.865 | `SHIFT` stripe |
+| 3 | 1.275 | local |
+| 4 | 1.685 | local; the chain return, at the chain's y |
+| 5 | 2.095 | local |
+| 6 | 2.505 | local |
+| 7 | 2.915 | `LOAD` stripe |
+| 8 | 3.325 | `RESET_B` stripe |
+
+The eight tracks stand at the least Metal3 pitch (0.20 um wide, 0.21 um apart) and fill the cell exactly from 0.455 to 3.325 um. A drop from an outer stripe turns its Via2's Metal2 endcaps along the stripe and ends at the via, so its Metal2 reaches only 0.10 um past the via's centre, to 0.355 um from the rail; `RESET_B`'s Via2 in `cfgdff` sits 0.025 um left of its column, 0.215 um clear of the Metal2 link that starts one column to the right. `kotile/template.py` checks these tracks against the kit's rules when it writes the template, and records the clearance as `rail_stack`.
+
+The eight tracks leave no room for a via whose Metal3 is wider than a stripe, so the kit platform's Via3s, which carry 0.21 um of Metal3 across the cut, cannot land inside a bus pin; `lef/kotile_vias.lef` gives routers one that can (Routed block).
+
+`macros/qa/rail_stack.drc` is a KLayout Ruby QA deck that flags any Metal2, Metal3 or Metal4 shape of a cell within that clearance of either rail; `make qa` runs it on every built cell, and `tests/test_rail_stack.py` also on copies with a shape one grid step inside the limit and at it. To run it on one layout: `klayout -b -r macros/qa/rail_stack.drc -rd input=build/gds/CELL.gds -rd template=build/template.json`.
+
+### Chain track QA deck
 
 `macros/qa/chain_track.drc` is a KLayout Ruby QA deck: it flags a chain pin off the chain track or off its cell edge, a missing chain pin, and a slice-bus stripe off its track or short of the cell's full width, compared exactly in database units. `make qa` runs it on every built cell; `tests/test_chain_track.py` also runs it on damaged copies. To run it on one layout: `klayout -b -r macros/qa/chain_track.drc -rd input=build/gds/CELL.gds -rd template=build/template.json`; it prints `chain_track: CELL: N violations` and a line for each.
 
@@ -136,7 +159,7 @@ Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the e
 | typical corner, 0.02/0.02 ns | 309.9 ps | 314.5 ps |
 | typical corner, 0.1/0.1 ns | 306.5 ps | 313.5 ps |
 
-The same test holds `SHIFT`'s falling hold at the slow corner to two histories: with `SHIFT` and `SDI` high since power-up the separate decks need -167.8 ps at 0.02/0.02 ns, and from the cleared state -39.8 ps, where the table gives -49.0 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
+The same test holds `SHIFT`'s falling hold at the slow corner to two histories. On the build with the bus tracks of Room for a rail via stack (`pytest tests/test_constraints.py` in the working tree of the change that moved them), with `SHIFT` and `SDI` high since power-up the separate decks need -170.7 ps at 0.02/0.02 ns and -142.4 ps at 0.02/0.1 ns, and from the cleared state -40.8 ps and -16.4 ps, where the table gives -39.8 ps and -23.4 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
 
 ## Views
 
@@ -162,9 +185,8 @@ The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both c
 | Ties within the kit's distance | `flow/tapcell.tcl` places `slice_tap` columns at the tie distance that `build/template.json` holds (LU.a and LU.b, 20 um) |
 | No kit cell flush against Kotile edge metal (DR-7) | every Kotile cell, `slice_tap` included, gets one site of placement padding on each side (`flow/padding.tcl`) |
 | No decap cell beside a Kotile pin (DR-7) | `FILL_CELLS` holds the kit's fill cells only |
-| No power-grid via beside Kotile metal | `flow/grid_vias.tcl` removes the platform's via stacks where they meet a Kotile cell or its padding |
-
-The last rule stands in for a fix in the cells: the `CLK` and `RESET_B` bus tracks at y = 0.42 and 3.36 um bring a bus drop's Metal2 and the stripes' Metal3 closer to a rail via stack's landings than M2.b and M3.b allow (SG13G2 Layout Rules, Metal2 and Metal3), so no via stack fits on a rail over a Kotile cell. `brief:bus_tracks` holds it open; the tracks must move inward before the tiler draws via stacks over the tie columns.
+| Power grid unchanged over Kotile cells | the cells leave room for a via stack on either rail (Room for a rail via stack), so the platform's grid drops its stacks over them as over any kit cell |
+| A router reaches every bus pin | `lef/kotile_vias.lef` (`kotile/views/vias.py`) defines `KotileVia3_bus`, a Via3 whose Metal3 is no taller than a 0.20 um stripe; the platform's own Via3s carry 0.21 um and break M3.b against the stripe beside, so the router found no access point on `CLK` or `LOAD` without it |
 
 ## Shift rate
 
@@ -172,12 +194,12 @@ The last rule stands in for a fix in the cells: the `CLK` and `RESET_B` bus trac
 
 | Corner | `cfgbit` chain | `sg13g2_sdfrbpq_1` chain | `cfgbit` / kit |
 |---|---|---|---|
-| typical | 1503.8 MHz (665 ps) | 2083.3 MHz (480 ps) | 0.72 |
-| slow | 925.9 MHz (1080 ps) | 1273.9 MHz (785 ps) | 0.73 |
+| typical | 1481.5 MHz (675 ps) | 2083.3 MHz (480 ps) | 0.71 |
+| slow | 917.4 MHz (1090 ps) | 1273.9 MHz (785 ps) | 0.72 |
 
-These are the figures of `signoff run signoff/kotile.toml` on a `make` build of commit f62c48a (8 cores); an earlier `signoff sim signoff/kotile.toml shift` of the same cells gave the same. `shift_fmax` holds at both corners; the kit's rate, the goal of the shift work, is not reached (`brief:sizing`). At the limit `cfgbit` fails because a falling `Q` is still 0.12 V above ground at the next edge, not because a wrong bit is captured; the kit's chain fails by capturing a wrong bit.
+These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that moved the bus tracks (Room for a rail via stack), 8 cores. Before that move, at commit f62c48a, `cfgbit` shifted at 1503.8 and 925.9 MHz; the outer stripes now lie 0.21 um from their neighbours instead of 0.22 um, and the bit is one or two steps of 5 ps slower. `shift_fmax` holds at both corners; the kit's rate, the goal of the shift work, is not reached (`brief:sizing`). At the limit `cfgbit` fails because a falling `Q` is still 0.12 V above ground at the next edge, not because a wrong bit is captured; the kit's chain fails by capturing a wrong bit.
 
-`tests/test_shift_bench.py` runs the deck itself at the typical corner. It replays the bisection, fixes each chain at its found period (which passes) and at one step shorter (which fails), and holds a copy with one expected bit wrong, copies that stop short or lose a figure, to failing. It also predicts each chain's period from its cell's typical Liberty, clock-to-`Q` at 0.1 ns into 10 fF and the next stage's pin, plus the setup of that pin: 671.8 ps for `cfgbit` (found 665, a ratio of 0.99) and 458.7 ps for the kit cell (found 480, 1.05), and requires 0.85 to 1.15; a copy of the Liberty with one cell's delays doubled falls outside.
+`tests/test_shift_bench.py` runs the deck itself at the typical corner. It replays the bisection, fixes each chain at its found period (which passes) and at one step shorter (which fails), and holds a copy with one expected bit wrong, copies that stop short or lose a figure, to failing. It also predicts each chain's period from its cell's typical Liberty, clock-to-`Q` at 0.1 ns into 10 fF and the next stage's pin, plus the setup of that pin, and requires 0.85 to 1.15 of it: at commit f62c48a it predicted 671.8 ps for `cfgbit` (found 665, a ratio of 0.99) and 458.7 ps for the kit cell (found 480, 1.05); a copy of the Liberty with one cell's delays doubled falls outside.
 
 ### Sizing study
 
@@ -267,7 +289,7 @@ The last two overlapped in time on one 8-core machine. After 54ca7d4, the test s
 
 | Folder | Holds |
 |---|---|
-| `macros/` | the drawing library `kotile.rb`, one Ruby macro per leaf cell, and `qa/chain_track.drc` |
+| `macros/` | the drawing library `kotile.rb`, one Ruby macro per leaf cell, and the QA decks `qa/chain_track.drc` and `qa/rail_stack.drc` |
 | `cells/` | schematics (`CELL.spice`, transistor netlists written directly) and Verilog models (`CELL.v`) |
 | `kotile/` | Python: `template.py`, `characterise/`, `views/lef.py`, `views/liberty.py`, `views/verilog.py` |
 | `flow/` | the OpenROAD block: top, SDC, `config.mk`, the tapcell and padding scripts, `block.mk` |

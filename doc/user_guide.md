@@ -13,7 +13,7 @@ This guide tells you how to use them with OpenROAD-flow-scripts (ORFS) on the ki
 
 ## 1. Cells and pins
 
-Coordinates are in um from the cell origin, as in `lef/CELL.lef`. The chain track is Metal1 at y = 1.68 um, 0.26 um wide; the chain-return track is Metal3 at y = 1.68 um, 0.20 um wide; the slice bus is four Metal3 stripes 0.20 um wide at y = 0.42 (`CLK`), 0.84 (`SHIFT`), 2.94 (`LOAD`) and 3.36 um (`RESET_B`) (`build/template.json`, `chain`, `chain_return` and `bus`). A cell labels the stripes it uses as pins and carries the others unlabelled, as `OBS` in its LEF. Functions of outputs are those of the Liberty files; functions of inputs follow `cells/CELL.v` and `kotile/characterise/cells.py`.
+Coordinates are in um from the cell origin, as in `lef/CELL.lef`. The chain track is Metal1 at y = 1.685 um, 0.26 um wide; the chain-return track is Metal3 at y = 1.685 um, 0.20 um wide; the slice bus is four Metal3 stripes 0.20 um wide at y = 0.455 (`CLK`), 0.865 (`SHIFT`), 2.915 (`LOAD`) and 3.325 um (`RESET_B`) (`build/template.json`, `chain`, `chain_return` and `bus`). A cell labels the stripes it uses as pins and carries the others unlabelled, as `OBS` in its LEF. Functions of outputs are those of the Liberty files; functions of inputs follow `cells/CELL.v` and `kotile/characterise/cells.py`.
 
 Every cell has the same supplies:
 
@@ -22,48 +22,50 @@ Every cell has the same supplies:
 | `VDD` | inout, `USE POWER` | supply, 1.2 V typical | Metal1 rail, full width, y 3.56 to 4.00 (centred on the top edge) |
 | `VSS` | inout, `USE GROUND` | ground | Metal1 rail, full width, y -0.22 to 0.22 (centred on the bottom edge) |
 
+A slice-bus pin is a stripe across the whole cell, but its LEF offers a router only the first and last 0.96 um, with the rest as `OBS` on the same net: OpenROAD's pin access tries every track along a pin, and on full-width stripes it took 48 processor-minutes for the 50 cells of Kotile's routed block, against about 1 with the ends alone. Connect to the stripe at either end, or anywhere on it by abutment.
+
 The Verilog models in `cells/` and `verilog/` have no supply ports; ORFS joins `VDD` and `VSS` by name (`add_global_connection` in the platform's `pdn.tcl`).
 
 ### `cfgbit`
 
 | Pin | Direction | Function | Layer and place |
 |---|---|---|---|
-| `SDI` | input | shift data: `Q` takes `SDI` at a rising `CLK` while `SHIFT` is 1 | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.55 to 1.81; Metal2 x 0.16 to 0.36, y 1.53 to 2.25 |
-| `D` | input | load data: `Q` takes `D` at a rising `CLK` while `SHIFT` is 0 and `LOAD` is 1 | Metal1 gate pad, x 8.75 to 9.01, y 1.50 to 1.86 |
-| `SHIFT` | input | selects `SDI`; takes priority over `LOAD` | Metal3 stripe, full width, y 0.74 to 0.94 |
-| `LOAD` | input | selects `D` while `SHIFT` is 0; with both low `Q` holds | Metal3 stripe, full width, y 2.84 to 3.04 |
-| `CLK` | input, `clock : true` | stores on the rising edge | Metal3 stripe, full width, y 0.32 to 0.52 |
-| `RESET_B` | input | active low, asynchronous: clears `Q` at once | Metal3 stripe, full width, y 3.26 to 3.46 |
-| `Q` | output | `IQ` of `ff (IQ,IQN)`: `next_state : "(SHIFT&SDI)\|(!SHIFT&LOAD&D)\|(!SHIFT&!LOAD&IQ)"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | Metal1 on the chain track at the right edge, x 30.835 to 31.20, y 1.55 to 1.81 |
+| `SDI` | input | shift data: `Q` takes `SDI` at a rising `CLK` while `SHIFT` is 1 | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.555 to 1.815; Metal2 x 0.16 to 0.36, y 1.53 to 2.25 |
+| `D` | input | load data: `Q` takes `D` at a rising `CLK` while `SHIFT` is 0 and `LOAD` is 1 | Metal1 gate pad, x 8.75 to 9.01, y 1.505 to 1.865 |
+| `SHIFT` | input | selects `SDI`; takes priority over `LOAD` | Metal3 stripe, full width, y 0.765 to 0.965; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `LOAD` | input | selects `D` while `SHIFT` is 0; with both low `Q` holds | Metal3 stripe, full width, y 2.815 to 3.015; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `CLK` | input, `clock : true` | stores on the rising edge | Metal3 stripe, full width, y 0.355 to 0.555; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `RESET_B` | input | active low, asynchronous: clears `Q` at once | Metal3 stripe, full width, y 3.225 to 3.425; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `Q` | output | `IQ` of `ff (IQ,IQN)`: `next_state : "(SHIFT&SDI)\|(!SHIFT&LOAD&D)\|(!SHIFT&!LOAD&IQ)"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | Metal1 on the chain track at the right edge, x 30.835 to 31.20, y 1.555 to 1.815 |
 
 ### `cfgsmux2`
 
 | Pin | Direction | Function | Layer and place |
 |---|---|---|---|
-| `SDI` | input | passed to `Y_N`, inverted, while `SHIFT` is 1 | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.55 to 1.81; Metal2 x 0.16 to 0.36, y 1.53 to 2.25 |
-| `D` | input | passed while `SHIFT` is 0 and `LOAD` is 1 | Metal1 gate pad, x 8.75 to 9.01, y 1.50 to 1.86 |
-| `Q_HOLD` | input | passed while `SHIFT` and `LOAD` are 0; join it to the `cfgdff`'s `Q` | Metal3 on the chain-return track, x 4.895 to 11.04 (touches the right edge), y 1.58 to 1.78 |
-| `SHIFT` | input | select, priority over `LOAD` | Metal3 stripe, full width, y 0.74 to 0.94 |
-| `LOAD` | input | select | Metal3 stripe, full width, y 2.84 to 3.04 |
-| `Y_N` | output | `!((SHIFT&SDI)\|(!SHIFT&LOAD&D)\|(!SHIFT&!LOAD&Q_HOLD))` | Metal1 on the chain track at the right edge, x 10.635 to 11.04, y 1.55 to 1.81; Metal2 x 10.68 to 10.88, y 1.53 to 2.25 |
-| (none) | | `CLK` and `RESET_B` stripes pass through unlabelled | Metal3 `OBS`, full width, y 0.32 to 0.52 and 3.26 to 3.46 |
+| `SDI` | input | passed to `Y_N`, inverted, while `SHIFT` is 1 | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.555 to 1.815; Metal2 x 0.16 to 0.36, y 1.53 to 2.25 |
+| `D` | input | passed while `SHIFT` is 0 and `LOAD` is 1 | Metal1 gate pad, x 8.75 to 9.01, y 1.505 to 1.865 |
+| `Q_HOLD` | input | passed while `SHIFT` and `LOAD` are 0; join it to the `cfgdff`'s `Q` | Metal3 on the chain-return track, x 4.895 to 11.04 (touches the right edge), y 1.585 to 1.785 |
+| `SHIFT` | input | select, priority over `LOAD` | Metal3 stripe, full width, y 0.765 to 0.965; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `LOAD` | input | select | Metal3 stripe, full width, y 2.815 to 3.015; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `Y_N` | output | `!((SHIFT&SDI)\|(!SHIFT&LOAD&D)\|(!SHIFT&!LOAD&Q_HOLD))` | Metal1 on the chain track at the right edge, x 10.635 to 11.04, y 1.555 to 1.815; Metal2 x 10.68 to 10.88, y 1.53 to 2.25 |
+| (none) | | `CLK` and `RESET_B` stripes pass through unlabelled | Metal3 `OBS`, full width, y 0.355 to 0.555 and 3.225 to 3.425 |
 
 ### `cfgdff`
 
 | Pin | Direction | Function | Layer and place |
 |---|---|---|---|
-| `D_N` | input | inverted data: `Q` takes `!D_N` at a rising `CLK`; join it to a `cfgsmux2`'s `Y_N` | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.55 to 1.81; Metal2 x 0.16 to 0.36, y 1.11 to 1.83 |
-| `CLK` | input, `clock : true` | stores on the rising edge | Metal3 stripe, full width, y 0.32 to 0.52 |
-| `RESET_B` | input | active low, asynchronous: clears `Q` at once | Metal3 stripe, full width, y 3.26 to 3.46 |
-| `Q` | output | `IQ` of `ff (IQ,IQN)`: `next_state : "!D_N"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | Metal1 on the chain track at the right edge, x 19.795 to 20.16, y 1.55 to 1.81; Metal3 on the chain-return track, x 0 to 18.145 (touches the left edge), y 1.58 to 1.78 |
-| (none) | | `SHIFT` and `LOAD` stripes pass through unlabelled | Metal3 `OBS`, full width, y 0.74 to 0.94 and 2.84 to 3.04 |
+| `D_N` | input | inverted data: `Q` takes `!D_N` at a rising `CLK`; join it to a `cfgsmux2`'s `Y_N` | Metal1 on the chain track at the left edge, x 0 to 0.405, y 1.555 to 1.815; Metal2 x 0.16 to 0.36, y 1.12 to 1.84 |
+| `CLK` | input, `clock : true` | stores on the rising edge | Metal3 stripe, full width, y 0.355 to 0.555; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `RESET_B` | input | active low, asynchronous: clears `Q` at once | Metal3 stripe, full width, y 3.225 to 3.425; the LEF pin is its first and last 0.96 um, `OBS` between |
+| `Q` | output | `IQ` of `ff (IQ,IQN)`: `next_state : "!D_N"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | Metal1 on the chain track at the right edge, x 19.795 to 20.16, y 1.555 to 1.815; Metal3 on the chain-return track, x 0 to 18.145 (touches the left edge), y 1.585 to 1.785 |
+| (none) | | `SHIFT` and `LOAD` stripes pass through unlabelled | Metal3 `OBS`, full width, y 0.765 to 0.965 and 2.815 to 3.015 |
 
 ### `slice_tap`
 
 | Pin | Direction | Function | Layer and place |
 |---|---|---|---|
 | `VDD`, `VSS` | inout | ties: NWell to `VDD`, substrate to `VSS` | Metal1 rails as above |
-| (none) | | chain track and the four slice-bus stripes pass through unlabelled | Metal1 `OBS` x 0 to 0.96, y 1.55 to 1.81; Metal3 `OBS` full width at the four bus heights |
+| (none) | | chain track and the four slice-bus stripes pass through unlabelled | Metal1 `OBS` x 0 to 0.96, y 1.555 to 1.815; Metal3 `OBS` full width at the four bus heights |
 
 `slice_tap` has no logic: its Verilog model is an empty module, and its Liberty cell has no pins and carries `dont_touch` and `dont_use`.
 
@@ -100,13 +102,17 @@ Read the files in this order:
 
 1. the kit's tech LEF (`sg13g2_tech.lef`);
 2. the kit's cell LEF (`sg13g2_stdcell.lef`), which defines `CoreSite`;
-3. Kotile's LEF, every cell, `slice_tap` included.
+3. Kotile's via, `lef/kotile_vias.lef`;
+4. Kotile's LEF, every cell, `slice_tap` included.
+
+`lef/kotile_vias.lef` defines one via, `KotileVia3_bus`, from Metal3 to Metal4, whose Metal3 is 0.20 um across, as tall as a slice-bus stripe. Each of the kit platform's Via3 definitions carries 0.21 um of Metal3 across its cut, which bulges out of a stripe into the 0.21 um space beside it, so without this via a router finds no access point on a bus pin (OpenROAD: `[ERROR DRT-0073] No access point for bit_1/CLK (cfgbit)`). The via is not `DEFAULT`; the router takes it for pin access only.
 
 A Kotile LEF read before the kit's cell LEF names a site that does not exist yet; OpenROAD then prints `[WARNING ODB-0186] macro cfgbit references unknown site CoreSite`. In plain OpenROAD:
 
 ```tcl
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef $platform/lef/sg13g2_stdcell.lef
+read_lef $kotile/lef/kotile_vias.lef
 foreach cell {slice_tap cfgsmux2 cfgdff cfgbit} {
   read_lef $kotile/lef/$cell.lef
 }
@@ -118,7 +124,7 @@ In ORFS, list Kotile's files in these variables; the flow reads `TECH_LEF`, then
 
 | View | Variable | Note |
 |---|---|---|
-| LEF | `ADDITIONAL_LEFS` | read after the platform's LEFs |
+| LEF | `ADDITIONAL_LEFS` | read after the platform's LEFs; `kotile_vias.lef` first |
 | Liberty | `ADDITIONAL_LIBS` and `ADDITIONAL_TYP_LIBS` | the platform builds `LIB_FILES` from its typical list, which takes `ADDITIONAL_TYP_LIBS`, not `ADDITIONAL_LIBS` (`flow/config.mk`); set both to the typical Liberty |
 | Liberty, slow | `ADDITIONAL_SLOW_LIBS` | only if you define corners; Kotile's own block reads the typical Liberty only |
 | GDS | `ADDITIONAL_GDS` | merged with the kit's GDS at the final step |
@@ -167,7 +173,6 @@ How, in ORFS:
 | `PRE_REPAIR_TIMING_POST_PLACE_TCL` | `flow/padding.tcl` | timing repair after placement |
 | `PRE_CTS_TCL` | `flow/padding.tcl` | clock-tree synthesis |
 | `PRE_GLOBAL_ROUTE_TCL` | `flow/padding.tcl` | global routing and its repair |
-| `PRE_DETAIL_ROUTE_TCL` | `flow/grid_vias.tcl` | detailed routing (section 8) |
 | `PRE_FILLCELL_TCL` | `flow/padding_check.tcl` | fill-cell insertion |
 
 In another flow, give your placer the same per-master padding of one site left and right for every Kotile cell, keep it through every step that moves or adds cells, and check the placement before filling.
@@ -206,29 +211,26 @@ export VIA_IN_PIN_MIN_LAYER = Metal3
 export VIA_IN_PIN_MAX_LAYER = Metal3
 ```
 
-The slice-bus stripes are 0.20 um wide at 0.22 um spacing (`CLK` y 0.32 to 0.52 beside `SHIFT` y 0.74 to 0.94, `LOAD` y 2.84 to 3.04 beside `RESET_B` y 3.26 to 3.46, in the LEF), so a via whose enclosure bulges out of its stripe breaks M3.b (`flow/config.mk`). ORFS passes these settings to global and detailed routing.
+The slice-bus stripes are 0.20 um wide at 0.21 um spacing (`CLK` y 0.355 to 0.555 beside `SHIFT` y 0.765 to 0.965, `LOAD` y 2.815 to 3.015 beside `RESET_B` y 3.225 to 3.425, in the LEF), so a via whose enclosure bulges out of its stripe breaks M3.b (`flow/config.mk`). ORFS passes these settings to global and detailed routing.
 
-The platform's power grid (its `pdn.tcl`) drops via stacks from the TopMetal1 stripes onto every Metal1 rail they cross. A stack's Metal2 and Metal3 landings come within 0.13 um of the Metal2 and Metal3 that Kotile cells carry next to their rails, against M2.b and M3.b (`flow/grid_vias.tcl`): the `CLK` and `RESET_B` bus tracks at y = 0.42 and 3.36 um are too close to the rails. `flow/grid_vias.tcl` runs before detailed routing, once placement is final, and removes every power-grid via and pad up to TopMetal1 that meets a Kotile cell or its padding site; it prints `grid vias: N power-grid vias and pads up to TopMetal1 dropped beside M Kotile cells`. The rails over Kotile cells still reach the other stacks and the ring. This is an open item of the project: the bus tracks must move inward before a via stack can stand over a Kotile cell.
-
-In another flow, keep power-grid via stacks off every Kotile cell and one site around it.
+The platform's power grid (its `pdn.tcl`) drops via stacks from its TopMetal1 stripes onto every Metal1 rail they cross, and it may do so over a Kotile cell: every Kotile cell keeps its Metal2, Metal3 and Metal4 0.355 um from each rail's centre, which leaves a stack's landings (0.145 um from the centre) their 0.21 um space. You need no setting for it. A grid of your own that lands stacks with landings taller than 0.29 um on the rails does not fit, and neither does anything you route on Metal2 to Metal4 along a rail inside a Kotile cell's outline; the LEF's `OBS` shows the cell's own metal.
 
 ## 9. ORFS settings at a glance
 
-Kotile's tapcell, padding and grid-via scripts read two variables of their own, `KOTILE_CELLS` and `KOTILE_TEMPLATE`.
+Kotile's tapcell and padding scripts read two variables of their own, `KOTILE_CELLS` and `KOTILE_TEMPLATE`.
 
 | Variable | Value in Kotile's block (`flow/config.mk`) | Why |
 |---|---|---|
 | `PLATFORM` | `ihp-sg13g2` | the kit's platform |
 | `KOTILE_CELLS` | `slice_tap cfgsmux2 cfgdff cfgbit` (passed by `flow/block.mk`) | the cells to pad and keep out of synthesis |
 | `KOTILE_TEMPLATE` | `build/template.json` | tie distance for `flow/tapcell.tcl` |
-| `ADDITIONAL_LEFS` | `build/lef/CELL.lef` for each cell | section 3 |
+| `ADDITIONAL_LEFS` | `build/lef/kotile_vias.lef`, then `build/lef/CELL.lef` for each cell | section 3 |
 | `ADDITIONAL_GDS` | `build/gds/CELL.gds` for each cell | section 3 |
 | `ADDITIONAL_LIBS` | `build/lib/kotile_typ_1p20V_25C.lib` | section 3 |
 | `ADDITIONAL_TYP_LIBS` | `$(ADDITIONAL_LIBS)` | the platform reads its typical list |
 | `DONT_USE_CELLS` | `+= $(KOTILE_CELLS)` | section 4 |
 | `TAPCELL_TCL` | `flow/tapcell.tcl` | section 6 |
 | `PRE_DETAIL_PLACE_TCL`, `PRE_REPAIR_TIMING_POST_PLACE_TCL`, `PRE_CTS_TCL`, `PRE_GLOBAL_ROUTE_TCL` | `flow/padding.tcl` | section 5 |
-| `PRE_DETAIL_ROUTE_TCL` | `flow/grid_vias.tcl` | section 8 |
 | `PRE_FILLCELL_TCL` | `flow/padding_check.tcl` | section 5 |
 | `FILL_CELLS` | `sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8` | section 7 |
 | `VIA_IN_PIN_MIN_LAYER`, `VIA_IN_PIN_MAX_LAYER` | `Metal3` | section 8 |
