@@ -13,6 +13,9 @@ KLAYOUT ?= klayout
 # Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
 CELLS := slice_tap cfgsmux2 cfgdff cfgbit
 
+# Arrays that kotile/tiler.py builds from tiles/NAME.toml
+ARRAYS := chain16
+
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -50,7 +53,12 @@ build/gds/%.gds: macros/%.rb macros/kotile.rb build/template.json
 # Butt the bit from its parts
 build/gds/cfgbit.gds: build/gds/cfgsmux2.gds build/gds/cfgdff.gds
 
-layout: $(GDS)
+# Tile the arrays from their plans: layout, schematic, model and LEF
+TILED := $(foreach kind,gds/%.gds schematic/%.spice verilog/%.v lef/%.lef,build/$(kind))
+$(foreach array,$(ARRAYS),$(eval $(subst %,$(array),$(TILED)) &: tiles/$(array).toml kotile/tiler.py kotile/views/lef.py $(GDS) $(CELLS:%=cells/%.spice) build/template.json ; \
+	$(PYTHON) -m kotile.tiler tiles/$(array).toml --out build))
+
+layout: $(GDS) $(ARRAYS:%=build/gds/%.gds)
 
 # Extract the netlists that characterisation simulates
 $(EXTRACTED) &: $(GDS) $(LEF) signoff/kotile.toml $(CELLS:%=cells/%.spice)
@@ -63,7 +71,14 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kotile.toml
 	signoff extract signoff/kotile.toml $*
 
-extract: $(EXTRACTED) $(KIT_EXTRACTED)
+# Extract the arrays, with resistance, for their benches
+ARRAY_EXTRACTED := $(ARRAYS:%=build/extracted/%.spice)
+$(ARRAY_EXTRACTED): build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/kotile.toml
+	@start=$$(date +%s); \
+	signoff extract signoff/kotile.toml $* || exit 1; \
+	echo "extract: $* took $$(( $$(date +%s) - start )) s"
+
+extract: $(EXTRACTED) $(KIT_EXTRACTED) $(ARRAY_EXTRACTED)
 
 # Write the LEF views
 build/lef/%.lef: build/gds/%.gds cells/%.v kotile/views/lef.py build/template.json
@@ -94,13 +109,13 @@ $(VERILOG) &: build/lib/kotile_typ_1p20V_25C.lib $(CELLS:%=cells/%.v) kotile/vie
 $(CDL): $(CELLS:%=cells/%.spice) $(CELLS:%=cells/%.v) kotile/views/cdl.py $(VENV_STAMP)
 	$(PYTHON) -m kotile.views.cdl --cells $(CELLS) --source cells --verilog cells --out $@
 
-views: $(VIAS) $(LEF) $(LIBS) $(VERILOG) $(CDL)
+views: $(VIAS) $(LEF) $(LIBS) $(VERILOG) $(CDL) $(ARRAYS:%=build/lef/%.lef) $(ARRAYS:%=build/verilog/%.v)
 
 # Refresh the committed views
 views-commit: views
-	cp $(VIAS) $(LEF) lef/
+	cp $(VIAS) $(LEF) $(ARRAYS:%=build/lef/%.lef) lef/
 	cp $(LIBS) lib/
-	cp $(VERILOG) verilog/
+	cp $(VERILOG) $(ARRAYS:%=build/verilog/%.v) verilog/
 
 # Route the block
 include flow/block.mk

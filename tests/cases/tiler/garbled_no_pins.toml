@@ -1,0 +1,5 @@
+# Deliberately broken tiler plan: see tests/test_tiler.py
+name = "chain3"
+tie = "slice_tap"
+[[row]]
+cells = ["cfgbit*3"]

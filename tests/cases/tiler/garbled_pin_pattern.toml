@@ -1,0 +1,9 @@
+# Deliberately broken tiler plan: see tests/test_tiler.py
+name = "chain3"
+tie = "slice_tap"
+[[row]]
+cells = ["cfgbit*3"]
+[pins]
+chain_in = "SDI"
+bit = {D = "D", Q = "Q{index}"}
+bus = ["CLK", "SHIFT", "LOAD", "RESET_B"]

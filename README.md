@@ -176,6 +176,43 @@ The clock path of a model names its real data source: `(posedge CLK => (Q : D_N)
 
 The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners took 49 core-minutes in `.ci/run` at commit 2242cac on 6 cores (`taskset -c 0-5`, beside a 2-core run on the other two): 1208 s and 1272 s for `cfgbit` at the slow and typical corners, 170 s a corner for `cfgdff`, about 60 s for `cfgsmux2`. Most of `cfgbit`'s time is its 249 constraint searches a corner (3 x 3 tables, a reference run and 7 halvings). That is five times the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `cfgbit`'s constraints need a cheaper search, and `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
 
+## Arrays
+
+`kotile/tiler.py` builds an array of abutted cells from a plan in `tiles/`. It places the plan's cells side by side on the site grid, puts a `slice_tap` at each end of the row and wherever the next cell would leave more sites between two ties than the tie distance allows, draws Metal4 `VSS` and `VDD` stripes over every tie with Via1 to Via3 stacks onto the rails, labels the array's pins, and writes four views from the same plan:
+
+| View | File |
+|---|---|
+| Layout, flattened | `build/gds/NAME.gds` |
+| Schematic netlist, written from the plan (never extracted) | `build/schematic/NAME.spice` |
+| Verilog model | `build/verilog/NAME.v`, committed as `verilog/NAME.v` |
+| LEF abstract, `CLASS BLOCK` | `build/lef/NAME.lef`, committed as `lef/NAME.lef` |
+
+You run it as `python -m kotile.tiler tiles/NAME.toml --out build`; `make layout` runs it for every plan of the `Makefile`'s `ARRAYS`. A plan names the tie cell, the row's cells (`"cfgbit*16"` for sixteen), and the array's pins: the chain's input, each bit's own pins as patterns numbered along the chain (`D{index}`, `Q{index}`), and the slice bus. `tie_gap` may narrow the widest run of sites between ties; the tiler refuses one past the limit.
+
+| Plan item | Rule |
+|---|---|
+| Tie spacing | at most 2 x 20 um (LU.a, LU.b) less twice the tie's 0.96 um between two ties: 79 sites, so each `cfgbit` (65 sites) has a tie on both sides |
+| Power stripes | Metal4, 0.20 um wide, `VSS` left and `VDD` right of each tie's centre, 0.21 um apart (M4.b), each a pin; landings 0.50 x 0.29 um on Metal2 and Metal3, the least area, within the room that every Kotile cell leaves on its rails |
+| Chain | a tie passes the chain track through; each bit's `Q` is a Metal1 pin on the chain track of the tie after it, and the chain's input a pin on the first tie's |
+| Slice bus | the four stripes run across the whole row; each is a pin, which the LEF offers for 0.96 um at each end of the array, as for a cell |
+| Rows | one row a plan; the links between rows, mirrored slices and slice ends come with `chain2x4` |
+
+### `chain16`
+
+`chain16` (`tiles/chain16.toml`) is sixteen `cfgbit`s with seventeen `slice_tap`s, 515.52 x 3.78 um. Its pins are `SDI`, `D0` to `D15`, `Q0` to `Q15` (`Q15` ends the chain), `CLK`, `SHIFT`, `LOAD`, `RESET_B`, `VDD` and `VSS`. `signoff/kotile.toml` signs it off as a cell of its own (`row = false`, `parasitics = "rc"`), with its schematic from `build/schematic/`, and a `vectors` sequence for `logic` of 32 clock cycles: a clear, 16 shifts that fill every bit with a pattern, a load, a hold with every `D` unlike its bit, 14 shifts that move the loaded bits on, and a clear, 1 ns a vector.
+
+The `chain16` bench (`benches/chain16.sp`) shifts a zero and a 32-bit pattern into the extracted `chain16`, with resistance, at 500 MHz (0.1 ns clock ramps), each `Q` loaded with 10 fF, and reads all sixteen `Q`s before every rising clock edge. `benches/chain16.py` runs after the deck: it counts the readings unlike an ideal shift register (`chain16_errors`), runs `verilog/chain16.v` in Icarus on the stimulus that the deck printed, and counts the cycles whose readings differ from the model's (`chain16_model`). A reading outside 10 % of either rail counts as wrong.
+
+| `chain16` | typical | slow |
+|---|---|---|
+| `chain16_errors` (bits) | 0 | 0 |
+| `chain16_model` (cycles) | 0 | 0 |
+| `logic`, all 16 `Q`s against `verilog/chain16.v` | 66 vectors agree | 66 vectors agree |
+| ngspice time of the bench, one thread | 3.3 min | 3.5 min |
+| ngspice time of `logic`, one thread | 16 min | 20 min |
+
+These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that added `chain16`, 8 cores, with the unit tests running beside it; `drc`, `lvs` (800 devices and 39 ports), `pex`, `lef` and `original` pass for `chain16`, which has no Liberty yet (`kotile:liberty:chain16/*`). `make extract` prints the array's extraction time (7 s). The `logic` runs are past the budget's models line (`brief:budget`): every vector costs about 200 time points of some 800 transistors, 2,700 resistors and 12,000 capacitors, even with KLU (`[spice] options` in `signoff/kotile.toml`), which factors this matrix about five times faster than ngspice's default solver.
+
 ## Routed block
 
 `make block` runs OpenROAD-flow-scripts on the kit's `ihp-sg13g2` platform with `flow/config.mk`: a structural top (`flow/kotile_block.v`) that uses every Kotile row cell drawn so far, chained `cfgbit`s among them, beside kit cells, with Kotile's LEF, Liberty and GDS from `build/`. The results land in `build/block/`, and `signoff`'s `routed` check runs the kit's DRC and LVS on its GDS.
@@ -291,7 +328,9 @@ The last two overlapped in time on one 8-core machine. After 54ca7d4, the test s
 |---|---|
 | `macros/` | the drawing library `kotile.rb`, one Ruby macro per leaf cell, and the QA decks `qa/chain_track.drc` and `qa/rail_stack.drc` |
 | `cells/` | schematics (`CELL.spice`, transistor netlists written directly) and Verilog models (`CELL.v`) |
-| `kotile/` | Python: `template.py`, `characterise/`, `views/lef.py`, `views/liberty.py`, `views/verilog.py` |
+| `kotile/` | Python: `template.py`, `tiler.py`, `characterise/`, `views/lef.py`, `views/liberty.py`, `views/verilog.py` |
+| `tiles/` | the tiler's plans, one for each array |
+| `benches/` | ngspice decks of `signoff`'s benches, and `chain16.py`, which runs after the `chain16` deck |
 | `flow/` | the OpenROAD block: top, SDC, `config.mk`, the tapcell and padding scripts, `block.mk` |
 | `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed views; `make views-commit` refreshes them from `build/`, and `signoff`'s `rebuilt` check compares the two |
