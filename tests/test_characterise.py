@@ -18,7 +18,8 @@ from liberty.parser import parse_liberty
 from kotile.characterise import run
 from kotile.characterise.cells import CELLS, Cell
 from kotile.characterise import plan
-from kotile.characterise.tables import Replay, Undecided, bisect, greatest, side_states, slowest
+from kotile.characterise.tables import (Finder, Schedule, Undecided, bisect, greatest, guessed_from, passes, predict, side_states,
+                                       slowest)
 from kotile.views import liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -147,14 +148,12 @@ def constraint_deck():
 
 
 def replayed(deck, limits):
-    """Printed trials of every search, each passing from its limit in limits (else from the bracket's middle) on."""
-    trials = {}
+    """The found limit of every search, each passing from its limit in limits (else from the bracket's middle) on."""
+    found = {}
     for search in deck.searches:
         limit = limits.get(search.index, (search.failing + search.passing) / 2)
-        steps = []
-        bisect(lambda value: steps.append((value, value >= limit)) or value >= limit, search.failing, search.passing, deck.settings.steps)
-        trials[search.index] = steps
-    return trials
+        found[search.index] = bisect(lambda value: value >= limit, search.failing, search.passing, deck.settings.steps)
+    return found
 
 
 @pytest.mark.parametrize("order", ["larger first", "larger last"])
@@ -172,6 +171,12 @@ def test_constraint_takes_the_largest_race(order):
     resolution = max(search.passing - search.failing for search in pair) / 2 ** deck.settings.steps
     print(f"table corner {table[0][0]} ns")
     assert high * 1e9 <= table[0][0] < (high + resolution) * 1e9
+    # A race that only showed it needs no later edge than the other gives no limit of its own
+    found = replayed(deck, limits)
+    found[min(pair, key=lambda search: limits[search.index]).index] = None
+    table = next(entry for entry in run._constraints(deck, found) if entry["pin"] == "SHIFT" and entry["timing_type"] == "setup_rising")
+    assert high * 1e9 <= table["rise_constraint"][0][0] < (high + resolution) * 1e9
+    assert len(table["rise_races"]) == 2, "the race without a limit of its own is no longer listed"
 
 
 def test_search_brackets_lie_on_the_right_sides():
@@ -189,24 +194,43 @@ def test_search_brackets_lie_on_the_right_sides():
     assert moving == {("low", "CLK")}, "only a low clock pulse stores at its moving edge"
 
 
-def test_reference_lines_must_pass_and_be_complete():
+def reference_values(deck):
+    """Values that clean reference runs would print: each output at its rail, a switching one crossing 300 ps after its edge."""
+    vdd, values = deck.corner.vdd, {}
+    for search in deck.searches:
+        stem, race = f"r{search.index}_", search.race
+        values[stem + "f"] = race.expected * vdd
+        if race.switching:
+            values[stem + "c"] = 3e-10
+        else:
+            values[stem + "p"] = race.expected * vdd
+    return values
+
+
+def test_reference_runs_must_pass_and_be_complete():
     deck = constraint_deck()
-    searches = {search.index: search for search in deck.searches}
     switching = next(search for search in deck.searches if search.race.switching)
     standing = next(search for search in deck.searches if not search.race.switching)
-    good = "".join(f"@reference {index} {0 if not search.race.switching else 3e-10} 1\n" for index, search in searches.items())
-    print(f"{len(searches)} reference lines")
-    assert run.read_references(good, searches)[switching.index] == pytest.approx(3e-10)
-    with pytest.raises(run.CharacteriseError, match="does not settle"):
-        run.read_references(good.replace(f"@reference {switching.index} 3e-10 1", f"@reference {switching.index} 3e-10 0"), searches)
-    with pytest.raises(run.CharacteriseError, match="no reference line"):
-        run.read_references(good.replace(f"@reference {standing.index} 0 1\n", ""), searches)
-    with pytest.raises(run.CharacteriseError, match="cannot read"):
-        run.read_references(good + "@reference 0 soon 1\n", searches)
-    with pytest.raises(run.CharacteriseError, match="cannot read"):
-        run.read_references(good + f"@reference {switching.index} 3e-10 1\n", searches)
+    good = reference_values(deck)
+    print(f"{len(deck.searches)} reference runs")
+    assert run.references(deck, good)[switching.index] == pytest.approx(3e-10)
+    assert run.references(deck, good)[standing.index] == 0
+    vdd, share = deck.corner.vdd, deck.settings.settled
+    for search, name in ((switching, "f"), (standing, "f"), (standing, "p")):
+        target = search.race.expected * vdd
+        away = 1 if search.race.expected == 0 else -1
+        bad = dict(good, **{f"r{search.index}_{name}": target + away * (share * vdd + 1e-3)})
+        with pytest.raises(run.CharacteriseError, match="does not settle"):
+            run.references(deck, bad)
+        # Just inside the limit passes
+        run.references(deck, dict(good, **{f"r{search.index}_{name}": target + away * (share * vdd - 1e-3)}))
+    with pytest.raises(run.CharacteriseError, match="printed no r"):
+        run.references(deck, {name: value for name, value in good.items() if name != f"r{standing.index}_p"})
+    with pytest.raises(run.CharacteriseError, match="printed no r"):
+        run.references(deck, {name: value for name, value in good.items() if name != f"r{switching.index}_c"})
+    early = dict(good, **{f"r{switching.index}_c": -1e-12})
     with pytest.raises(run.CharacteriseError, match="before its deciding edge"):
-        run.read_references(good.replace(f"@reference {switching.index} 3e-10 1", f"@reference {switching.index} -1e-11 1"), searches)
+        run.references(deck, early)
 
 
 @pytest.mark.parametrize("past", [+1e-6, -1e-6])
@@ -227,11 +251,324 @@ def test_bisection_outside_its_bracket_is_undecided():
         bisect(lambda value: value > -5, -1.0, 1.0, 6)
 
 
-def test_replay_rejects_another_sequence():
-    trials = [(0.0, False), (0.5, True)]
-    assert bisect(Replay(trials, 2.0), -1.0, 1.0, 2) == 0.5
-    with pytest.raises(Undecided, match="asks for"):
-        bisect(Replay([(0.1, False), (0.5, True)], 2.0), -1.0, 1.0, 2)
+# Search on the grid of a bracket
+
+def tried_by_bisect(limit, failing, passing, steps):
+    tried = []
+    found = bisect(lambda value: tried.append(value) or value >= limit, failing, passing, steps)
+    return tried, found
+
+
+def finder_run(finder, limit):
+    """Drive a finder with a limit as its oracle; (values tried, result)."""
+    tried = []
+    while (cell := finder.next()) is not None:
+        tried.append(finder.value(cell))
+        finder.record(cell, finder.value(cell) >= limit)
+    return tried, finder.result()
+
+
+@pytest.mark.parametrize("cell", [1.5, 2.5, 37.5, 64.5, 100.5, 126.5])
+def test_finder_without_guess_tries_what_bisect_tries(cell):
+    failing, passing, steps = -0.3e-9, 0.7e-9, 7
+    limit = failing + (passing - failing) * cell / 2 ** steps
+    expected, result = tried_by_bisect(limit, failing, passing, steps)
+    tried, found = finder_run(Finder(failing, passing, steps), limit)
+    print(f"limit at cell {cell}: {len(tried)} tries, {found:.4g}")
+    assert tried == pytest.approx(expected, abs=1e-21) and found == pytest.approx(result, abs=1e-21)
+
+
+@pytest.mark.parametrize("guess, most", [(0, 2), (-1, 2), (1, 4), (-2, 4), (2, 4), (-40, 13), (60, 13)])
+def test_finder_from_a_guess_finds_the_cell_bisect_finds(guess, most):
+    """A guess off the passing cell by cells, either way, and one so far off that the search falls back to the whole bracket."""
+    failing, passing, steps = -0.3e-9, 0.7e-9, 7
+    cell = 64  # the first passing cell
+    for limit_cell in (cell - 1 + 1e-6, cell - 1e-6):
+        limit = failing + (passing - failing) * limit_cell / 2 ** steps
+        _, result = tried_by_bisect(limit, failing, passing, steps)
+        finder = Finder(failing, passing, steps)
+        finder.aim(failing + (passing - failing) * (cell + guess) / 2 ** steps)
+        tried, found = finder_run(finder, limit)
+        print(f"guess {guess:+d} cells, limit at cell {limit_cell:.6f}: {len(tried)} tries")
+        assert found == pytest.approx(result, abs=1e-21) and found == pytest.approx(finder.value(cell), abs=1e-21)
+        assert len(tried) <= most
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_finder_ends_on_verdicts_that_change_more_than_once(seed):
+    """Verdicts that do not rise once along the bracket: the finder still ends, on a passing cell whose lower neighbour failed."""
+    import random
+    chance = random.Random(seed)
+    for guess in (None, 0.3, 0.7):
+        finder = Finder(0.0, 1.0, 7)
+        finder.aim(guess)
+        verdicts = {}
+        while (cell := finder.next()) is not None:
+            verdicts[cell] = chance.random() < 0.5
+            finder.record(cell, verdicts[cell])
+        print(f"seed {seed}, guess {guess}: {len(verdicts)} tries")
+        assert len(verdicts) < finder.cells
+        try:
+            found = round(finder.cell(finder.result()))
+        except Undecided:
+            assert all(verdicts.values()) or not any(verdicts.values())
+            continue
+        assert verdicts[found] and not verdicts[found - 1]
+
+
+def test_finder_limit_outside_its_bracket_is_undecided():
+    for guess in (None, 0.1, 0.9):
+        finder = Finder(-1.0, 1.0, 6)
+        finder.aim(guess)
+        with pytest.raises(Undecided, match="no trial passed"):
+            finder_run(finder, 5.0)
+        finder = Finder(-1.0, 1.0, 6)
+        finder.aim(guess)
+        with pytest.raises(Undecided, match="no trial failed"):
+            finder_run(finder, -5.0)
+
+
+def test_finder_bound_stops_on_a_pass_and_searches_on_after_a_fail():
+    failing, passing, steps = 0.0, 1.28, 7
+    finder = Finder(failing, passing, steps)
+    finder.bound(0.64)
+    tried, found = finder_run(finder, 0.5)
+    print(f"below the bound: tried {tried}")
+    assert tried == [pytest.approx(0.64)] and found is None
+    finder = Finder(failing, passing, steps)
+    finder.bound(0.64)
+    tried, found = finder_run(finder, 0.655)
+    print(f"just past the bound: tried {tried}")
+    assert tried == [pytest.approx(value) for value in (0.64, 0.65, 0.67, 0.66)] and found == pytest.approx(0.66)
+    # A bound off the grid only aims: a pass at the cell past it does not bound the limit by it
+    finder = Finder(failing, passing, steps)
+    finder.bound(0.645)
+    tried, found = finder_run(finder, 0.6449)
+    assert found == pytest.approx(0.65)
+
+
+def test_finder_refuses_a_garbled_bracket_or_guess():
+    with pytest.raises(ValueError, match="holds no search"):
+        Finder(1.0, 1.0, 7)
+    with pytest.raises(ValueError, match="holds no search"):
+        Finder(float("nan"), 1.0, 7)
+    with pytest.raises(ValueError, match="at least one"):
+        Finder(0.0, 1.0, 0)
+    with pytest.raises(ValueError, match="cannot aim"):
+        Finder(0.0, 1.0, 7).aim(float("inf"))
+
+
+def test_guesses_along_an_axis_and_inside_the_grid():
+    ramps = ((1.0, 2.0, 4.0), (1.0, 2.0, 4.0))
+    limits = {(0, 0): 10.0, (1, 0): 12.0, (0, 1): 9.0, (1, 1): 11.5, (2, 0): 14.0}
+    assert predict(limits, (0, 0), ramps, 0.7) is None
+    assert predict(limits, (1, 0), ramps, 0.7) == 10.0
+    assert predict(limits, (2, 0), ramps, 0.7) == pytest.approx(12.0 + 0.7 * 2.0 * 2.0)
+    assert predict(limits, (1, 1), ramps, 0.7) == pytest.approx(12.0 + 9.0 - 10.0)
+    assert predict(limits, (2, 1), ramps, 0.7) == pytest.approx(14.0 + 11.5 - 12.0)
+    assert guessed_from((2, 0)) == [(0, 0), (1, 0)] and guessed_from((1, 2)) == [(0, 2), (1, 1), (0, 1)]
+    with pytest.raises(ValueError, match="no limit at"):
+        predict(limits, (1, 2), ramps, 0.7)
+    with pytest.raises(ValueError, match="3 axes"):
+        guessed_from((1, 1, 1))
+
+
+def synthetic_limit(search, slews):
+    """A smooth limit of each race over the slews, unequal between the races of one entry."""
+    ramps = [plan.ramp(slew) for slew in search.slews.values()]
+    offset = (0.31 + 0.07 * search.race.before["IQ"] + 0.013 * len(search.race.pin)) * 1e-9
+    sign = 1 if search.race.kind in ("setup", "recovery", "high", "low") else -1
+    value = offset * sign + sign * 0.25 * (ramps[0] - plan.ramp(slews[0]))
+    if len(ramps) > 1:
+        value -= sign * 0.15 * (ramps[1] - plan.ramp(slews[0])) + 0.02 * (ramps[0] - plan.ramp(slews[0])) * (ramps[1] - plan.ramp(slews[0])) * 1e9
+    return value
+
+
+def same_tables(got, expected):
+    """Constraint entries equal but for the last printed digit, which the float arithmetic of a bracket's grid may move."""
+    assert len(got) == len(expected)
+    for mine, theirs in zip(got, expected):
+        assert mine.keys() == theirs.keys()
+        for key, value in mine.items():
+            if key.endswith("_constraint"):
+                assert np.asarray(value) == pytest.approx(np.asarray(theirs[key]), abs=2e-6), (mine["pin"], mine["timing_type"], key)
+            else:
+                assert value == theirs[key], (mine["pin"], mine["timing_type"], key)
+
+
+def cfgbit_schedule(deck):
+    ramps = [plan.ramp(slew) for slew in deck.settings.constraint_slews]
+    slews = deck.settings.constraint_slews
+    return Schedule([(search.index, (search.race.kind, search.race.pin, search.race.edge), run._state(search.race.before),
+                      tuple(slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews), search.failing, search.passing)
+                     for search in deck.searches], deck.settings.steps, deck.settings.extrapolation)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_schedule_gives_the_tables_that_bisection_gives(swap):
+    """Every race of cfgbit with a smooth limit: the same table entries as a bisection of each search, in fewer tries.
+
+    swap turns the limits of each entry's two races round, so that either may need the later edge.
+    """
+    deck = constraint_deck()
+    slews = deck.settings.constraint_slews
+    limits = {search.index: synthetic_limit(search, slews) for search in deck.searches}
+    if swap:
+        pairs = {}
+        for search in deck.searches:
+            pairs.setdefault((search.race.kind, search.race.pin, search.race.edge, tuple(search.slews.items())), []).append(search.index)
+        for group in pairs.values():
+            if len(group) == 2:
+                limits[group[0]], limits[group[1]] = limits[group[1]], limits[group[0]]
+    schedule = cfgbit_schedule(deck)
+    rounds = 0
+    while trials := schedule.trials():
+        rounds += 1
+        for index, value in trials.items():
+            schedule.record(index, value, value >= limits[index])
+    found = schedule.limits()
+    expected = run._constraints(deck, replayed(deck, limits))
+    got = run._constraints(deck, found)
+    print(f"{schedule.tried} tries of {len(deck.searches)} searches in {rounds} rounds")
+    same_tables(got, expected)
+    assert schedule.tried < len(deck.searches) * deck.settings.steps * 0.6
+
+
+def test_schedule_guesses_along_an_axis_from_the_pilot():
+    """Two entries of one kind on one axis: the second waits for the first (its pilot) and moves on as the pilot moved."""
+    ramps = ((1.0, 2.0, 4.0),)
+    limits = {0: 0.100, 1: 0.300, 2: 0.500, 3: 0.250, 4: 0.450, 5: 0.650}  # cells of 1/128 from -0.5 to 0.78
+    searches = [(index, ("high", pin, 1), "IQ=0", (index % 3,), ramps, -0.5, 0.78) for index, pin in zip(range(6), ["CLK"] * 3 + ["RESET_B"] * 3)]
+    schedule = Schedule(searches, 7, 0.7)
+    first = {}
+    while trials := schedule.trials():
+        for index, value in trials.items():
+            first.setdefault(index, value)
+            schedule.record(index, value, value >= limits[index] - 1e-12)
+    found = schedule.limits()
+    print(f"first tries {first}, {schedule.tried} tries")
+    assert found == pytest.approx(limits, abs=1e-12)
+    # The second entry starts at its own first limit moved by the pilot's step, 0.25 + (0.3 - 0.1)
+    assert first[4] == pytest.approx(0.45) and first[5] == pytest.approx(0.65)
+    # The pilot itself carries 0.7 of its slope on: 0.3 + 0.7 * 0.2 / 1.0 * 2.0 = 0.58, its nearest cell 0.58
+    assert first[2] == pytest.approx(0.58)
+
+
+def test_schedule_refuses_a_garbled_list_of_searches():
+    ramps = ((1.0, 2.0, 4.0),)
+    entry = ("setup", "D", 1)
+    with pytest.raises(ValueError, match="given twice"):
+        Schedule([(0, entry, "a", (0,), ramps, -1.0, 1.0), (0, entry, "a", (1,), ramps, -1.0, 1.0)], 7, 0.7)
+    with pytest.raises(ValueError, match="off its slews"):
+        Schedule([(0, entry, "a", (3,), ramps, -1.0, 1.0)], 7, 0.7)
+    with pytest.raises(ValueError, match="no search at"):
+        Schedule([(0, entry, "a", (1,), ramps, -1.0, 1.0)], 7, 0.7)
+    with pytest.raises(ValueError, match="two searches of one race"):
+        Schedule([(0, entry, "a", (0,), ramps, -1.0, 1.0), (1, entry, "a", (0,), ramps, -1.0, 1.0)], 7, 0.7)
+
+
+def test_pass_rule_just_past_each_limit():
+    vdd, settled, glitch = 1.2, 0.1, 0.1
+    near = 1e-6
+    print("a switching output: its final level and its level at the push-out time")
+    assert passes(True, 1, vdd, settled, glitch, final=vdd * 0.9 + near, level=vdd / 2 + near)
+    assert not passes(True, 1, vdd, settled, glitch, final=vdd * 0.9 - near, level=vdd / 2 + near)
+    assert not passes(True, 1, vdd, settled, glitch, final=vdd, level=vdd / 2 - near)
+    assert passes(True, 0, vdd, settled, glitch, final=vdd * 0.1 - near, level=vdd / 2 - near)
+    assert not passes(True, 0, vdd, settled, glitch, final=0.0, level=vdd / 2 + near)
+    print("a standing output: its final level and its furthest excursion")
+    assert passes(False, 0, vdd, settled, glitch, final=0.0, peak=vdd * 0.1 - near)
+    assert not passes(False, 0, vdd, settled, glitch, final=0.0, peak=vdd * 0.1 + near)
+    assert not passes(False, 1, vdd, settled, glitch, final=vdd, peak=vdd * 0.9 - near)
+    with pytest.raises(ValueError, match="push-out"):
+        passes(True, 1, vdd, settled, glitch, final=vdd)
+    with pytest.raises(ValueError, match="excursion"):
+        passes(False, 1, vdd, settled, glitch, final=vdd)
+
+
+def fake_rounds(deck, limits, drop=None):
+    """A stand-in for ngspice in the search rounds: each try passes from its search's limit on; drop leaves one value out."""
+    vdd = deck.corner.vdd
+
+    def simulate(folder, text):
+        gaps = {int(match[1]): float(match[2]) for match in re.finditer(r"^let gap(\d+) = (\S+)$", text, re.M)}
+        lines = []
+        for match in re.finditer(r"^meas tran (t(\d+)_([flp])) ", text, re.M):
+            search = deck.searches[int(match[2])]
+            ok = gaps[search.index] >= limits[search.index]
+            level = search.race.expected if ok else 1 - search.race.expected
+            value = {"f": level * vdd, "l": level * vdd, "p": search.race.expected * vdd if ok else (1 - search.race.expected) * vdd}[match[3]]
+            if match[1] != drop:
+                lines.append(f"{match[1]} = {value:e}")
+        return "\n".join(lines) + "\n", 0.01
+    return simulate
+
+
+def test_search_rounds_find_each_limit(monkeypatch, tmp_path):
+    deck = constraint_deck()
+    deck.settled = {search.index: 3e-10 if search.race.switching else 0.0 for search in deck.searches}
+    limits = {search.index: synthetic_limit(search, deck.settings.constraint_slews) for search in deck.searches}
+    monkeypatch.setattr(run, "simulate_timed", fake_rounds(deck, limits))
+    found, tries, seconds = run.search(deck, tmp_path)
+    print(f"{tries} tries, {seconds:.2f} s")
+    same_tables(run._constraints(deck, found), run._constraints(deck, replayed(deck, limits)))
+
+
+def test_search_rounds_refuse_a_missing_measurement(monkeypatch, tmp_path):
+    deck = constraint_deck()
+    deck.settled = {search.index: 3e-10 if search.race.switching else 0.0 for search in deck.searches}
+    limits = {search.index: synthetic_limit(search, deck.settings.constraint_slews) for search in deck.searches}
+    monkeypatch.setattr(run, "simulate_timed", fake_rounds(deck, limits, drop="t0_l"))
+    with pytest.raises(run.CharacteriseError, match="printed no t0_l"):
+        run.search(deck, tmp_path)
+
+
+def test_search_rounds_name_a_race_whose_limit_lies_outside_its_bracket(monkeypatch, tmp_path):
+    deck = constraint_deck()
+    deck.settled = {search.index: 3e-10 if search.race.switching else 0.0 for search in deck.searches}
+    limits = {search.index: synthetic_limit(search, deck.settings.constraint_slews) for search in deck.searches}
+    limits[0] = deck.searches[0].passing + 1e-9
+    monkeypatch.setattr(run, "simulate_timed", fake_rounds(deck, limits))
+    with pytest.raises(run.CharacteriseError, match=r"setup search of SDI \(rise\).*no trial passed"):
+        run.search(deck, tmp_path)
+
+
+def test_reference_run_prints_each_settled_delay_from_its_deciding_edge():
+    deck = constraint_deck()
+    text = deck.render(deck.runs)
+    late = max((search for search in deck.searches if search.race.switching), key=lambda search: search.decide)
+    lines = [line for line in text.splitlines() if line.startswith((f"meas tran r{late.index}_c_at ", f"let r{late.index}_c ", f"print r{late.index}_c"))]
+    print("\n".join(lines))
+    assert len(lines) == 3 and lines[2] == f"print r{late.index}_c"
+    assert float(lines[1].split(" - ")[1]) == pytest.approx(late.decide + (late.passing if late.decide_moves else 0), abs=1e-16)
+    # meas prints seven digits, a picosecond past 1 us, where cfgbit's last races lie
+    assert late.decide > 1e-6
+
+
+def test_round_deck_lays_only_its_tries():
+    deck = constraint_deck()
+    deck.settled = {search.index: 3e-10 if search.race.switching else 0.0 for search in deck.searches}
+    trials = {0: 1.0e-10, 40: 2.0e-10}
+    runs = deck.round(trials)
+    text = deck.render(runs)
+    measured = sorted(re.findall(r"^meas tran (\S+)", text, re.M))
+    print(f"{len(runs)} runs, measuring {measured}")
+    assert measured == ["t0_f", "t0_l", "t40_f", "t40_l"]
+    assert re.findall(r"^let gap(\d+) = (\S+)$", text, re.M) == [("0", "1e-10"), ("40", "2e-10")]
+    check = re.search(r"^meas tran t0_l find v\(q\) at=(\S+)$", text, re.M)[1]
+    laid = next(search for run_ in runs for search in run_["searches"] if search.index == 0)
+    assert float(check) == pytest.approx(laid.decide + 1.1 * 3e-10, abs=1e-15)
+
+
+def test_schedule_rejects_a_try_it_did_not_ask_for():
+    schedule = Schedule([(0, ("setup", "D", 1), "IQ=0", (0,), ((1.0,),), -1.0, 1.0)], 2, 0.7)
+    assert schedule.trials() == {0: 0.0}
+    with pytest.raises(Undecided, match="off its grid"):
+        schedule.record(0, 0.1, True)
+    with pytest.raises(Undecided, match="outside the open cells"):
+        schedule.record(0, 1.0, True)
+    schedule.record(0, 0.0, False)
+    assert schedule.trials() == {0: 0.5}
 
 
 # Stop on failures
@@ -255,10 +592,8 @@ def test_garbled_or_missing_measurement_fails():
         run.read_values("m0_1_d             =  1.2e-10\n", ["m0_1_d", "m0_1_s"])
     with pytest.raises(run.CharacteriseError, match="twice"):
         run.read_values("m0_1_d = 1e-10\nm0_1_d = 2e-10\n", ["m0_1_d"])
-    with pytest.raises(run.CharacteriseError, match="cannot read"):
-        run.read_searches("@search 0 1.5E-10 maybe\n", 1, 1)
-    with pytest.raises(run.CharacteriseError, match="printed 1 of its 2 steps"):
-        run.read_searches("@search 0 1.5E-10 1\n", 1, 2)
+    with pytest.raises(run.CharacteriseError, match="no number"):
+        run.read_values("t0_l               =  maybe\n", ["t0_l"])
 
 
 def test_ngspice_error_line_fails(tmp_path):

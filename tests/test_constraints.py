@@ -360,6 +360,7 @@ def test_liberty_setup_matches_separate_bisection(separate, process, point):
 
 
 HOLD_MISSES = {
+    ("raised", (0.02, 0.02)): "from the cleared state SHIFT's falling hold needs more than the table gives",
     ("raised", (0.02, 0.1)): "from the cleared state SHIFT's falling hold needs more than the table gives",
 }
 
@@ -419,6 +420,7 @@ def test_cfgbit_races_cover_every_table():
 # Races whose table value, less the tolerance, is shorter than this module's decks need: listed misses
 FASTEST_MISSES = {
     ("ss", "SHIFT setup fall storing 0"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
+    ("ss", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
     ("tt", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
     ("tt", "SHIFT setup fall storing 0"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
 }

@@ -381,18 +381,22 @@ def leakage_plan(model, states, settle, quick, hold):
     return timeline, reads
 
 
-def search_plan(model, entries, settle, quick, window, margin, near, first=0):
+def search_plan(model, entries, settle, quick, window, margin, near, numbers=None):
     """Races laid one after another, each behind a prefix from a home state that stores its start; [Search] with their brackets.
 
     A race's bracket reaches past the overlap of its two ramps: by margin on
     the side where the constrained edge is far from the clock, and by near on
     the side where it is past the clock. A pulse's runs from nothing to its
-    ramp and the window.
+    ramp and the window. numbers gives each entry's search number (by default
+    0, 1, 2 ...), which names its variable.
     """
+    numbers = list(range(len(entries))) if numbers is None else list(numbers)
+    if len(numbers) != len(entries) or len(set(numbers)) != len(numbers):
+        raise PlanError(f"{len(entries)} races need as many distinct search numbers, not {numbers}")
     timeline = Timeline(model, _first_levels(model), settle, quick)
     searches = []
     home = _first_levels(model)
-    for index, (race, slews) in enumerate(entries, first):
+    for index, (race, slews) in zip(numbers, entries):
         # Start every race from the same home state, so that the charge left on a cell's inner nodes does not
         # depend on the race before it.
         reach(timeline, home)

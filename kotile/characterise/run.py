@@ -1,8 +1,10 @@
 """Cell characterisation with ngspice.
 
-One deck and one ngspice process for each cell and corner: every table
-point, leakage state and constraint search of the cell runs in that process,
-and the results come back as printed measurements.
+One deck and one ngspice process for each cell and corner holds every table
+point, leakage state and the reference run of each constraint search; the
+searches then go on in rounds, one ngspice process each, whose decks lay the
+tries of that round side by side. The results come back as printed
+measurements.
 """
 
 import argparse
@@ -23,14 +25,12 @@ import jinja2
 from . import plan
 from .cells import CELLS
 from .logic import ExpressionError, Model
-from .tables import Replay, Undecided, bisect, greatest, mean, side_states
+from .tables import Schedule, Undecided, greatest, mean, passes, side_states
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/kotile.limits.toml"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)")
-SEARCH = re.compile(r"^@search\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-REFERENCE = re.compile(r"^@reference\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 READ_EARLY = 5e-12  # slot ends are read this much before the next slot's edges start
 TAIL = 0.1e-9  # simulated past a run's last slot
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -60,7 +60,10 @@ class Settings:
     window: tuple = (("tt", 1.0e-9), ("ss", 1.5e-9), ("ff", 1.0e-9))
     margin: tuple = (("tt", 0.6e-9), ("ss", 1.0e-9), ("ff", 0.5e-9))
     near: float = 0.1e-9  # and this far on the side where the constrained edge is past the clock
-    steps: int = 7  # halvings of each search's bracket
+    steps: int = 7  # a search's bracket holds 2**steps cells, as after this many halvings
+    # A search starts from a guess that other slews of its table entry give; the slope between the last two slews is
+    # carried this far on, as the limits bend towards the slow slews.
+    extrapolation: float = 0.7
     push_out: float = 0.10  # a passing race delays the output by at most this share of its settled delay
     search_settle: float = 0.8e-9  # quiet time after each edge of a search's prefix
     settled: float = 0.1  # share of the swing within which a searched output must end
@@ -179,6 +182,7 @@ class Deck:
         self.runs, self.expected, self.edges, self.searches, self.reads = [], {}, {}, [], []
         self.arcs = plan.arcs(self.model) if not cell.physical_only else []
         self.conditions, self.clocked = plan.clock_conditions(self.model), []
+        self.options, self.settled = {}, {}  # of each search: its ngspice options, and its settled delay from the reference run
 
     def build(self):
         ports = subcircuit_ports(self.netlist, self.cell.name)
@@ -196,6 +200,10 @@ class Deck:
             if self.model.storage:
                 self._clock_power()
                 self._searches()
+        return self.render(self.runs)
+
+    def render(self, runs):
+        """The deck text of the cell with these runs."""
         environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                          trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
         saved = [f"v({node(pin)})" for pin in self.cell.pins] + ["i(vvdd)"] + [f"i(v{node(pin)})" for pin in self.cell.inputs]
@@ -204,21 +212,26 @@ class Deck:
             nodes=[node(port) for port in self.cell.ports], saved=saved if self.cell.pins else [],
             sources=[{"name": f"v{node(pin)}", "node": node(pin)} for pin in self.cell.inputs],
             loads=[{"name": f"cload_{node(pin)}", "node": node(pin)} for pin in self.cell.outputs],
-            options="klu", runs=self.runs)
+            options="klu", runs=runs)
 
-    def _vectors(self, timeline):
-        """Static PWL vectors, and the points that a search moves."""
+    def _vectors(self, timeline, gaps=None):
+        """PWL vectors, and the points of the moving edges, each at its gap in gaps ({variable: s}).
+
+        The deck sets each gap and computes each moving point with its own arithmetic, as the runs of one search
+        have always done, so that the points of a reference run do not depend on how Python rounds them.
+        """
         vectors, moving = [], []
         for pin, points in timeline.points(self.corner.vdd).items():
             vector, static = f"pwl_{node(pin)}", []
-            for at, (when, volts) in enumerate(points):
+            for when, volts in points:
                 values = []
                 for text in (when, volts):
                     if "gap" in text:
                         moving.append({"vector": vector, "index": len(static) * 2 + len(values), "value": text})
-                        # The deck's own arithmetic, at the middle of each bracket, fills the vector before a search moves it.
-                        middle = {search.variable: (search.failing + search.passing) / 2 for search in self.searches}
-                        text = f"{eval(text, {'abs': abs, '__builtins__': {}}, middle):.12g}"
+                        try:
+                            text = f"{eval(text, {'abs': abs, '__builtins__': {}}, dict(gaps or {})):.12g}"
+                        except NameError as error:
+                            raise CharacteriseError(f"{self.cell.name}: no gap for the moving edge {text!r} ({error})") from None
                     values.append(text)
                 static.append(tuple(values))
             vectors.append({"name": f"v{node(pin)}", "vector": vector, "points": static})
@@ -315,36 +328,65 @@ class Deck:
         return entries
 
     def _searches(self):
-        """Two runs of bisections side by side: those at the fastest slews with fine tolerances, the rest coarser."""
+        """The reference runs: every race at the passing end of its bracket, those at the fastest slews with fine tolerances."""
         settings, fastest = self.settings, min(self.settings.constraint_slews)
         entries = self._entries()
-        parts = ([entry for entry in entries if all(slew == fastest for slew in entry[1].values())],
-                 [entry for entry in entries if any(slew != fastest for slew in entry[1].values())])
-        for part, options in zip(parts, (settings.fastest_options, settings.search_options)):
-            if part:
-                self._search_run(part, options)
+        groups = ([number for number, (_, slews) in enumerate(entries) if all(slew == fastest for slew in slews.values())],
+                  [number for number, (_, slews) in enumerate(entries) if any(slew != fastest for slew in slews.values())])
+        laid = {}
+        for numbers, options in zip(groups, (settings.fastest_options, settings.search_options)):
+            if numbers:
+                timeline, searches = self._lay([entries[number] for number in numbers], numbers)
+                for search in searches:
+                    self.options[search.index] = options
+                    laid[search.index] = search
+                self.runs.append(self._race_run(f"reference runs of {len(searches)} searches, side by side", options, timeline, searches,
+                                                {search.variable: search.passing for search in searches}, "r"))
+        self.searches = [laid[number] for number in range(len(entries))]
 
-    def _search_run(self, entries, options):
+    def _lay(self, entries, numbers):
+        settings = self.settings
+        return plan.search_plan(self.model, entries, settings.search_settle, settings.quick, settings.at("window", self.corner),
+                                settings.at("margin", self.corner), settings.near, numbers=numbers)
+
+    def _race_run(self, title, options, timeline, searches, gaps, stem):
+        """One transient of races side by side at the given gaps; a reference run (stem r) reads each output's crossing, a
+        try (stem t) its level at the push-out time, which the reference runs' settled delays give."""
         settings, vdd = self.settings, self.corner.vdd
-        timeline, searches = plan.search_plan(self.model, entries, settings.search_settle, settings.quick, settings.at("window", self.corner),
-                                              settings.at("margin", self.corner), settings.near, first=len(self.searches))
-        self.searches += searches
         output = node(next(iter(self.cell.outputs)))
-        vectors, moving = self._vectors(timeline)
-        items = []
+        measures = []
         for search in searches:
-            expected = search.race.expected
-            items.append({"index": search.index, "failing": f"{search.failing:.12g}", "passing": f"{search.passing:.12g}",
-                          "node": output, "start": f"{search.start:.12g}", "end": f"{search.end:.12g}",
-                          "decide": f"{search.decide:.12g}", "decide_moves": search.decide_moves,
-                          "target": f"{expected * vdd:.9g}", "half": f"{vdd / 2:.9g}", "sense": 1 if expected else -1,
-                          "direction": "rise" if expected else "fall", "pushed": f"{1 + settings.push_out:.6g}",
-                          "settled": f"{settings.settled * vdd:.9g}", "glitch": f"{settings.glitch * vdd:.9g}",
-                          "standing": not search.race.switching, "extreme": "max" if expected == 0 else "min"})
-        self.runs.append({"kind": "search", "title": f"{len(searches)} bisections of {settings.steps} steps after a reference run, side by side",
-                          "options": options, "vectors": vectors, "moving": moving, "searches": items, "steps": settings.steps,
-                          "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
-                          "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"]})
+            name, expected = f"{stem}{search.index}_", search.race.expected
+            measures.append({"kind": "find", "name": name + "f", "vector": f"v({output})", "at": f"{search.end:.12g}"})
+            if not search.race.switching:
+                measures.append({"kind": "extreme", "name": name + "p", "vector": f"v({output})", "extreme": "max" if expected == 0 else "min",
+                                 "start": f"{search.start:.12g}", "stop": f"{search.end:.12g}"})
+            elif stem == "r":
+                measures.append({"kind": "since", "name": name + "c", "vector": f"v({output})", "volts": f"{vdd / 2:.9g}",
+                                 "edge": "rise" if expected else "fall", "start": f"{search.start:.12g}",
+                                 "origin": f"{search.decide + (gaps[search.variable] if search.decide_moves else 0):.12g}"})
+            else:
+                check = search.decide + (gaps[search.variable] if search.decide_moves else 0) + (1 + settings.push_out) * self.settled[search.index]
+                measures.append({"kind": "find", "name": name + "l", "vector": f"v({output})", "at": f"{check:.12g}"})
+        notes = [f"search {search.index} at {gaps[search.variable]:.6g} s: {search.race.kind} of {search.race.pin} "
+                 f"({'rise' if search.race.edge else 'fall'}) from {_state(search.race.before)} at slews {_slews(search.slews)}" for search in searches]
+        vectors, moving = self._vectors(timeline, gaps)
+        return {"kind": "timing", "title": title, "notes": notes, "options": options, "vectors": vectors, "moving": moving,
+                "gaps": [{"variable": search.variable, "value": f"{gaps[search.variable]:.12g}"} for search in searches],
+                "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
+                "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"], "measures": measures,
+                "searches": searches}
+
+    def round(self, trials):
+        """The runs of one round of tries, {search: gap}, each options group on a timeline of its own."""
+        runs = []
+        for options in dict.fromkeys(self.options[index] for index in trials):
+            numbers = [index for index in trials if self.options[index] == options]
+            entries = [(self.searches[index].race, self.searches[index].slews) for index in numbers]
+            timeline, searches = self._lay(entries, numbers)
+            runs.append(self._race_run(f"{len(searches)} tries side by side", options, timeline, searches,
+                                       {search.variable: trials[search.index] for search in searches}, "t"))
+        return runs
 
 
 # Read ngspice's output
@@ -376,48 +418,46 @@ def read_values(text, expected):
     return found
 
 
-def read_searches(text, count, steps):
-    """{search: [(value tried, passed)]} from the @search lines, steps of each."""
-    found = {index: [] for index in range(count)}
-    for line in text.splitlines():
-        if line.startswith("@search"):
-            match = SEARCH.match(line)
-            if not match:
-                raise CharacteriseError(f"cannot read the search line {line.strip()!r}")
-            try:
-                index, value, verdict = int(match[1]), float(match[2]), float(match[3])
-            except ValueError:
-                raise CharacteriseError(f"cannot read the search line {line.strip()!r}") from None
-            if index not in found or verdict not in (0.0, 1.0):
-                raise CharacteriseError(f"cannot read the search line {line.strip()!r}")
-            found[index].append((value, verdict == 1.0))
-    short = [index for index, trials in found.items() if len(trials) != steps]
-    if short:
-        raise CharacteriseError(f"search {short[0]} printed {len(found[short[0]])} of its {steps} steps")
+def race_names(runs):
+    """The measurement names of the race runs among runs."""
+    return [item["name"] for run in runs if run.get("searches") for item in run["measures"]]
+
+
+def references(deck, values):
+    """{search: settled delay} from the reference runs; each passing end must pass, and a switching output must move after its deciding edge."""
+    settings, vdd, found = deck.settings, deck.corner.vdd, {}
+    for search in deck.searches:
+        stem, race = f"r{search.index}_", search.race
+        names = [stem + "f", stem + ("c" if race.switching else "p")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise CharacteriseError(f"ngspice printed no {missing[0]} for the reference run of search {search.index}")
+        # At the passing end a switching output need only settle: its crossing there is what the push-out is measured from.
+        target = race.expected * vdd
+        if abs(values[stem + "f"] - target) > settings.settled * vdd or (
+                not race.switching and abs(values[stem + "p"] - target) > settings.glitch * vdd):
+            raise CharacteriseError(f"search {search.index}: the output does not settle at the passing end of the bracket ({search.passing:.4g} s)")
+        delay = 0.0
+        if race.switching:
+            delay = values[stem + "c"]
+            if delay <= 0:
+                raise CharacteriseError(f"search {search.index}: the settled delay is {delay:.4g} s; the output moved before its deciding edge")
+        found[search.index] = delay
     return found
 
 
-def read_references(text, searches):
-    """{search: settled delay} from the @reference lines; each passing end must pass, and a switching output must move."""
-    found = {}
-    for line in text.splitlines():
-        if line.startswith("@reference"):
-            match = REFERENCE.match(line)
-            try:
-                index, delay, verdict = int(match[1]), float(match[2]), float(match[3])
-            except (TypeError, ValueError):
-                raise CharacteriseError(f"cannot read the reference line {line.strip()!r}") from None
-            if index not in searches or index in found or verdict not in (0.0, 1.0) or not math.isfinite(delay):
-                raise CharacteriseError(f"cannot read the reference line {line.strip()!r}")
-            search = searches[index]
-            if verdict != 1.0:
-                raise CharacteriseError(f"search {index}: the output does not settle at the passing end of the bracket ({search.passing:.4g} s)")
-            if search.race.switching and delay <= 0:
-                raise CharacteriseError(f"search {index}: the settled delay is {delay:.4g} s; the output moved before its deciding edge")
-            found[index] = delay
-    missing = [index for index in searches if index not in found]
-    if missing:
-        raise CharacteriseError(f"ngspice printed no reference line for search {missing[0]}")
+def verdicts(deck, runs, values):
+    """{search: whether its try passed} of one round."""
+    settings, vdd, found = deck.settings, deck.corner.vdd, {}
+    for run in runs:
+        for search in run["searches"]:
+            stem, race = f"t{search.index}_", search.race
+            names = [stem + "f", stem + ("l" if race.switching else "p")]
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise CharacteriseError(f"ngspice printed no {missing[0]} for the try of search {search.index}")
+            found[search.index] = passes(race.switching, race.expected, vdd, settings.settled, settings.glitch, values[stem + "f"],
+                                         level=values.get(stem + "l"), peak=values.get(stem + "p"))
     return found
 
 
@@ -453,7 +493,7 @@ def simulate_timed(folder, deck):
 # Assemble the tables
 
 def results(deck, text):
-    """The cell's tables, capacitances, constraints and leakage, in Liberty's units."""
+    """The cell's tables, capacitances and leakage, in Liberty's units; the settled delays of its searches go to the deck."""
     cell, corner, settings, vdd = deck.cell, deck.corner, deck.settings, deck.corner.vdd
     names = [name for name in deck.expected if not name.startswith("@")]
     values = read_values(text, names)
@@ -474,10 +514,8 @@ def results(deck, text):
     if deck.clocked:
         found["clock_power"] = _clock_power(deck, values)
     if deck.searches:
-        read_references(text, {search.index: search for search in deck.searches})
-        trials = read_searches(text, len(deck.searches), settings.steps)
-        found["constraints"] = _constraints(deck, trials)
-        found["measurements"] += sum(len(steps) for steps in trials.values())
+        deck.settled = references(deck, read_values(text, race_names(deck.runs)))
+        found["measurements"] += len(deck.searches)
     return found
 
 
@@ -572,17 +610,49 @@ def _leakages(deck, values):
     return {"states": states, "cell": round(mean(state["value"] for state in states), 4)}
 
 
-def _constraints(deck, trials):
+def search(deck, folder):
+    """Search every constraint of the deck, round by round after its reference runs; ({search: limit or None}, tries, processor seconds).
+
+    Each round is one ngspice process whose deck lays the searches that take part side by side, each at the value
+    it tries, in the options group of its reference run.
+    """
+    settings, seconds, number = deck.settings, 0.0, 0
+    ramps = [plan.ramp(slew) for slew in settings.constraint_slews]
+    try:
+        schedule = Schedule([(search.index, (search.race.kind, search.race.pin, search.race.edge), _state(search.race.before),
+                              tuple(settings.constraint_slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews),
+                              search.failing, search.passing) for search in deck.searches], settings.steps, settings.extrapolation)
+        while True:
+            trials = schedule.trials()
+            if not trials:
+                break
+            number += 1
+            runs = deck.round(trials)
+            text, spent = simulate_timed(Path(folder) / f"round{number:02d}", deck.render(runs))
+            seconds += spent
+            for index, verdict in verdicts(deck, runs, read_values(text, race_names(runs))).items():
+                schedule.record(index, trials[index], verdict)
+        limits = schedule.limits()
+    except Undecided as error:
+        if getattr(error, "index", None) is None:
+            raise CharacteriseError(f"{deck.cell.name}: the searches stopped: {error}") from None
+        search = deck.searches[error.index]
+        raise CharacteriseError(f"{deck.cell.name}: the {search.race.kind} search of {search.race.pin} ({'rise' if search.race.edge else 'fall'}) "
+                                f"from {_state(search.race.before)} at slews {_slews(search.slews)}: {error}") from None
+    except ValueError as error:
+        raise CharacteriseError(f"{deck.cell.name}: cannot search its constraints: {error}") from None
+    print(f"characterise: {deck.cell.name} {deck.corner.name}: {schedule.tried} tries of {len(deck.searches)} searches in {number} rounds",
+          flush=True)
+    return limits, schedule.tried, seconds
+
+
+def _constraints(deck, found):
+    """The constraint tables: at each point the greatest limit of the entry's races; found is {search: limit, or None}."""
     settings, storage = deck.settings, deck.model.storage
     limits = {}
     for search in deck.searches:
         race = search.race
-        try:
-            limit = bisect(Replay(trials[search.index], search.passing - search.failing), search.failing, search.passing, settings.steps)
-        except Undecided as error:
-            raise CharacteriseError(f"{deck.cell.name}: the {race.kind} search of {race.pin} ({'rise' if race.edge else 'fall'}) from "
-                                    f"{_state(race.before)} at slews {_slews(search.slews)}: {error}") from None
-        limits.setdefault((race.kind, race.pin, race.edge, tuple(search.slews.items())), []).append((limit, _state(race.before)))
+        limits.setdefault((race.kind, race.pin, race.edge, tuple(search.slews.items())), []).append((found[search.index], _state(race.before)))
     slews = settings.constraint_slews
     entries = []
     kinds = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"), ("removal", "removal_rising"))
@@ -594,7 +664,7 @@ def _constraints(deck, trials):
             for level, edge in ((1, "rise"), (0, "fall")):
                 cells = [[limits.get((kind, pin, level, ((pin, data), (storage.clocked_on, clock)))) for clock in slews] for data in slews]
                 if all(cell for row in cells for cell in row):
-                    entry[f"{edge}_constraint"] = [[round(greatest(value for value, _ in cell) * 1e9, 6) for cell in row] for row in cells]
+                    entry[f"{edge}_constraint"] = [[round(_greatest(cell) * 1e9, 6) for cell in row] for row in cells]
                     entry[f"{edge}_races"] = sorted({state for row in cells for cell in row for _, state in cell})
             if len(entry) > 3:
                 entries.append(entry)
@@ -604,10 +674,15 @@ def _constraints(deck, trials):
             first = 1 if kind == "high" else 0
             cells = [limits.get((kind, pin, first, ((pin, slew),))) for slew in slews]
             if all(cells):
-                entry[f"{edge}_constraint"] = [round(greatest(value for value, _ in cell) * 1e9, 6) for cell in cells]
+                entry[f"{edge}_constraint"] = [round(_greatest(cell) * 1e9, 6) for cell in cells]
         if len(entry) > 3:
             entries.append(entry)
     return entries
+
+
+def _greatest(cell):
+    """The greatest limit of the races at one point; a race that only showed it needs no later edge than another gives none."""
+    return greatest(value for value, _ in cell if value is not None)
 
 
 def _state(levels):
@@ -622,7 +697,13 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
     """Build, run and read one cell at one corner; the dictionary that its JSON holds."""
     deck = Deck(cell, corner, Path(netlist), settings)
     text, seconds = simulate_timed(Path(folder), deck.build())
-    found = results(deck, text) | {"core_seconds": round(seconds, 1)}
+    found = results(deck, text)
+    if deck.searches:
+        limits, tries, more = search(deck, folder)
+        found["constraints"] = _constraints(deck, limits)
+        found["measurements"] += tries
+        seconds += more
+    found["core_seconds"] = round(seconds, 1)
     return {
         "cell": cell.name,
         "corner": dataclasses.asdict(corner),

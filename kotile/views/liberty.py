@@ -134,10 +134,10 @@ def library(corner, cells):
         "extracted netlists. Delays 50 % in to 50 % out, slews 20 % to 80 %; each input edge is a straight ramp whose 20-80 % time is the "
         "table slew (0-100 % in slew / 0.6). Each delay is that of the slowest side state, each slew the largest over side states; energies are the mean over side states, "
         "from the supply less leakage and less the load's C*VDD^2 on a rising output. Setup, hold, recovery, removal and pulse widths are "
-        f"bisected ({search['steps']} halvings, the passing end given) at {search['load']:g} pF. A race passes where the output crosses 50 % "
+        f"searched on the grid of {search['steps']} halvings of each bracket, the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
         f"no more than {search['push_out_pct']:g} % later after its deciding edge than with the constrained edge far from it, and lies "
         f"within {search['settled_pct']:g} % of its rail {search['window']:g} ns after that edge; an output that must stand moves by at most "
-        f"{search['glitch_pct']:g} % of the swing. A select pin is searched for both levels it stores. The clock pin's energy is "
+        f"{search['glitch_pct']:g} % of the swing. A select pin is tried for both levels it stores. The clock pin's energy is "
         "taken under each when condition at one state of it, at the lightest load; a rising clock edge that stores a change is held "
         "in the output's arc. Each output's max_capacitance is 95 % of the load at which its largest transition reaches "
         "max_transition."), quoted=True)

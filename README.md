@@ -134,13 +134,13 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 
 ## Characterisation
 
-`kotile/characterise/` simulates the netlists that `signoff extract` writes (`build/extracted/CELL.spice`) with ngspice and the kit's models, at both corners of the specification. It writes one deck for each cell and corner from Jinja2 templates, and runs it as one ngspice process with one thread; the processes are spread over the cores by count (`--jobs`, all cores by default). The results go to `build/char/CORNER/CELL.json`, and `kotile/views/liberty.py` writes them as `build/lib/kotile_CORNER.lib`.
+`kotile/characterise/` simulates the netlists that `signoff extract` writes (`build/extracted/CELL.spice`) with ngspice and the kit's models, at both corners of the specification. It writes one deck for each cell and corner from Jinja2 templates, with every table run and the reference run of each constraint search, and runs it as one ngspice process with one thread; a flip-flop's constraint searches then go on in rounds, one more ngspice process each (see Searching a constraint below). The cells and corners are spread over the cores by count (`--jobs`, all cores by default); the rounds of one cell and corner run one after another. The results go to `build/char/CORNER/CELL.json`, the decks and logs to `build/char/run/CORNER/CELL/` (the rounds in `roundNN/`), and `kotile/views/liberty.py` writes the results as `build/lib/kotile_CORNER.lib`.
 
 | Item | How it is taken |
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
 | Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states |
-| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), by bisection of the data edge's offset from the clock edge, 7 halvings, the passing end given; a select pin is searched for both levels it stores |
+| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give, the passing end given; a select pin is tried for both levels it stores |
 | Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail |
 | History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it |
 | Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears |
@@ -149,6 +149,29 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 | Clock energy | `CLK` pin `internal_power` under five `when` conditions that split every state: the clear active; and with it inactive, each pair of stored level and next state. A rising edge that stores a change is the output arc's energy, so there the rise is a scalar 0. Each condition is measured at one state of it (the first in input order), at the three slews and the lightest load |
 | Output `max_capacitance` | 95 % of the load at which the output's largest transition, over every arc, edge and input slew, reaches the inputs' `max_transition` (0.4 ns), interpolated linearly in the tables and rounded down to a femtofarad (`kotile/views/liberty.py`) |
+
+### Searching a constraint
+
+A search looks for the smallest offset of the constrained edge at which its race passes, on the grid of 2^7 cells that 7 halvings of its bracket give, the passing end given. Where the verdicts change once along the bracket, every way of searching below finds the cell that the bisection finds. The deck of the tables runs each race once at the passing end of its bracket: that reference run gives the settled delay of the pass rule, and must pass. The searches then go on in rounds. A round is one ngspice process whose deck lays the searches that take part side by side, one try each, each behind its own prefix from the home state, in the options group of its reference run (at the fastest slews, the finer time-step tolerance).
+
+| Point of a table entry | First try |
+|---|---|
+| Both slews 0.02 ns (a pulse: 0.02 ns) | the middle of the bracket; the search halves it 7 times |
+| Along one slew axis from there | a guess: the limit at the point before, moved on as the first entry of the same kind of race (its pilot) moved between the same two points; the pilot carries 0.7 of the slope of its last two points on (`extrapolation` in `Settings`) |
+| Inside the 3 x 3 grid | a guess: the two neighbours before the point, less their common neighbour |
+
+From a guess the search tries the guess's cell, then cells 1, 2, 4 ... away from it while the tries stay on one side, and halves what is left once a try lands on the other side; a wrong guess costs a few more tries and can reach the whole bracket. A table entry with two races (the two stored levels of a select pin or of a clock pulse) searches the race that held the larger limit at the point before; the other race is tried once at that limit and searched on past it only where it fails there, since the table holds the larger. Such a race is then shown to pass at the limit, never to fail anywhere, so a second race that passed everywhere would go unseen; the bisection of commit 24cc548 checked that every search failed somewhere. A search whose tries all passed, or all failed, stops the run, as before. A point waits for the points its guess comes from, so a cell takes about 35 rounds.
+
+| Core-minutes a corner, `--jobs 1` | typical | slow |
+|---|---|---|
+| `cfgbit`, every search bisected in two long runs (commit 24cc548) | 15.1 | 14.6 |
+| `cfgbit`, in rounds | 9.1 | 8.9 |
+| `cfgdff`, bisected / in rounds | 2.3 / 2.0 | 2.3 / 1.7 |
+| `cfgsmux2` (no searches) | 0.8 / 0.6 | 0.7 / 0.7 |
+
+The machine ran other jobs beside these, and the same run varies by about 15 %. `cfgbit` takes 724 tries in 37 rounds at the typical corner, 707 in 35 at the slow, where the bisection took 1743. Its table runs (delay, energy, leakage and clock energy) take 2.0 and 2.2 core-minutes and its 249 reference runs 1.6, which with the rounds' tries (about 0.4 core-seconds each, three fifths of it the prefix from the home state) make up the rest. The tables and the reference runs alone exceed the aim of 3 core-minutes a corner for `cfgbit`: that needs cheaper table runs or a pass rule without a reference run for every search, not a cheaper search.
+
+Where a race's verdict at a grid point lies within the simulator's noise (a level within a few millivolts of 50 % at the push-out time), its result can move by one cell (6 to 19 ps) when the races beside it on the timeline change. Against the results of commit 24cc548, 15 of `cfgbit`'s 171 values at the typical corner and 27 at the slow moved by one cell, and 7 of `cfgdff`'s 63 over both corners; separate decks of each race alone behind its prefix, at reltol 1e-4 and steps of at most 20 ps, bisected inside the cell, side with the new value in 22 of these, with the old in 23, and with neither in 4, so both lie within the search's own noise at its tolerances. Two runs in rounds that differ only in which races share a round (`extrapolation` 0.6 and 0.7) differ in 7 of `cfgbit`'s values at the slow corner, each by one cell. The bisection of commit 24cc548 also read its crossing and push-out times through ngspice's `$&` substitution, which keeps six digits and so rounds a time past 1 us to 10 ps; the rounds write each push-out time with 12 digits and print each settled delay with `numdgt` digits.
 
 Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps. The run of that test on the build of `.ci/run` at commit 2242cac (6 cores) gave:
 
@@ -159,7 +182,7 @@ Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the e
 | typical corner, 0.02/0.02 ns | 309.9 ps | 314.5 ps |
 | typical corner, 0.1/0.1 ns | 306.5 ps | 313.5 ps |
 
-The same test holds `SHIFT`'s falling hold at the slow corner to two histories. On the build with the bus tracks of Room for a rail via stack (`pytest tests/test_constraints.py` in the working tree of the change that moved them), with `SHIFT` and `SDI` high since power-up the separate decks need -170.7 ps at 0.02/0.02 ns and -142.4 ps at 0.02/0.1 ns, and from the cleared state -40.8 ps and -16.4 ps, where the table gives -39.8 ps and -23.4 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
+The same test holds `SHIFT`'s falling hold at the slow corner to two histories. On the build with the bus tracks of Room for a rail via stack and the searches in rounds (`pytest tests/test_constraints.py` in the working tree of that change), with `SHIFT` and `SDI` high since power-up the separate decks need -170.7 ps at 0.02/0.02 ns and -142.4 ps at 0.02/0.1 ns, and from the cleared state -40.8 ps and -16.4 ps, where the table gives -49.0 ps and -33.6 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
 
 ## Views
 
@@ -174,7 +197,7 @@ The same test holds `SHIFT`'s falling hold at the slow corner to two histories. 
 
 The clock path of a model names its real data source: `(posedge CLK => (Q : D_N))` in `cfgdff`, and in `cfgbit`, whose next state depends on several inputs, the whole next-state function. No simulator on this machine runs the timing checks: Icarus Verilog 13 applies the path delays and prints "Timing checks are not supported", and Verilator ignores the `specify` block. `tests/test_verilog.py` therefore changes the notifier from the bench to show that `Q` goes to X, and keeps a real setup and pulse-width violation as expected failures (its opening lines say what else was tried).
 
-The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners took 49 core-minutes in `.ci/run` at commit 2242cac on 6 cores (`taskset -c 0-5`, beside a 2-core run on the other two): 1208 s and 1272 s for `cfgbit` at the slow and typical corners, 170 s a corner for `cfgdff`, about 60 s for `cfgsmux2`. Most of `cfgbit`'s time is its 249 constraint searches a corner (3 x 3 tables, a reference run and 7 halvings). That is five times the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `cfgbit`'s constraints need a cheaper search, and `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`.
+The characterisation of `slice_tap`, `cfgsmux2`, `cfgdff` and `cfgbit` at both corners took 49 core-minutes in `.ci/run` at commit 2242cac on 6 cores (`taskset -c 0-5`, beside a 2-core run on the other two): 1208 s and 1272 s for `cfgbit` at the slow and typical corners, 170 s a corner for `cfgdff`, about 60 s for `cfgsmux2`. Most of `cfgbit`'s time is its 249 constraint searches a corner (3 x 3 tables, a reference run and 7 halvings). That is five times the budget's 10 core-minutes for the leaf cells, before the routing cells are drawn: `cfgbit`'s constraints need a cheaper search, and `rmux8`, with 128 side states a data input, needs a cap on the side states it simulates. `brief:budget` holds this open. The CI log prints the stage's time as `stage characterise`. Since the searches run in rounds (Searching a constraint, above), `cfgbit` takes about 9 core-minutes a corner.
 
 ## Arrays
 
@@ -199,19 +222,21 @@ You run it as `python -m kotile.tiler tiles/NAME.toml --out build`; `make layout
 
 ### `chain16`
 
-`chain16` (`tiles/chain16.toml`) is sixteen `cfgbit`s with seventeen `slice_tap`s, 515.52 x 3.78 um. Its pins are `SDI`, `D0` to `D15`, `Q0` to `Q15` (`Q15` ends the chain), `CLK`, `SHIFT`, `LOAD`, `RESET_B`, `VDD` and `VSS`. `signoff/kotile.toml` signs it off as a cell of its own (`row = false`, `parasitics = "rc"`), with its schematic from `build/schematic/`, and a `vectors` sequence for `logic` of 32 clock cycles: a clear, 16 shifts that fill every bit with a pattern, a load, a hold with every `D` unlike its bit, 14 shifts that move the loaded bits on, and a clear, 1 ns a vector.
+`chain16` (`tiles/chain16.toml`) is sixteen `cfgbit`s with seventeen `slice_tap`s, 515.52 x 3.78 um. Its pins are `SDI`, `D0` to `D15`, `Q0` to `Q15` (`Q15` ends the chain), `CLK`, `SHIFT`, `LOAD`, `RESET_B`, `VDD` and `VSS`. `signoff/kotile.toml` signs it off as a cell of its own (`row = false`), with its schematic from `build/schematic/`, and a `vectors` sequence for `logic` of 32 clock cycles: a clear, 16 shifts that fill every bit with a pattern, a load, a hold with every `D` unlike its bit, 14 shifts that move the loaded bits on, and a clear, 1 ns a vector.
 
-The `chain16` bench (`benches/chain16.sp`) shifts a zero and a 32-bit pattern into the extracted `chain16`, with resistance, at 500 MHz (0.1 ns clock ramps), each `Q` loaded with 10 fF, and reads all sixteen `Q`s before every rising clock edge. `benches/chain16.py` runs after the deck: it counts the readings unlike an ideal shift register (`chain16_errors`), runs `verilog/chain16.v` in Icarus on the stimulus that the deck printed, and counts the cycles whose readings differ from the model's (`chain16_model`). A reading outside 10 % of either rail counts as wrong.
+The `chain16` bench (`benches/chain16.sp`) shifts a zero and a 32-bit pattern into the extracted `chain16` at 500 MHz (0.1 ns clock ramps), each `Q` loaded with 10 fF, and reads all sixteen `Q`s before every rising clock edge. `benches/chain16.py` runs after the deck: it counts the readings unlike an ideal shift register (`chain16_errors`), runs `verilog/chain16.v` in Icarus on the stimulus that the deck printed, and counts the cycles whose readings differ from the model's (`chain16_model`). A reading outside 10 % of either rail counts as wrong.
 
 | `chain16` | typical | slow |
 |---|---|---|
 | `chain16_errors` (bits) | 0 | 0 |
 | `chain16_model` (cycles) | 0 | 0 |
 | `logic`, all 16 `Q`s against `verilog/chain16.v` | 66 vectors agree | 66 vectors agree |
-| ngspice time of the bench, one thread | 3.3 min | 3.5 min |
+| ngspice time of the bench, one thread | 3.5 min (1.5 with capacitance only) | 3.3 min (1.4) |
 | ngspice time of `logic`, one thread | 16 min | 20 min |
 
-These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that added `chain16`, 8 cores, with the unit tests running beside it; `drc`, `lvs` (800 devices and 39 ports), `pex`, `lef` and `original` pass for `chain16`, which has no Liberty yet (`kotile:liberty:chain16/*`). `make extract` prints the array's extraction time (7 s). The `logic` runs are past the budget's models line (`brief:budget`): every vector costs about 200 time points of some 800 transistors, 2,700 resistors and 12,000 capacitors, even with KLU (`[spice] options` in `signoff/kotile.toml`), which factors this matrix about five times faster than ngspice's default solver.
+These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that added `chain16`, with `parasitics = "rc"` (wire resistance extracted), 8 cores, with the unit tests running beside it; `drc`, `lvs` (800 devices and 39 ports), `pex`, `lef` and `original` pass for `chain16`, which has no Liberty yet (`kotile:liberty:chain16/*`). `make extract` prints the array's extraction time (7 s). The `logic` runs are past the budget's models line (`brief:budget`): every vector costs about 200 time points of some 800 transistors, 2,700 resistors and 12,000 capacitors, even with KLU (`[spice] options` in `signoff/kotile.toml`), which factors this matrix about five times faster than ngspice's default solver.
+
+With resistance, `logic` alone costs about 36 core-minutes, and with everything else CI cannot finish within 60 minutes on 2 cores (`.ci/run` at commit 34dae4f, on 2 cores, was still in `signoff`'s `logic` check after 57 minutes, and was stopped there). `signoff/kotile.toml` therefore signs `chain16` off with its capacitance only (`parasitics = "c"`), in `logic`, `pex` and the bench alike, and `brief:chain16_rc` holds the resistive sign-off open; with capacitance only, `logic` took 7 minutes for both corners on 2 cores. The issue asked for `"rc"`.
 
 ## Routed block
 
