@@ -390,6 +390,7 @@ def draw(plan, placed, template, gds_dir):
     chain = template["chain"]
     low, high = chain["y"] - chain["width"] / 2, chain["y"] + chain["width"] / 2
     drawing.pin(plan.chain_in, "Metal1", 0, low, tie_width, high)
+    pads = {cell: pad_of(gds_dir, cell, "D", template) for cell in {item.cell for item in placed if item.bit is not None}}
     for index, item in enumerate(placed):
         if item.bit is None:
             continue
@@ -398,7 +399,7 @@ def draw(plan, placed, template, gds_dir):
         if after.bit is not None:
             raise TilerError(f"{plan.name}: {item.name} has no tie after it to carry its Q pin")
         drawing.pin(wiring["Q"], "Metal1", after.x * site, low, (after.x + after.sites) * site, high)
-        left, bottom, right, top_y = pad_of(gds_dir, item.cell, "D", template)
+        left, bottom, right, top_y = pads[item.cell]
         drawing.pin(wiring["D"], "Metal1", item.x * site + left, bottom, item.x * site + right, top_y)
     return drawing
 

@@ -137,7 +137,7 @@ module Kotile
     end
 
     def round(value)
-      (value / 0.005).round * 0.005
+      (value / GRID).round * GRID
     end
 
     # A bus stripe next to a rail

@@ -234,7 +234,7 @@ The `chain16` bench (`benches/chain16.sp`) shifts a zero and a 32-bit pattern in
 | ngspice time of the bench, one thread | 3.5 min (1.5 with capacitance only) | 3.3 min (1.4) |
 | ngspice time of `logic`, one thread | 16 min | 20 min |
 
-These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that added `chain16`, with `parasitics = "rc"` (wire resistance extracted), 8 cores, with the unit tests running beside it; `drc`, `lvs` (800 devices and 39 ports), `pex`, `lef` and `original` pass for `chain16`, which has no Liberty yet (`kotile:liberty:chain16/*`). `make extract` prints the array's extraction time (7 s). The `logic` runs are past the budget's models line (`brief:budget`): every vector costs about 200 time points of some 800 transistors, 2,700 resistors and 12,000 capacitors, even with KLU (`[spice] options` in `signoff/kotile.toml`), which factors this matrix about five times faster than ngspice's default solver.
+These are the figures of `signoff run signoff/kotile.toml` on a `make` build of the working tree that added `chain16`, with `parasitics = "rc"` (wire resistance extracted), 8 cores, with the unit tests running beside it; `drc`, `lvs` (800 devices and 39 ports), `pex`, `lef` and `original` pass for `chain16`, which has no Liberty yet (`signoff` asks none of a block). `make extract` prints the array's extraction time (7 s). The `logic` runs are past the budget's models line (`brief:budget`): every vector costs about 200 time points of some 800 transistors, 2,700 resistors and 12,000 capacitors, even with KLU (`[spice] options` in `signoff/kotile.toml`), which factors this matrix about five times faster than ngspice's default solver.
 
 With resistance, `logic` alone costs about 36 core-minutes, and with everything else CI cannot finish within 60 minutes on 2 cores (`.ci/run` at commit 34dae4f, on 2 cores, was still in `signoff`'s `logic` check after 57 minutes, and was stopped there). `signoff/kotile.toml` therefore signs `chain16` off with its capacitance only (`parasitics = "c"`), in `logic`, `pex` and the bench alike, and `brief:chain16_rc` holds the resistive sign-off open; with capacitance only, `logic` took 7 minutes for both corners on 2 cores. The issue asked for `"rc"`.
 
