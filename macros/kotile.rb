@@ -425,6 +425,94 @@ module Kotile
       pin(text, "Metal2", x_centre - Style::WIRE2 / 2, low, x_centre + Style::WIRE2 / 2, high)
     end
 
+    # Split gates and Metal3 tracks of the routing cells
+
+    # Pad centres of a split gate: the NMOS part's just above NMOS Activ, the
+    # PMOS part's just below PMOS Activ, each Cnt.e clear of its Activ
+    def split_pads
+      clear = @template.rule("Cnt_e") + Style::CONTACT / 2
+      low, high = @style.round(@style.nmos_high + clear), @style.round(@style.pmos_low - clear)
+      pad = Style::CONTACT + 2 * @template.rule("Cnt_d")
+      @style.check(high - low - pad >= @template.rule("Gat_b"), "split gate pads #{low} and #{high} break Gat.b; narrow the devices")
+      [low, high]
+    end
+
+    # Gate column whose NMOS and PMOS parts take different signals
+    def split_gate(column)
+      x_centre = x(column)
+      low, high = split_pads
+      pad = Style::CONTACT + 2 * @template.rule("Cnt_d")
+      box("GatPoly", x_centre - @style.gate_length / 2, @style.poly_low, x_centre + @style.gate_length / 2, low)
+      box("GatPoly", x_centre - @style.gate_length / 2, high, x_centre + @style.gate_length / 2, @style.poly_high)
+      [low, high].each do |y|
+        centred("GatPoly", x_centre, y, pad, pad)
+        centred("Cont", x_centre, y, Style::CONTACT, Style::CONTACT)
+        centred("Metal1", x_centre, y, Style::PAD1_WIDTH, Style::PAD1_HEIGHT)
+      end
+    end
+
+    # Poly bar at the pad row joining gate columns across contact columns
+    def poly_bar(first, last)
+      box("GatPoly", x(first), @style.pad_y - @style.gate_length / 2, x(last), @style.pad_y + @style.gate_length / 2)
+    end
+
+    # Every Metal3 track of a cell without the slice bus, bottom to top
+    def tracks
+      (@style.bus.values + @style.metal3_tracks).sort
+    end
+
+    # Via2 onto a Metal3 track; on a track next to a rail its Metal2 endcaps
+    # turn along the track, so that a via stack on the rail keeps M2.b
+    def track_via(x_centre, track)
+      centred("Via2", x_centre, track, Style::VIA, Style::VIA)
+      centred("Metal3", x_centre, track, Style::VIA + 2 * Style::VIA_END, Style::WIRE3)
+      if track == tracks.first || track == tracks.last
+        centred("Metal2", x_centre, track, Style::VIA + 2 * Style::VIA_END, Style::WIRE2)
+      else
+        centred("Metal2", x_centre, track, Style::WIRE2, Style::VIA + 2 * Style::VIA_END)
+      end
+    end
+
+    # Metal2 from y_from to a track, at least M2.d long. It grows away from
+    # y_away where given, so that the two parts of a split column keep apart,
+    # and never past a track next to a rail.
+    def metal2_reach(x_centre, y_from, track, away: nil)
+      reach = Style::VIA / 2 + Style::VIA_END
+      past = track == tracks.first || track == tracks.last ? Style::WIRE2 / 2 : reach
+      low, high = track < y_from ? [track - past, y_from + reach] : [y_from - reach, track + past]
+      if high - low < Style::MIN_METAL2_LENGTH
+        if away ? away > y_from : track < y_from
+          low = @style.round(high - Style::MIN_METAL2_LENGTH)
+        else
+          high = @style.round(low + Style::MIN_METAL2_LENGTH)
+        end
+      end
+      box("Metal2", x_centre - Style::WIRE2 / 2, low, x_centre + Style::WIRE2 / 2, high)
+      [low, high]
+    end
+
+    # Drop from Metal1 at (x_centre, y_from) to one or more tracks
+    def track_drop(x_centre, y_from, targets, away: nil)
+      via1(x_centre, y_from)
+      Array(targets).map do |track|
+        raise "kotile.rb: #{@name}: #{track} is no Metal3 track" unless tracks.include?(track)
+        track_via(x_centre, track)
+        metal2_reach(x_centre, y_from, track, away: away)
+      end
+    end
+
+    # Metal2 jump between two tracks in a free column
+    def track_jump(column, first, second)
+      x_centre = x(column)
+      [first, second].each { |track| track_via(x_centre, track) }
+      metal2_reach(x_centre, first, second)
+    end
+
+    # Metal3 wire along a track between two x values
+    def track_wire(track, x_start, x_end)
+      horizontal("Metal3", track, x_start, x_end)
+    end
+
     # Pins: drawn metal, pin shape and label
     def pin(text, metal, left, bottom, right, top)
       box(metal, left, bottom, right, top)
