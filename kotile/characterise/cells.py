@@ -2,10 +2,13 @@
 
 Functions are Liberty expressions (`!`, `&`, `|`, parentheses); the
 characteriser derives its arcs, senses and side states from them, and the
-Liberty writer copies them as they stand.
+Liberty writer copies them as they stand. A cell's side rule keeps, of the
+states that sensitise an arc, those that set its worst case.
 """
 
 import dataclasses
+
+from .logic import Multiplexer
 
 
 @dataclasses.dataclass(frozen=True)
@@ -29,6 +32,7 @@ class Cell:
     storage: Storage = None
     leakage: tuple = ()  # states, each {pin or IQ: level}, every input named
     supplies: tuple = ("VDD", "VSS")
+    sides: object = None  # rule (function, pin, side levels) -> bool over an arc's sensitising states; None keeps all
 
     @property
     def physical_only(self):
@@ -89,6 +93,31 @@ CELLS = {
             {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0, "CLK": 0, "RESET_B": 1, "IQ": 1},
             {"SDI": 1, "D": 1, "SHIFT": 1, "LOAD": 1, "CLK": 0, "RESET_B": 1, "IQ": 0},
         ),
+    ),
+    "rmux4": Cell(
+        name="rmux4",
+        ports=("A0", "A1", "A2", "A3", "S0", "S1", "X", "VDD", "VSS"),
+        inputs=("A0", "A1", "A2", "A3", "S0", "S1"),
+        outputs={"X": "(S1&((S0&A3)|(!S0&A2)))|(!S1&((S0&A1)|(!S0&A0)))"},
+        leakage=(
+            {"A0": 0, "A1": 0, "A2": 0, "A3": 0, "S0": 0, "S1": 0},
+            {"A0": 1, "A1": 0, "A2": 1, "A3": 0, "S0": 1, "S1": 0},
+            {"A0": 1, "A1": 1, "A2": 1, "A3": 1, "S0": 1, "S1": 1},
+        ),
+        sides=Multiplexer(selects=("S0", "S1")),
+    ),
+    "rmux8": Cell(
+        name="rmux8",
+        ports=("A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "S0", "S1", "S2", "X", "VDD", "VSS"),
+        inputs=("A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "S0", "S1", "S2"),
+        outputs={"X": "(S2&((S1&((S0&A7)|(!S0&A6)))|(!S1&((S0&A5)|(!S0&A4)))))"
+                      "|(!S2&((S1&((S0&A3)|(!S0&A2)))|(!S1&((S0&A1)|(!S0&A0)))))"},
+        leakage=(
+            {"A0": 0, "A1": 0, "A2": 0, "A3": 0, "A4": 0, "A5": 0, "A6": 0, "A7": 0, "S0": 0, "S1": 0, "S2": 0},
+            {"A0": 1, "A1": 0, "A2": 1, "A3": 0, "A4": 1, "A5": 0, "A6": 1, "A7": 0, "S0": 1, "S1": 0, "S2": 1},
+            {"A0": 1, "A1": 1, "A2": 1, "A3": 1, "A4": 1, "A5": 1, "A6": 1, "A7": 1, "S0": 1, "S1": 1, "S2": 1},
+        ),
+        sides=Multiplexer(selects=("S0", "S1", "S2")),
     ),
     "slice_tap": Cell(
         name="slice_tap",

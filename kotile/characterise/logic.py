@@ -1,5 +1,7 @@
 """Logic of a cell: Liberty expressions, next state, sensitising states."""
 
+import dataclasses
+import functools
 import itertools
 import re
 
@@ -10,6 +12,7 @@ class ExpressionError(ValueError):
     pass
 
 
+@functools.lru_cache(maxsize=None)
 def parse(text):
     """A Liberty boolean expression as nested tuples: ("not", x), ("and", x, y), ("or", x, y), ("xor", x, y), name or 0/1."""
     tokens = [match.group(1) or match.group(2) or match.group(3) for match in TOKEN.finditer(text) if match.group(0).strip()]
@@ -147,6 +150,16 @@ class Model:
                 found.append((side, low, high))
         return found
 
+    def sides(self, pin, output):
+        """The sensitising states of an arc that the cell's side rule keeps; every one where the cell has no rule."""
+        found = self.sensitising(pin, output)
+        if self.cell.sides is None:
+            return found
+        kept = [entry for entry in found if self.cell.sides(self.cell.outputs[output], pin, entry[0])]
+        if found and not kept:
+            raise ExpressionError(f"{self.cell.name}: the side rule keeps no state of {pin} to {output}")
+        return kept
+
     def sense(self, pin, output):
         levels = {high for _, _, high in self.sensitising(pin, output)}
         return {frozenset({1}): "positive_unate", frozenset({0}): "negative_unate"}.get(frozenset(levels), "non_unate")
@@ -177,3 +190,53 @@ class Model:
         if not choices:
             raise ExpressionError(f"{self.cell.name}: no input stores {level}")
         return min(choices, key=lambda choice: choice[:2])[2]
+
+
+@dataclasses.dataclass(frozen=True)
+class Multiplexer:
+    """The side states that set the worst case of each arc of a multiplexer tree.
+
+    A data arc keeps the inputs that are not selected all low and all high.
+    A select arc keeps the two inputs it chooses between, which the arc sets
+    at opposite levels, with every other input all low, all high, or at the
+    level of the chosen input on its own side of the select, so that every
+    node the select switches moves the same way; the other selects take
+    every level.
+
+    The last of these is the slowest state of rmux4's first-level select,
+    though it moves the unselected nodes only: every tri-state that turns on
+    then swings its inner node, and their Miller charge slows the tail of
+    the select inverter that all of them share.
+    """
+
+    selects: tuple
+
+    def __call__(self, function, pin, side):
+        levels = dict(side)
+        data = sorted(names(parse(function)) - set(self.selects))
+        if pin not in self.selects:
+            return len({levels[name] for name in data if name != pin}) <= 1
+        chosen = [selected(function, data, dict(levels, **{pin: level})) for level in (0, 1)]
+        rest = [name for name in data if name not in chosen]
+        along = all(levels[name] == levels[chosen[level_of(function, self.selects, pin, name)]] for name in rest)
+        return along or len({levels[name] for name in rest}) <= 1
+
+
+@functools.lru_cache(maxsize=None)
+def level_of(function, selects, pin, name):
+    """The level of the select pin at which the selects choose input name."""
+    data = sorted(names(parse(function)) - set(selects))
+    for values in itertools.product((0, 1), repeat=len(selects)):
+        levels = dict(dict.fromkeys(data, 0), **dict(zip(selects, values)))
+        if selected(function, data, levels) == name:
+            return levels[pin]
+    raise ExpressionError(f"no level of {' '.join(selects)} chooses {name} in {function}")
+
+
+def selected(function, data, levels):
+    """The one input of data that the output follows at these levels."""
+    level = evaluate(function, levels)
+    following = [name for name in data if evaluate(function, dict(levels, **{name: 1 - levels[name]})) != level]
+    if len(following) != 1:
+        raise ExpressionError(f"{function} follows {following or 'no input'} at {levels}, not one input")
+    return following[0]

@@ -200,12 +200,12 @@ class Arc:
 
 
 def arcs(model):
-    """Every arc of the cell, each with the side states that make it switch, in the order they are measured."""
+    """Every arc of the cell, each with the side states that make it switch (those its side rule keeps), in the order they are measured."""
     cell, storage, found = model.cell, model.storage, []
     if not storage:
         for output in cell.outputs:
             for pin in cell.inputs:
-                states = [(dict(side, **{pin: 1 - edge}), edge) for side, _, _ in model.sensitising(pin, output) for edge in (1, 0)]
+                states = [(dict(side, **{pin: 1 - edge}), edge) for side, _, _ in model.sides(pin, output) for edge in (1, 0)]
                 found.append(Arc(output, pin, "combinational", model.sense(pin, output), states))
         return found
     clock, clears = storage.clocked_on, clears_of(model)

@@ -543,8 +543,12 @@ def _timing(deck, values):
     return pins
 
 
-def _tables(deck, values):
-    """{(arc, output level): (delay, transition, energy, slowest states)}: the slowest side state's delay, the largest slew, mean energy."""
+def measured_states(deck, values):
+    """{(arc, output level, slew row, load row): {state: (delay, transition, energy)}} of every measured edge.
+
+    A state names the side levels and the related pin's level before its
+    edge. Each output must end its slot at its rail.
+    """
     settings, vdd = deck.settings, deck.corner.vdd
     gathered = {}
     for row, load in enumerate(settings.loads):
@@ -560,8 +564,13 @@ def _tables(deck, values):
             energy = -vdd * (values[stem + "e"] - values[stem + "i"] * (edge.end - READ_EARLY - edge.start)) - (load * vdd ** 2 if level else 0)
             key = (measured["arc"], level, measured["row"], row)
             gathered.setdefault(key, {})[measured["state"] + f" {edge.pin}={1 - edge.level}"] = (values[stem + "d"], values[stem + "s"], energy)
-    tables = {}
-    for (arc, level, slew_row, load_row), states in gathered.items():
+    return gathered
+
+
+def _tables(deck, values):
+    """{(arc, output level): (delay, transition, energy, slowest states)}: the slowest side state's delay, the largest slew, mean energy."""
+    settings, tables = deck.settings, {}
+    for (arc, level, slew_row, load_row), states in measured_states(deck, values).items():
         delay, transition, energy, names = tables.setdefault((arc, level), tuple(
             [[None] * len(settings.loads) for _ in settings.slews] for _ in range(4)))
         state, worst, slew, charge = side_states(states)
@@ -738,6 +747,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/char", help="folder for the JSON files and run folders")
     parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
     parser.add_argument("--lef", default="build/lef", help="folder of the built LEF views, for the cell areas")
+    parser.add_argument("--all-sides", action="store_true", help="simulate every sensitising side state, past the cells' side rules")
     args = parser.parse_args(argv)
     try:
         known = corners()
@@ -749,7 +759,8 @@ def main(argv=None):
             raise CharacteriseError(f"no cell {unknown[0]} in the cell table")
         if args.jobs < 1:
             raise CharacteriseError("--jobs takes 1 or more")
-        work = [(CELLS[name], corner) for corner in chosen for name in args.cells]
+        work = [(dataclasses.replace(CELLS[name], sides=None) if args.all_sides else CELLS[name], corner)
+                for corner in chosen for name in args.cells]
         for cell, _ in work:
             subcircuit_ports(Path(args.extracted, f"{cell.name}.spice"), cell.name)
         areas = {cell.name: lef_area(Path(args.lef, f"{cell.name}.lef")) for cell, _ in work}
