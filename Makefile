@@ -11,7 +11,7 @@ VENV_STAMP := $(VENV)/installed
 KLAYOUT ?= klayout
 
 # Leaf cells drawn so far; the rest of the architecture stands in signoff/pending
-CELLS := slice_tap cfgsmux2 cfgdff cfgbit
+CELLS := slice_tap cfgsmux2 cfgdff cfgbit rmux4 rmux8
 
 # Arrays that kotile/tiler.py builds from tiles/NAME.toml
 ARRAYS := chain16
@@ -64,8 +64,8 @@ layout: $(GDS) $(ARRAYS:%=build/gds/%.gds)
 $(EXTRACTED) &: $(GDS) $(LEF) signoff/kotile.toml $(CELLS:%=cells/%.spice)
 	signoff extract signoff/kotile.toml $(CELLS)
 
-# Extract the kit cells that the tests and the shift bench set beside Kotile's
-KIT_CELLS := sg13g2_inv_1 sg13g2_sdfrbpq_1
+# Extract the kit cells that the tests and the benches set beside Kotile's
+KIT_CELLS := sg13g2_inv_1 sg13g2_sdfrbpq_1 sg13g2_mux4_1
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 
 $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kotile.toml

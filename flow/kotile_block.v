@@ -3,6 +3,7 @@
 // Four cfgbits shift from CHAIN_IN into a cfgsmux2 and cfgdff pair, which
 // holds its bit through the chain-return pins; a kit flip-flop retimes the
 // chain output. Kit gates buffer the chain input and decode the data inputs.
+// The configuration bits select an rmux4 and an rmux8 over the data inputs.
 // The tapcell script adds the slice_tap columns.
 module kotile_block (
   input        CLK,
@@ -11,7 +12,9 @@ module kotile_block (
   input        LOAD,
   input        CHAIN_IN,
   input  [3:0] DATA,
-  output       CHAIN_OUT
+  output       CHAIN_OUT,
+  output       ROUTE4_OUT,
+  output       ROUTE8_OUT
 );
   wire       chain_in_n;
   wire       chain_in_buffered;
@@ -46,6 +49,13 @@ module kotile_block (
   cfgsmux2 hold_mux (.SDI(bit_q[3]), .D(hold_d), .Q_HOLD(hold_q), .SHIFT(SHIFT),
                      .LOAD(LOAD), .Y_N(hold_y_n));
   cfgdff hold_flop (.D_N(hold_y_n), .CLK(CLK), .RESET_B(RESET_B), .Q(hold_q));
+
+  // Route the data inputs as the bits select
+  rmux4 route_4 (.A0(DATA[0]), .A1(DATA[1]), .A2(DATA[2]), .A3(DATA[3]),
+                 .S0(bit_q[0]), .S1(bit_q[1]), .X(ROUTE4_OUT));
+  rmux8 route_8 (.A0(DATA[0]), .A1(DATA[1]), .A2(DATA[2]), .A3(DATA[3]),
+                 .A4(bit_d[0]), .A5(bit_d[1]), .A6(bit_d[2]), .A7(bit_d[3]),
+                 .S0(bit_q[1]), .S1(bit_q[2]), .S2(bit_q[3]), .X(ROUTE8_OUT));
 
   // Retime the chain output
   sg13g2_dfrbpq_1 chain_out_flop (.D(hold_q), .CLK(CLK), .RESET_B(RESET_B),

@@ -22,7 +22,7 @@ from kotile.views import cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-CELLS = ["slice_tap", "cfgsmux2", "cfgdff", "cfgbit"]
+CELLS = ["slice_tap", "cfgsmux2", "cfgdff", "cfgbit", "rmux4", "rmux8"]
 EXTRACTED = ROOT / "build" / "extracted"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "PDK_ROOT is not set"))
 KIT_CDL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"

@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 BUILT_GDS = ROOT / "build" / "gds"
 TEMPLATE = ROOT / "build" / "template.json"
-BUILT_CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit")
+BUILT_CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit", "rmux4", "rmux8")
 
 DBU = 0.001
 HEIGHT = 3.78

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "padding.tcl"
 CHECK_SCRIPT = ROOT / "flow" / "padding_check.tcl"
 PROBE_LEF = ROOT / "tests" / "cases" / "padding_probe.lef"
-CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit")
+CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit", "rmux4", "rmux8")
 KIT = "sg13g2_a22oi_1"
 SITE = 480
 WIDTH = {"cfgbit": 31200, "slice_tap": 960, KIT: 2880, "sg13g2_fill_1": 480, "probe_near": 1920,
@@ -137,7 +137,7 @@ def left_of(master, gap):
 
 
 def test_every_kotile_cell_is_padded(tmp_path):
-    print("padding: padded masters of the four Kotile cells")
+    print("padding: padded masters of every Kotile cell")
     body = floorplan(tmp_path) + "puts \"masters [::kotile::padded_masters]\"\n"
     code, output = run_tcl(tmp_path, body)
     assert code == 0, output

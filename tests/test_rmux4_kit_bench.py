@@ -350,7 +350,6 @@ def test_kit_delays_against_the_kit_liberty(runs, corner):
         assert {(pin, "rise"), (pin, "fall")} & set(outside(swapped, tables, "kit")), f"{pin} passes with its edges exchanged"
 
 
-@pytest.mark.xfail(strict=True, reason="rmux4 is not in the Kotile Liberty until it is characterised")
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_rmux4_delays_against_the_kotile_liberty(runs, corner):
     compare(runs, "rmux4", corner, ROOT / f"lib/kotile_{corner}.lib")

@@ -19,7 +19,7 @@ from liberty.parser import parse_liberty
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests/cases/synthesis_registers.v"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-KOTILE_CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit")
+KOTILE_CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit", "rmux4", "rmux8")
 
 
 def kit_liberty(corner):

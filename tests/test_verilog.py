@@ -41,7 +41,7 @@ SMALL = ROOT / "tests" / "cases" / "verilog_small.lib"
 MUX_FLOPS = ROOT / "tests" / "cases" / "verilog_mux_flop.lib"
 TYPICAL = ROOT / "lib" / "kotile_typ_1p20V_25C.lib"
 FAULT = ROOT / "tests" / "faults" / "cfgbit_load_over_shift.patch"
-CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit")
+CELLS = ("slice_tap", "cfgsmux2", "cfgdff", "cfgbit", "rmux4", "rmux8")
 CHECK = re.compile(r"^\s*\$(setuphold|recrem|width|setup|hold|recovery|removal|skew|period|nochange)\b.*$", re.M)
 CLOCK_PATH = re.compile(r"\(posedge (\w+) => \((\w+) : (.*)\)\) = ")
 

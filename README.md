@@ -35,8 +35,10 @@ The build runs on a machine that has the IHP SG13G2 kit in `$PDK_ROOT` and these
 | `cfgsmux2` | compound-gate scan multiplexer, `Y_N = !(SHIFT ? SDI : LOAD ? D : Q_HOLD)` | `SDI`, `D`, `Q_HOLD`, `SHIFT`, `LOAD` in; `Y_N` out | 11.04 x 3.78 |
 | `cfgdff` | six-NAND D-type, rising edge, `Q = !D_N`, asynchronous active-low reset | `D_N`, `CLK`, `RESET_B` in; `Q` out | 20.16 x 3.78 |
 | `cfgbit` | `cfgsmux2` butted to `cfgdff`: next `Q` is `SHIFT ? SDI : LOAD ? D : Q`; `RESET_B` low clears `Q` at once | `SDI`, `D`, `SHIFT`, `LOAD`, `CLK`, `RESET_B` in; `Q` out | 31.20 x 3.78 |
+| `rmux4` | 4:1 routing multiplexer, `X = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0)` | `A0` to `A3`, `S0`, `S1` in; `X` out | 25.44 x 3.78 |
+| `rmux8` | 8:1 routing multiplexer, `X` is the input that `S2 S1 S0` number | `A0` to `A7`, `S0` to `S2` in; `X` out | 33.12 x 3.78 |
 
-Each of these passes `signoff`'s `drc`, `abutment`, `lvs`, `lef` and `original` checks, and the three with logic pass `logic` against their Verilog at both corners (`signoff run signoff/kotile.toml`).
+Each of these passes `signoff`'s `drc`, `abutment`, `lvs`, `lef` and `original` checks, and the five with logic pass `logic` against their Verilog at both corners (`signoff run signoff/kotile.toml`).
 
 To use the cells in a block of your own, read the user guide, `doc/user_guide.md`: it gives a pin table of every cell, the views and corners, the LEF reading order, and the settings a flow needs. Two properties of the library come first there. Every Kotile cell, `slice_tap` included, needs one site of placement padding on each side: chain pins and slice-bus stripes touch the cell edges, so two Kotile cells placed flush join nets, and a kit cell placed flush can break M1.b. And every Kotile cell is `dont_use` in Liberty, so synthesis and repair never pick one; a design instantiates them by hand.
 
@@ -117,7 +119,8 @@ The eight tracks leave no room for a via whose Metal3 is wider than a stripe, so
 | Cell | What `logic` walks |
 |---|---|
 | `cfgbit` | 27 vectors: reset at either clock level and released in the vector before an edge; shift with `LOAD` high and `SDI` unlike `D`, at both levels; load with `SHIFT` low and `SDI` unlike `D`, at both levels; hold with `SDI` and `D` both unlike `Q`, at both stored levels; `CLK` falls in a vector of its own, so that `arcs` finds no other input's energy in a clock edge |
-| `cfgdff`, `cfgsmux2` | `signoff`'s own walk |
+| `cfgdff`, `cfgsmux2`, `rmux4` | `signoff`'s own walk |
+| `rmux8` | `signoff`'s own walk, on a sample of its 2048 input vectors |
 
 With `vectors`, `signoff`'s `arcs` check simulates none of the cell's setup, hold, recovery, removal or pulse widths. So `cfgdff` keeps `signoff`'s own walk, and its constraints stay under `arcs`; `cfgbit`'s are held instead by `tests/test_constraints.py`, which tries every race of its setup, hold, recovery and removal tables at their fastest point at both corners, in decks of its own (`brief:arcs_constraints:cfgbit`).
 
@@ -129,6 +132,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff`'s `faults` check
 | `cfgbit_load_over_shift` | `LOAD` takes priority over `SHIFT` in `cfgbit`'s Verilog model | `logic:cfgbit*` |
 | `cfgdff_inner_cut` | the latch's inner node cut in `cfgdff`'s layout | `lvs:cfgdff*` |
 | `chain_port_off_track` | a chain pin moved off its track | the QA deck (`make qa`) |
+| `rmux4_inputs_swap` | `A0` and `A2` exchange places inside `rmux4`, in layout and schematic alike, with the committed LEF refreshed | `logic:rmux4*` |
 
 The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be planted in today's `cfgsmux2` with every pin in place: `D`'s pin is the contact of its own gate (column 18), so `D` can reach `SDI`'s gate (column 12) only by moving its pin, and the four local Metal3 tracks between the two columns and the bus drops at columns 14 to 17 leave no route for `SDI` to column 18. `brief:fault:cfgsmux2_d_sdi_swap` holds it open until the multiplexer is redrawn.
 
@@ -280,6 +284,33 @@ These are the figures of `signoff run signoff/kotile.toml` on a `make` build of 
 The kit's chain ran at 2083.3 and 1273.9 MHz in the same study. Sizing alone reaches the kit's rate only at 2.3 to 2.8 times today's area, and the wider bit then spreads the slice clock past 25 ps; the figures are optimistic, since a wider cell has longer wires. Half of today's `CLK` capacitance is the stripe's coupling to `SHIFT` (6.6 of 13.3 fF in the extraction). So the bit is not resized yet: the layout's wiring, the larger lever, comes first (`brief:sizing`). `tests/test_sizing.py` checks the variant writer, the area rule against a hand count, and the `CLK` capacitance deck against the Liberty's 13.30 fF (13.61 fF, 2.4 % above).
 
 The bench takes about 3 core-minutes a corner (ten runs of about 276 transistors), against the budget's 4 for the whole bench at both corners (plan review, WR-3); `brief:budget` holds the excess.
+
+## Routing multiplexers
+
+`rmux4` and `rmux8` take their data on transistor gates, so that Liberty's fixed pin capacitance and driver-independent delay hold. The first level is a tri-state inverter for each data input, in pairs that share an output node (`l`, `h` in `rmux4`; `l0` to `l3` in `rmux8`) and are chosen by `S0`. Transmission gates pass one node on by `S1`, and in `rmux8` by `S2` after it, and an inverter of two fingers restores `X`. Inverters inside the cell make `s0b`, `s1b` and `s2b`.
+
+| Stage | `rmux4` | `rmux8` |
+|---|---|---|
+| select inverters | 2 | 3 |
+| tri-state inverters | 4, two fingers each | 8, one finger each |
+| transmission gates | 2 | 4, then 2 |
+| output inverter | two fingers | two fingers |
+
+Every device is 0.64 um NMOS and 1.0 um PMOS. A tri-state finger runs rail, enable, data, output: the data transistor sits at the output, so the node between the two is already at its rail when the data moves. The enable gate is split, its NMOS and PMOS parts taking opposite selects, each with a pad of its own just outside its Activ (y = 1.34 and 2.08 um, Cnt.e clear); the two pads leave room for Gat.b only with Activ narrower than the configuration cells' 0.74 and 1.20 um. `rmux8` keeps one finger a tri-state, because with two it is 48.48 um wide, and a cell wider than twice the tie distance less a tie breaks LU.a between the taps that a row places at its sides (a scratch draw of that variant failed `drc` on LU.a at x = 24.24 um).
+
+Both cells are drawn in the gate-matrix style of the other cells, with their local nets on all eight Metal3 tracks of the cell (y = 0.455 to 3.325 um, since a routing cell carries no slice bus) and Metal2 drops between them. The first and last columns stay empty, so that any neighbour's edge metal keeps its spacing. Each data input is a gate pad, 0.26 x 0.36 um at y = 1.685 um, on a routing-track x; each select input is a gate pad with its Metal2 drop, which is part of the pin; `X` is the output strap on Metal1. The architecture asks for Metal1 and below only, so that Metal2 tracks pass over a routing cell; these cells do not meet that yet, and their LEF marks their Metal2 and Metal3 as `OBS` (`brief:routing_metal1`).
+
+| Figure | `rmux4` | `sg13g2_mux4_1` | `rmux8` | two `sg13g2_mux4_1` and one `sg13g2_mux2_1` |
+|---|---|---|---|---|
+| Area (um2) | 96.2 | 38.1 | 125.2 | 94.3 |
+| Data to `X`, typical (ps) | 216.8 | 244.6 | 423.1 | 344.7 |
+| Data to `X`, slow (ps) | 334.0 | 380.1 | 674.5 | 529.0 |
+
+The areas are the cells' outlines (`lvs` figures of `signoff run signoff/kotile.toml`; the kit's from its LEF). The delays are the slower edge of the slowest data input at 0.1 ns input slew and 10 fF. For `rmux4` and `sg13g2_mux4_1` they are the `rmux4_kit` bench's figures in that run; the ratio, 0.89 typical and 0.88 slow, meets the specification's `rmux4_delay` (at most 1.0) but not the aim of 0.7 (`brief:routing_speed`). For `rmux8` they are its typical and slow Liberty tables read at that point, and for the kit's pair of levels `sg13g2_mux4_1` into a `sg13g2_mux2_1` input read from the kit's Liberty (its delay and output slew into the `sg13g2_mux2_1` pin, 2.78 and 2.59 fF, then `sg13g2_mux2_1` at that slew into 10 fF). `rmux8` is 1.23 to 1.28 times slower than that pair.
+
+### Bench `rmux4_kit`
+
+`benches/rmux4_kit.sp` is the `rmux4_kit` bench of `signoff/kotile.toml`, for the specification rows `rmux4_delay`, `rmux4_ps` and `rmux4_kit_ps`. It puts the extracted `rmux4` beside the kit's `sg13g2_mux4_1` in one deck, driven by the same sources, with 10 fF on each `X`. One transient run walks the four data inputs: the selects pick an input, which then rises and falls as a 0.1 ns ramp (20 to 80 %) while the other three are held low. `benches/rmux4_kit.py` runs after the deck and takes the slower edge of the slowest input of each cell (`rmux4_ps`, `kit_ps`) and their ratio. It prints no figure when a measurement is missing, failed or outside its 1 ns gap, or when the run stopped short. `tests/test_rmux4_kit_bench.py` holds both cells' delays to their Liberty tables at 0.1 ns and 0.01 pF within 10 % at both corners.
 
 ## Slice clock
 

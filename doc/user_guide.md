@@ -1,6 +1,6 @@
 # Kotile user guide for block designers
 
-Kotile's row cells stand in the rows of a placed and routed block on IHP SG13G2 beside the kit's own cells. Each one is 3.78 um high on the kit's `CoreSite` (0.48 x 3.78 um, defined in the kit's cell LEF), carries no well or substrate ties, and brings its configuration-chain pins and four full-width slice-bus stripes to its sides. Four cells exist today:
+Kotile's row cells stand in the rows of a placed and routed block on IHP SG13G2 beside the kit's own cells. Each one is 3.78 um high on the kit's `CoreSite` (0.48 x 3.78 um, defined in the kit's cell LEF) and carries no well or substrate ties. The configuration cells bring their chain pins and four full-width slice-bus stripes to their sides; the routing multiplexers keep their metal off their sides. Six cells exist today:
 
 | Cell | What it is | Size (um, `SIZE` in `lef/CELL.lef`) |
 |---|---|---|
@@ -8,6 +8,8 @@ Kotile's row cells stand in the rows of a placed and routed block on IHP SG13G2 
 | `cfgsmux2` | scan multiplexer with inverted output | 11.04 x 3.78 |
 | `cfgdff` | rising-edge D-type with inverted data input and active-low asynchronous reset | 20.16 x 3.78 |
 | `cfgbit` | configuration bit: `cfgsmux2` butted to `cfgdff` | 31.20 x 3.78 |
+| `rmux4` | 4:1 routing multiplexer | 25.44 x 3.78 |
+| `rmux8` | 8:1 routing multiplexer | 33.12 x 3.78 |
 
 This guide tells you how to use them with OpenROAD-flow-scripts (ORFS) on the kit's `ihp-sg13g2` platform, and what any other flow must do the same way. `flow/` holds Kotile's own routed block, `kotile_block`, which uses every row cell; the settings quoted below are its settings.
 
@@ -59,6 +61,29 @@ The Verilog models in `cells/` and `verilog/` have no supply ports; ORFS joins `
 | `RESET_B` | input | active low, asynchronous: clears `Q` at once | Metal3 stripe, full width, y 3.225 to 3.425; the LEF pin is its first and last 0.96 um, `OBS` between |
 | `Q` | output | `IQ` of `ff (IQ,IQN)`: `next_state : "!D_N"`, `clocked_on : "CLK"`, `clear : "!RESET_B"` | Metal1 on the chain track at the right edge, x 19.795 to 20.16, y 1.555 to 1.815; Metal3 on the chain-return track, x 0 to 18.145 (touches the left edge), y 1.585 to 1.785 |
 | (none) | | `SHIFT` and `LOAD` stripes pass through unlabelled | Metal3 `OBS`, full width, y 0.765 to 0.965 and 2.815 to 3.015 |
+
+### `rmux4`
+
+| Pin | Direction | Function | Layer and place |
+|---|---|---|---|
+| `A0`, `A1`, `A2`, `A3` | input | data, passed to `X` as `S1 S0` number them | Metal1 gate pads 0.26 x 0.36 um, y 1.505 to 1.865, x from 3.95 (`A0`), 11.63 (`A1`), 7.79 (`A2`), 15.47 (`A3`) |
+| `S0` | input | first-level select | Metal1 gate pad x 1.07 to 1.33, y 1.505 to 1.865; Metal2 x 1.10 to 1.30, y 1.54 to 2.26 |
+| `S1` | input | second-level select | Metal1 gate pad x 22.19 to 22.45, y 1.505 to 1.865; Metal2 x 22.22 to 22.42, y 0.72 to 2.26 |
+| `X` | output | `(S1&((S0&A3)\|(!S0&A2)))\|(!S1&((S0&A1)\|(!S0&A0)))` | Metal1 strap x 23.655 to 23.865, y 0.50 to 3.27 |
+| (none) | | local nets | Metal1, Metal2 and Metal3 `OBS` |
+
+### `rmux8`
+
+| Pin | Direction | Function | Layer and place |
+|---|---|---|---|
+| `A0` to `A7` | input | data, passed to `X` as `S2 S1 S0` number them | Metal1 gate pads 0.26 x 0.36 um, y 1.505 to 1.865, x from 3.95, 4.91, 7.79, 8.75, 11.63, 12.59, 15.47 and 16.43 (`A0` to `A7`) |
+| `S0` | input | first-level select | Metal1 gate pad x 1.07 to 1.33, y 1.505 to 1.865; Metal2 x 1.10 to 1.30, y 0.72 to 2.26 |
+| `S1` | input | second-level select | Metal1 gate pad x 22.19 to 22.45, y 1.505 to 1.865; Metal2 x 22.22 to 22.42, y 0.72 to 2.26 |
+| `S2` | input | third-level select | Metal1 gate pad x 29.87 to 30.13, y 1.505 to 1.865; Metal2 x 29.90 to 30.10, y 0.72 to 2.26 |
+| `X` | output | the input that `S2 S1 S0` number | Metal1 strap x 31.335 to 31.545, y 0.50 to 3.27 |
+| (none) | | local nets | Metal1, Metal2 and Metal3 `OBS` |
+
+Each data pad holds a Via1 landing on a routing-track x (0.24 + 0.48 k um). The multiplexers' local nets use Metal2 and Metal3 inside their outlines, so your router cannot cross them on those layers; leave routing over them to Metal4 and above.
 
 ### `slice_tap`
 
@@ -113,7 +138,7 @@ A Kotile LEF read before the kit's cell LEF names a site that does not exist yet
 read_lef $platform/lef/sg13g2_tech.lef
 read_lef $platform/lef/sg13g2_stdcell.lef
 read_lef $kotile/lef/kotile_vias.lef
-foreach cell {slice_tap cfgsmux2 cfgdff cfgbit} {
+foreach cell {slice_tap cfgsmux2 cfgdff cfgbit rmux4 rmux8} {
   read_lef $kotile/lef/$cell.lef
 }
 read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -222,7 +247,7 @@ Kotile's tapcell and padding scripts read two variables of their own, `KOTILE_CE
 | Variable | Value in Kotile's block (`flow/config.mk`) | Why |
 |---|---|---|
 | `PLATFORM` | `ihp-sg13g2` | the kit's platform |
-| `KOTILE_CELLS` | `slice_tap cfgsmux2 cfgdff cfgbit` (passed by `flow/block.mk`) | the cells to pad and keep out of synthesis |
+| `KOTILE_CELLS` | `slice_tap cfgsmux2 cfgdff cfgbit rmux4 rmux8` (passed by `flow/block.mk`) | the cells to pad and keep out of synthesis |
 | `KOTILE_TEMPLATE` | `build/template.json` | tie distance for `flow/tapcell.tcl` |
 | `ADDITIONAL_LEFS` | `build/lef/kotile_vias.lef`, then `build/lef/CELL.lef` for each cell | section 3 |
 | `ADDITIONAL_GDS` | `build/gds/CELL.gds` for each cell | section 3 |
@@ -256,13 +281,15 @@ These belong to Kotile's block and not to the library; choose your own:
 
 Your router's antenna check reads the LEF's gate and diffusion areas as it reads the kit's; Kotile gives no `ANTENNAPARTIAL` or `ANTENNAMAXAREACAR` lines.
 
-The outputs' `max_capacitance` in the committed Liberty files, written by `make` at commit 91495a0:
+The outputs' `max_capacitance` in the committed Liberty files, written by `make` at commit 91495a0 (the multiplexers' by the `make` build that added them, where 0.06 pF is the largest load of the tables):
 
 | Output | Typical | Slow |
 |---|---|---|
 | `cfgbit` `Q` | 0.049 pF | 0.023 pF |
 | `cfgdff` `Q` | 0.055 pF | 0.027 pF |
 | `cfgsmux2` `Y_N` | 0.020 pF | 0.010 pF |
+| `rmux4` `X` | 0.060 pF | 0.060 pF |
+| `rmux8` `X` | 0.060 pF | 0.060 pF |
 
 `tests/test_max_capacitance.py` simulates each of these outputs at its `max_capacitance` and a 0.4 ns input ramp in decks of its own, and finds every transition within 0.4 ns. The slow corner's limits are the ones to design to: a `cfgbit`'s `Q` drives the next bit's `SDI`, whose capacitance the Liberty gives, and the wire between them, within 0.023 pF.
 
