@@ -19,7 +19,7 @@ File.read(ENV.fetch("KOTILE_PROBE_PATHS")).split("\n").reject(&:empty?).each do 
   end
   begin
     template = action == "absent" ? Kotile::Template.new("absent.json") : Kotile::Template.new(data: data)
-    cell = Kotile::Cell.new("probe", 4, template: template)
+    cell = Kotile::Cell.new("probe", 4, template: template, nmos_width: 0.64, pmos_width: 1.0)
     cell.frame
     cell.ties
     cell.bus(pins: %w[SHIFT])
@@ -32,6 +32,7 @@ File.read(ENV.fetch("KOTILE_PROBE_PATHS")).split("\n").reject(&:empty?).each do 
     cell.contact(2, :p)
     cell.strap(2)
     cell.bus_drop("SHIFT", 1)
+    cell.split_gate(3)
     puts "#{line} drawn"
   rescue RuntimeError => error
     puts "#{line} stopped: #{error.message}"
