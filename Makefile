@@ -133,8 +133,10 @@ test: all
 	@start=$$(date +%s); \
 	signoff run signoff/kotile.toml; status=$$?; \
 	echo "stage signoff: $$(( ($$(date +%s) - start + 30) / 60 )) min ($$(( $$(date +%s) - start )) s)"; \
-	for log in build/signoff/kotile/spec/chain16/*/post.log; do \
-		[ -f "$$log" ] && sed -n "s|^chain16 bench: ngspice took|bench chain16, $$(basename $$(dirname $$log)): ngspice took|p" "$$log"; \
+	for bench in chain16 rmux4_kit; do \
+		for log in build/signoff/kotile/spec/$$bench/*/post.log; do \
+			[ -f "$$log" ] && sed -n "s|^$$bench bench: ngspice took|bench $$bench, $$(basename $$(dirname $$log)): ngspice took|p" "$$log"; \
+		done; \
 	done; \
 	echo "open items (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'; \
 	exit $$status
