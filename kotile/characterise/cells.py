@@ -33,6 +33,7 @@ class Cell:
     leakage: tuple = ()  # states, each {pin or IQ: level}, every input named
     supplies: tuple = ("VDD", "VSS")
     sides: object = None  # rule (function, pin, side levels) -> bool over an arc's sensitising states; None keeps all
+    screened: bool = False  # run every kept state at one table point, and the tables on the slowest of each arc and edge only
 
     @property
     def physical_only(self):
@@ -105,6 +106,7 @@ CELLS = {
             {"A0": 1, "A1": 1, "A2": 1, "A3": 1, "S0": 1, "S1": 1},
         ),
         sides=Multiplexer(selects=("S0", "S1")),
+        screened=True,
     ),
     "rmux8": Cell(
         name="rmux8",
@@ -118,6 +120,7 @@ CELLS = {
             {"A0": 1, "A1": 1, "A2": 1, "A3": 1, "A4": 1, "A5": 1, "A6": 1, "A7": 1, "S0": 1, "S1": 1, "S2": 1},
         ),
         sides=Multiplexer(selects=("S0", "S1", "S2")),
+        screened=True,
     ),
     "slice_tap": Cell(
         name="slice_tap",

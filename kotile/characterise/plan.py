@@ -355,6 +355,57 @@ def timing_plan(model, found_arcs, slews, settle, quick, lone_edges=False):
     return timeline
 
 
+def state_plans(model, found_arcs, slews, settle, quick, lone_edges=False, skip=None):
+    """A timeline of its own for each side state of each combinational arc at each slew, holding its kept edges.
+
+    Each timeline starts at its side state's levels, so that its first edge
+    starts from the state's operating point and no input moves but the
+    arc's own; where both edges are kept, the rise comes first. The slew of
+    row skip is left out. With lone_edges, an input without measured edges
+    of both directions gets a timeline of a rise and a fall, for its
+    capacitance.
+    """
+    timelines = []
+    for number, arc in enumerate(found_arcs):
+        if arc.timing_type != "combinational":
+            raise PlanError(f"{model.cell.name}: {arc.related} to {arc.pin} is no combinational arc")
+        for side, kept in _sides(arc):
+            for row, slew in enumerate(slews):
+                if row == skip:
+                    continue
+                timeline = Timeline(model, dict(side, **{arc.related: 1 - max(kept)}), settle, quick)
+                for level in sorted(kept, reverse=True):
+                    _measured(timeline, arc, number, row, slew, level, side)
+                timelines.append(timeline)
+    if lone_edges:
+        for pin in model.cell.inputs:
+            if {edge.level for timeline in timelines for edge in timeline.edges if edge.pin == pin} != {0, 1}:
+                timeline = Timeline(model, _first_levels(model), settle, quick)
+                timeline.move(pin, 1)
+                timeline.move(pin, 0)
+                timelines.append(timeline)
+    return timelines
+
+
+def _sides(arc):
+    """[(side levels, {levels of the related pin after its kept edges})] of a combinational arc, in the order of its states."""
+    sides = []
+    for levels, level in arc.states:
+        side = {pin: value for pin, value in levels.items() if pin != arc.related}
+        found = next((kept for known, kept in sides if known == side), None)
+        if found is None:
+            sides.append((side, {level}))
+        else:
+            found.add(level)
+    return sides
+
+
+def state_name(arc, levels):
+    """The name that a measured edge of a combinational arc gives its state: the side levels by pin, then the related pin's level before."""
+    side = " ".join(f"{pin}={value}" for pin, value in sorted(levels.items()) if pin != arc.related)
+    return f"{side} {arc.related}={levels[arc.related]}"
+
+
 def _measured(timeline, arc, number, row, slew, level, state):
     before = timeline.model.outputs(timeline.levels) if None not in timeline.levels.values() else None
     edge = timeline.move(arc.related, level, slew)

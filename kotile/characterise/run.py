@@ -3,8 +3,9 @@
 One deck and one ngspice process for each cell and corner holds every table
 point, leakage state and the reference run of each constraint search; the
 searches then go on in rounds, one ngspice process each, whose decks lay the
-tries of that round side by side. The results come back as printed
-measurements.
+tries of that round side by side. A screened cell first runs every kept side
+state at one table point in a process of its own, and its tables then hold
+only the slowest. The results come back as printed measurements.
 """
 
 import argparse
@@ -25,7 +26,7 @@ import jinja2
 from . import plan
 from .cells import CELLS
 from .logic import ExpressionError, Model
-from .tables import Schedule, Undecided, greatest, mean, passes, side_states
+from .tables import Schedule, Undecided, greatest, kept_states, mean, passes, side_states, slowest
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = "signoff/kotile.limits.toml"
@@ -53,6 +54,15 @@ class Settings:
     quick: float = 0.05e-9  # slew of the edges that only lead up to a measurement
     settle: float = 1.2e-9  # quiet time after each edge, at no load
     settle_per_farad: float = 40e-9 / 1e-12  # and more for each farad of load
+    # A screened cell runs every kept side state at this table point. The states of an arc differ most in transition
+    # at the slowest slew and the lightest load, and at 0.1 ns and 0.01 pF a select arc's ranking by transition is
+    # the reverse of that at 0.4 ns.
+    screen_slew: float = 0.4e-9
+    screen_load: float = 0.001e-12
+    # It keeps the state slowest by transition beside the one slowest by delay where that transition is larger by
+    # more than this share there. Closer transitions lie within the tolerances' own error: against reltol 1e-4, the
+    # timing options give transitions about 2.7 % off at 0.02 ns and 0.001 pF.
+    transition_margin: float = 0.02
     # A search judges the output's final level this long after its deciding edge, and its bracket reaches this far
     # past the overlap of its two ramps on the side where the constrained edge is far from the clock. The far end
     # gives the settled delay of the reference run, so it must lie well past the longest setup; the slow corner's
@@ -181,6 +191,9 @@ class Deck:
         self.model = Model(cell)
         self.runs, self.expected, self.edges, self.searches, self.reads = [], {}, {}, [], []
         self.arcs = plan.arcs(self.model) if not cell.physical_only else []
+        self.kept = None  # of a screened cell: {(arc, output level): (state slowest by delay, and by transition where another)}
+        self.screened = None  # and what the screening measured: {(arc, output level): {state: (delay, transition, energy)}}
+        self.pins = None  # and the pins that it gave
         self.conditions, self.clocked = plan.clock_conditions(self.model), []
         self.options, self.settled = {}, {}  # of each search: its ngspice options, and its settled delay from the reference run
 
@@ -237,12 +250,62 @@ class Deck:
             vectors.append({"name": f"v{node(pin)}", "vector": vector, "points": static})
         return vectors, moving
 
-    def _timing(self, row, load):
+    def keep(self, kept, screened=None):
+        """Simulate only the states that kept names, {(arc, output level): (state, ...)}.
+
+        With the screening's measurements, screened, the table point of the
+        screening is taken from it and not simulated again.
+        """
+        for number, arc in enumerate(self.arcs):
+            names = {state for (at, _), states in kept.items() if at == number for state in states}
+            states = [(levels, level) for levels, level in arc.states if plan.state_name(arc, levels) in names]
+            unknown = names - {plan.state_name(arc, levels) for levels, _ in states}
+            if unknown or not states:
+                raise CharacteriseError(f"{self.cell.name}: {arc.related} to {arc.pin} has no side state {next(iter(unknown), 'kept')}")
+            self.arcs[number] = dataclasses.replace(arc, states=states)
+        self.kept, self.screened = dict(kept), screened
+
+    def screening_point(self):
+        """(slew row, load row) of the table point that the screening measured, or None."""
+        settings = self.settings
+        slews = [row for row, slew in enumerate(settings.slews) if math.isclose(slew, settings.screen_slew, rel_tol=1e-9)]
+        loads = [row for row, load in enumerate(settings.loads) if math.isclose(load, settings.screen_load, rel_tol=1e-9)]
+        return (slews[0], loads[0]) if self.screened is not None and slews and loads else None
+
+    def _timing(self, row, load, pins=None):
+        """The table runs at one load; with pins (by default at the first load), each input's capacitance too.
+
+        A screened cell runs each measured edge alone from its state's
+        operating point, one transient each; every other cell runs one
+        transient that reaches each state in turn.
+        """
+        settings = self.settings
+        pins = row == 0 and self.pins is None if pins is None else pins
+        options = settings.heavy_options if load >= settings.heavy_load * 0.9999 else settings.timing_options
+        loads = [{"name": f"cload_{node(pin)}", "farads": f"{load:.6g}"} for pin in self.cell.outputs]
+        self.edges[row] = []
+        if not self.cell.screened:
+            timeline = plan.timing_plan(self.model, self.arcs, settings.slews, settings.settle_at(load), settings.quick, lone_edges=pins)
+            self.runs.append(self._timing_run(row, f"m{row}_", timeline, pins, f"tables at load {load * 1e12:g} pF", options, loads))
+            return
+        point = self.screening_point()
+        skip = point[0] if point and point[1] == row else None
+        timelines = plan.state_plans(self.model, self.arcs, settings.slews, settings.settle_at(load), settings.quick, lone_edges=pins, skip=skip)
+        for part, timeline in enumerate(timelines):
+            first = timeline.edges[0]
+            if first.measured:
+                title = (f"{first.pin} {'rise' if first.level else 'fall'} at {first.slew * 1e9:g} ns from {first.measured['state']}, "
+                         f"load {load * 1e12:g} pF")
+            else:
+                title = f"{first.pin} alone, load {load * 1e12:g} pF"
+            self.runs.append(self._timing_run(row, f"m{row}_{part}_", timeline, pins, title, options, loads))
+
+    def _timing_run(self, row, prefix, timeline, pins, title, options, loads):
+        """One transient of a timeline, measuring each measured edge and, with pins, each lone edge's input charge."""
         settings, vdd = self.settings, self.corner.vdd
-        timeline = plan.timing_plan(self.model, self.arcs, settings.slews, settings.settle_at(load), settings.quick, lone_edges=row == 0)
         measures = []
         for number, edge in enumerate(timeline.edges):
-            stem, stop = f"m{row}_{number}_", f"{edge.end - READ_EARLY:.12g}"
+            stem, stop = f"{prefix}{number}_", f"{edge.end - READ_EARLY:.12g}"
             if edge.measured:
                 out, rising = node(edge.measured["output"]), edge.measured["output_level"] == 1
                 measures += [
@@ -256,19 +319,17 @@ class Deck:
                 ]
                 for key in "dseiv":
                     self.expected[stem + key] = ("timing", (row, number))
-            if row == 0 and edge.alone and edge.slew <= settings.capacitance_slew * 1.0001:
+            if pins and edge.alone and edge.slew <= settings.capacitance_slew * 1.0001:
                 source = f"i(v{node(edge.pin)})"
                 measures += [{"kind": "integral", "name": stem + "c", "vector": source, "start": f"{edge.start:.12g}", "stop": stop},
                              {"kind": "find", "name": stem + "j", "vector": source, "at": stop}]
                 for key in "cj":
                     self.expected[stem + key] = ("timing", (row, number))
-        self.edges[row] = timeline.edges
+            self.edges[row].append((stem, edge))
         vectors, _ = self._vectors(timeline)
-        options = settings.heavy_options if load >= settings.heavy_load * 0.9999 else settings.timing_options
-        self.runs.append({"kind": "timing", "title": f"tables at load {load * 1e12:g} pF", "options": options,
-                          "vectors": vectors, "loads": [{"name": f"cload_{node(pin)}", "farads": f"{load:.6g}"} for pin in self.cell.outputs],
-                          "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"],
-                          "measures": measures})
+        return {"kind": "timing", "title": title, "options": options, "vectors": vectors, "loads": loads,
+                "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"],
+                "measures": measures}
 
     def _leakage(self):
         settings = self.settings
@@ -501,7 +562,7 @@ def results(deck, text):
     if cell.physical_only:
         found["leakage"] = {"states": [], "cell": round(_leakage(values["kdc"], vdd), 6) + 0.0}  # no negative zero
         return found
-    found["pins"], found["timing"] = _timing(deck, values), []
+    found["pins"], found["timing"] = deck.pins if deck.pins is not None else _timing(deck, values), []
     tables = _tables(deck, values)
     for number, arc in enumerate(deck.arcs):
         entry = {"pin": arc.pin, "related_pin": arc.related, "timing_type": arc.timing_type, "timing_sense": arc.timing_sense}
@@ -526,8 +587,7 @@ def _leakage(amperes, vdd):
 def _timing(deck, values):
     """Input capacitances, from the charge each source gives its pin over an edge (the light load's run)."""
     cell, vdd, charges = deck.cell, deck.corner.vdd, {}
-    for number, edge in enumerate(deck.edges[0]):
-        stem = f"m0_{number}_"
+    for stem, edge in deck.edges[0]:
         if stem + "c" in values:
             charge = -(values[stem + "c"] - values[stem + "j"] * (edge.end - READ_EARLY - edge.start))
             charges.setdefault((edge.pin, edge.level), []).append(abs(charge) / vdd)
@@ -552,10 +612,10 @@ def measured_states(deck, values):
     settings, vdd = deck.settings, deck.corner.vdd
     gathered = {}
     for row, load in enumerate(settings.loads):
-        for number, edge in enumerate(deck.edges[row]):
+        for stem, edge in deck.edges[row]:
             if not edge.measured:
                 continue
-            stem, measured = f"m{row}_{number}_", edge.measured
+            measured = edge.measured
             level = measured["output_level"]
             end = values[stem + "v"]
             if abs(end - level * vdd) > settings.end_level * vdd:
@@ -568,12 +628,29 @@ def measured_states(deck, values):
 
 
 def _tables(deck, values):
-    """{(arc, output level): (delay, transition, energy, slowest states)}: the slowest side state's delay, the largest slew, mean energy."""
+    """{(arc, output level): (delay, transition, energy, slowest states)}: the slowest side state's delay, the largest slew, mean energy.
+
+    A screened deck takes the delay of the state that its screening found
+    slowest, and the largest slew and the mean energy of the states it kept.
+    """
     settings, tables = deck.settings, {}
-    for (arc, level, slew_row, load_row), states in measured_states(deck, values).items():
+    found = measured_states(deck, values)
+    point = deck.screening_point()
+    if point:
+        for (arc, level), states in deck.kept.items():
+            found[(arc, level, *point)] = {state: deck.screened[arc, level][state] for state in states if state in deck.screened[arc, level]}
+    for (arc, level, slew_row, load_row), states in found.items():
         delay, transition, energy, names = tables.setdefault((arc, level), tuple(
             [[None] * len(settings.loads) for _ in settings.slews] for _ in range(4)))
-        state, worst, slew, charge = side_states(states)
+        if deck.kept is None:
+            state, worst, slew, charge = side_states(states)
+        else:
+            if (arc, level) not in deck.kept:
+                raise CharacteriseError(f"{deck.cell.name}: the screening kept no state of arc {arc} to output level {level}")
+            try:
+                state, worst, slew, charge = kept_states(states, deck.kept[arc, level])
+            except ValueError as error:
+                raise CharacteriseError(f"{deck.cell.name}: arc {arc} to output level {level}: {error}") from None
         delay[slew_row][load_row] = round(worst * 1e9, 6)
         transition[slew_row][load_row] = round(slew * 1e9, 6)
         energy[slew_row][load_row] = round(charge * 1e12, 9)
@@ -702,11 +779,80 @@ def _slews(slews):
     return ", ".join(f"{pin} {slew * 1e9:g} ns" for pin, slew in slews.items())
 
 
+# Screen the side states
+
+def screen(deck, folder):
+    """Every state of the deck's arcs at the screening point, in an ngspice process of its own.
+
+    Returns {(arc, output level): {state: (delay, transition, energy)}}, the input pins and the processor seconds.
+    The pins' capacitances are the mean over every kept state's edges, as a cell that is not screened takes them
+    over its table runs; charge over swing does not depend on the slew, so the screening's edges serve at any slew.
+    """
+    settings = deck.settings
+    if deck.model.storage:
+        raise CharacteriseError(f"{deck.cell.name}: only a combinational cell can be screened")
+    point = dataclasses.replace(settings, slews=(settings.screen_slew,), loads=(settings.screen_load,),
+                                capacitance_slew=max(settings.capacitance_slew, settings.screen_slew))
+    screening = Deck(deck.cell, deck.corner, deck.netlist, point)
+    screening.arcs = list(deck.arcs)
+    screening._timing(0, settings.screen_load, pins=True)
+    text, seconds = simulate_timed(Path(folder) / "screening", screening.render(screening.runs))
+    values = read_values(text, list(screening.expected))
+    found = {(arc, level): states for (arc, level, _, _), states in measured_states(screening, values).items()}
+    for number, arc in enumerate(deck.arcs):
+        for level in (1, 0):
+            if (number, level) not in found:
+                raise CharacteriseError(f"{deck.cell.name}: the screening measured no state of {arc.related} to {arc.pin} "
+                                        f"{'rise' if level else 'fall'}")
+    return found, _timing(screening, values), seconds
+
+
+def choose(screened, margin):
+    """{(arc, output level): (state slowest by delay, and the state slowest by transition where it is slower by more than margin)}."""
+    kept = {}
+    for key, states in screened.items():
+        try:
+            delay, _ = slowest({state: values[0] for state, values in states.items()})
+            transition, largest = slowest({state: values[1] for state, values in states.items()})
+        except ValueError as error:
+            raise CharacteriseError(f"the screening of arc {key[0]} to output level {key[1]}: {error}") from None
+        kept[key] = (delay, transition) if largest > states[delay][1] * (1 + margin) else (delay,)
+    return kept
+
+
+def screening_record(deck, screened, kept, seconds):
+    """What the screening measured and kept, in Liberty's units, for the cell's JSON."""
+    settings, arcs = deck.settings, []
+    for number, arc in enumerate(deck.arcs):
+        entry = {"pin": arc.pin, "related_pin": arc.related}
+        for level, edge in ((1, "rise"), (0, "fall")):
+            states = screened[number, level]
+            entry[edge] = {"kept": list(kept[number, level]),
+                           "delay": {name: round(values[0] * 1e9, 6) for name, values in states.items()},
+                           "transition": {name: round(values[1] * 1e9, 6) for name, values in states.items()}}
+        arcs.append(entry)
+    return {"slew": round(settings.screen_slew * 1e9, 6), "load": round(settings.screen_load * 1e12, 6),
+            "screened": sum(len(states) for states in screened.values()), "kept": len({state for states in kept.values() for state in states}),
+            "core_seconds": round(seconds, 1), "arcs": arcs}
+
+
 def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
     """Build, run and read one cell at one corner; the dictionary that its JSON holds."""
     deck = Deck(cell, corner, Path(netlist), settings)
-    text, seconds = simulate_timed(Path(folder), deck.build())
+    seconds, screening = 0.0, None
+    if cell.screened:
+        screened, deck.pins, seconds = screen(deck, folder)
+        kept = choose(screened, settings.transition_margin)
+        screening = screening_record(deck, screened, kept, seconds)
+        deck.keep(kept, screened)
+        print(f"characterise: {cell.name} {corner.name}: screened {screening['screened']} side states at {screening['slew']:g} ns and "
+              f"{screening['load']:g} pF, kept {screening['kept']} for the tables", flush=True)
+    text, more = simulate_timed(Path(folder), deck.build())
+    seconds += more
     found = results(deck, text)
+    if screening:
+        found["screening"] = screening
+        found["measurements"] += screening["screened"]
     if deck.searches:
         limits, tries, more = search(deck, folder)
         found["constraints"] = _constraints(deck, limits)

@@ -33,6 +33,18 @@ def side_states(states):
     return state, delay, greatest(values[1] for values in states.values()), mean(values[2] for values in states.values())
 
 
+def kept_states(states, kept):
+    """(first kept state, its delay, the largest transition, the mean energy) over the kept states of {state: (delay, transition, energy)}.
+
+    kept names the state slowest by delay first, then any that a screening
+    found slower by transition.
+    """
+    missing = [state for state in kept if state not in states]
+    if not kept or missing:
+        raise ValueError(f"the kept state {missing[0] if missing else 'of the arc'} was not measured")
+    return kept[0], states[kept[0]][0], greatest(states[state][1] for state in kept), mean(states[state][2] for state in kept)
+
+
 def bisect(passes, failing, passing, steps):
     """The passing end of the bracket after steps halvings; passes(value) is the oracle. Finder keeps to its grid.
 

@@ -132,7 +132,9 @@ def library(corner, cells):
     out.attribute("comment", (
         f"Kotile cells at {conditions['process']}, {conditions['vdd']:g} V, {conditions['temp']:g} C, characterised with ngspice on their "
         "extracted netlists. Delays 50 % in to 50 % out, slews 20 % to 80 %; each input edge is a straight ramp whose 20-80 % time is the "
-        "table slew (0-100 % in slew / 0.6). Each delay is that of the slowest side state, each slew the largest over side states; energies are the mean over side states, "
+        "table slew (0-100 % in slew / 0.6). Each delay is that of the slowest side state simulated, each slew the largest and each energy the mean over them; "
+        "a screened cell simulates, of each arc and edge, the state slowest by delay at its screening point and, where over 2 % larger in transition there, "
+        "the state slowest by transition. Energies are taken "
         "from the supply less leakage and less the load's C*VDD^2 on a rising output. Setup, hold, recovery, removal and pulse widths are "
         f"searched on the grid of {search['steps']} halvings of each bracket, the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
         f"no more than {search['push_out_pct']:g} % later after its deciding edge than with the constrained edge far from it, and lies "

@@ -143,7 +143,7 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 | Item | How it is taken |
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
-| Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states |
+| Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states; for the multiplexers, the states of Side states of the multiplexers below |
 | Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give, the passing end given; a select pin is tried for both levels it stores |
 | Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail |
 | History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it |
@@ -153,6 +153,28 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 | Clock energy | `CLK` pin `internal_power` under five `when` conditions that split every state: the clear active; and with it inactive, each pair of stored level and next state. A rising edge that stores a change is the output arc's energy, so there the rise is a scalar 0. Each condition is measured at one state of it (the first in input order), at the three slews and the lightest load |
 | Output `max_capacitance` | 95 % of the load at which the output's largest transition, over every arc, edge and input slew, reaches the inputs' `max_transition` (0.4 ns), interpolated linearly in the tables and rounded down to a femtofarad (`kotile/views/liberty.py`) |
+
+### Side states of the multiplexers
+
+Simulating every sensitising state of `rmux8` would mean 128 side states for each data input and 512 for each select, so `rmux4` and `rmux8` name the states that set each arc's worst case (`Multiplexer` in `kotile/characterise/logic.py`):
+
+| Arc | Side states taken |
+|---|---|
+| data input to `X` | the input selected, every other data input low, and every other data input high |
+| select to `X` | the two inputs it chooses between at opposite levels, with every other data input low, high, or at the level of the chosen input on its own side of the select; every level of the other selects |
+
+The unselected inputs reach the path only through the off tri-states on its first-level node, whose inner nodes hang on that node through whichever data transistor is on, and through the overlap of the off transmission gates, whose far nodes stand still while the data moves, so all low and all high bound them. The third state of a select arc is the slowest for the first-level select, although it moves only unselected nodes: every tri-state that turns on then swings its inner node and output, and their Miller charge slows the select inverter that they share. `python -m kotile.characterise --cells rmux4 --all-sides`, on the schematic, took all 64 sensitising states of `rmux4` at both corners; against it, the tables of the rule came within 0.75 ps (0.2 %) of the slowest delay at every table point, while leaving out the third state missed the select by up to 6.8 ps (1.4 %), and keeping only the all-high state missed a data arc by 7.5 ps (4 %). `tests/test_side_states.py` repeats the comparison for the `A0` and `S0` arcs at the typical corner, 0.1 ns and 10 fF, on the extracted netlist.
+
+Both cells are also screened: one ngspice process first runs every state that the rule keeps at 0.4 ns and 0.001 pF, each from its own operating point, and the table runs then simulate, of each arc and output edge, only the state slowest by delay and, where its transition is more than 2 % larger, the state slowest by transition. The delay table holds the first state, the transition table the larger of the two and the energy table their mean, and the input capacitances are taken over every screened edge. The screening point is the table corner where the states differ most in transition: at 0.1 ns and 0.01 pF a select arc's ranking by transition is the reverse of that at 0.4 ns, and screening there by delay alone left transition tables up to 30 % low. Each table edge of a screened cell runs as a short transient of its own from its state's operating point. Each cell's JSON keeps the screening's delay and transition of every state under `screening`. `tests/test_screening.py` holds the choice to the screening's slowest state, and compares `rmux4`'s `S1` arc at 0.02 ns and 0.025 pF, off the screening point, with the slowest of all its kept states in a separate deck.
+
+| Core-minutes a corner, `python -m kotile.characterise --cells rmux4 rmux8 --jobs 4` on the extracted netlists of commit e45c290 | typical | slow |
+|---|---|---|
+| `rmux4`, every kept state at every table point | 2.5 | 2.3 |
+| `rmux4`, screened | 0.9 | 0.8 |
+| `rmux8`, every kept state at every table point | 9.2 | 9.0 |
+| `rmux8`, screened | 2.1 | 1.5 |
+
+Screened, the tables lie within 2.0 % in delay and 3.4 % in transition of those of every kept state (the Liberty files committed at e45c290). Both cells remain above the budget's 0.5 and 1.5 core-minutes a corner (`brief:budget`).
 
 ### Searching a constraint
 
@@ -296,17 +318,17 @@ The bench takes about 3 core-minutes a corner (ten runs of about 276 transistors
 | transmission gates | 2 | 4, then 2 |
 | output inverter | two fingers | two fingers |
 
-Every device is 0.64 um NMOS and 1.0 um PMOS. A tri-state finger runs rail, enable, data, output: the data transistor sits at the output, so the node between the two is already at its rail when the data moves. The enable gate is split, its NMOS and PMOS parts taking opposite selects, each with a pad of its own just outside its Activ (y = 1.34 and 2.08 um, Cnt.e clear); the two pads leave room for Gat.b only with Activ narrower than the configuration cells' 0.74 and 1.20 um. `rmux8` keeps one finger a tri-state, because with two it is 48.48 um wide, and a cell wider than twice the tie distance less a tie breaks LU.a between the taps that a row places at its sides (a scratch draw of that variant failed `drc` on LU.a at x = 24.24 um).
+Every device is 0.64 um NMOS and 1.0 um PMOS. A tri-state finger runs rail, enable, data, output: the data transistor sits at the output, so the node between the two is already at its rail when the data moves. The enable gate is split, its NMOS and PMOS parts taking opposite selects, each with a pad of its own just outside its Activ (y = 1.34 and 2.08 um, Cnt.e clear); the two pads leave room for Gat.b only with Activ narrower than the configuration cells' 0.74 and 1.20 um. `rmux8` keeps one finger a tri-state, because with two it is 48.48 um wide, and a cell wider than twice the tie distance (40 um) breaks LU.a between the taps at its sides: a draw of that variant outside the repository failed `signoff`'s `drc` on LU.a at x = 24.24 um, its middle.
 
 Both cells are drawn in the gate-matrix style of the other cells, with their local nets on all eight Metal3 tracks of the cell (y = 0.455 to 3.325 um, since a routing cell carries no slice bus) and Metal2 drops between them. The first and last columns stay empty, so that any neighbour's edge metal keeps its spacing. Each data input is a gate pad, 0.26 x 0.36 um at y = 1.685 um, on a routing-track x; each select input is a gate pad with its Metal2 drop, which is part of the pin; `X` is the output strap on Metal1. The architecture asks for Metal1 and below only, so that Metal2 tracks pass over a routing cell; these cells do not meet that yet, and their LEF marks their Metal2 and Metal3 as `OBS` (`brief:routing_metal1`).
 
 | Figure | `rmux4` | `sg13g2_mux4_1` | `rmux8` | two `sg13g2_mux4_1` and one `sg13g2_mux2_1` |
 |---|---|---|---|---|
 | Area (um2) | 96.2 | 38.1 | 125.2 | 94.3 |
-| Data to `X`, typical (ps) | 216.8 | 244.6 | 423.1 | 344.7 |
-| Data to `X`, slow (ps) | 334.0 | 380.1 | 674.5 | 529.0 |
+| Data to `X`, typical (ps) | 216.8 | 244.6 | 423.0 | 344.7 |
+| Data to `X`, slow (ps) | 334.0 | 380.1 | 673.8 | 529.0 |
 
-The areas are the cells' outlines (`lvs` figures of `signoff run signoff/kotile.toml`; the kit's from its LEF). The delays are the slower edge of the slowest data input at 0.1 ns input slew and 10 fF. For `rmux4` and `sg13g2_mux4_1` they are the `rmux4_kit` bench's figures in that run; the ratio, 0.89 typical and 0.88 slow, meets the specification's `rmux4_delay` (at most 1.0) but not the aim of 0.7 (`brief:routing_speed`). For `rmux8` they are its typical and slow Liberty tables read at that point, and for the kit's pair of levels `sg13g2_mux4_1` into a `sg13g2_mux2_1` input read from the kit's Liberty (its delay and output slew into the `sg13g2_mux2_1` pin, 2.78 and 2.59 fF, then `sg13g2_mux2_1` at that slew into 10 fF). `rmux8` is 1.23 to 1.28 times slower than that pair.
+The areas are the cells' outlines (`lvs` figures of `signoff run signoff/kotile.toml` on the `make` build of commit e45c290, 6 cores; the kit's from its LEF). The delays are the slower edge of the slowest data input at 0.1 ns input slew and 10 fF. For `rmux4` and `sg13g2_mux4_1` they are the `rmux4_kit` bench's figures in that run; the ratio, 0.89 typical and 0.88 slow, meets the specification's `rmux4_delay` (at most 1.0) but not the aim of 0.7 (`brief:routing_speed`). For `rmux8` they are its typical and slow Liberty tables, from the screened run of Side states of the multiplexers, read at that point, and for the kit's pair of levels `sg13g2_mux4_1` into a `sg13g2_mux2_1` input read from the kit's Liberty (its delay and output slew into the `sg13g2_mux2_1` pin, 2.78 and 2.59 fF, then `sg13g2_mux2_1` at that slew into 10 fF). `rmux8` is 1.23 to 1.27 times slower than that pair.
 
 ### Bench `rmux4_kit`
 
