@@ -501,6 +501,13 @@ module Kotile
       end
     end
 
+    # Drop both parts of a split gate, the NMOS part's to a track below
+    def split_drop(column, nmos_track, pmos_track)
+      low, high = split_pads
+      track_drop(x(column), low, nmos_track, away: high)
+      track_drop(x(column), high, pmos_track, away: low)
+    end
+
     # Metal2 jump between two tracks in a free column
     def track_jump(column, first, second)
       x_centre = x(column)

@@ -19,7 +19,6 @@ require_relative "kotile"
 cell = Kotile::Cell.new("rmux4", 53, nmos_width: 0.64, pmos_width: 1.0)
 x = ->(column) { cell.x(column) }
 pad = cell.style.pad_y
-low, high = cell.split_pads
 _, select_low, enable_low, local, select_high, enable_high, output_high, = cell.tracks
 output_low = cell.tracks.first
 
@@ -82,16 +81,14 @@ cell.poly_bar(48, 50)
 
 # Route s0b: low under the S0-low enables, high over the S0-high ones
 cell.track_drop(x[1], enable_low, enable_low)
-[6, 12, 14, 20].each { |column| cell.track_drop(x[column], low, enable_low, away: high) }
-[22, 28, 30, 36].each { |column| cell.track_drop(x[column], high, enable_high, away: low) }
 cell.track_jump(21, enable_low, enable_high)
 cell.track_wire(enable_low, x[1], x[21])
 cell.track_wire(enable_high, x[21], x[36])
 
 # Route S0: high over the S0-low enables, low under the S0-high ones
 select_pin_0 = cell.track_drop(x[2], pad, select_high).first
-[6, 12, 14, 20].each { |column| cell.track_drop(x[column], high, select_high, away: low) }
-[22, 28, 30, 36].each { |column| cell.track_drop(x[column], low, select_low, away: high) }
+[6, 12, 14, 20].each { |column| cell.split_drop(column, enable_low, select_high) }
+[22, 28, 30, 36].each { |column| cell.split_drop(column, select_low, enable_high) }
 cell.track_jump(19, select_low, select_high)
 cell.track_wire(select_high, x[2], x[20])
 cell.track_wire(select_low, x[19], x[36])
@@ -108,13 +105,11 @@ cell.track_wire(output_low, x[41], x[48])
 # Route s1b and S1 to the transmission gates
 cell.track_drop(x[45], enable_low, enable_low)
 cell.track_drop(x[45], enable_high, enable_high)
-cell.track_drop(x[40], low, enable_low, away: high)
-cell.track_drop(x[42], high, enable_high, away: low)
 cell.track_wire(enable_low, x[40], x[45])
 cell.track_wire(enable_high, x[42], x[45])
 select_pin_1 = cell.track_drop(x[46], pad, [select_low, select_high])
-cell.track_drop(x[40], high, select_high, away: low)
-cell.track_drop(x[42], low, select_low, away: high)
+cell.split_drop(40, enable_low, select_high)
+cell.split_drop(42, select_low, enable_high)
 cell.track_wire(select_high, x[40], x[46])
 cell.track_wire(select_low, x[42], x[46])
 

@@ -19,7 +19,6 @@ require_relative "kotile"
 cell = Kotile::Cell.new("rmux8", 69, nmos_width: 0.64, pmos_width: 1.0)
 x = ->(column) { cell.x(column) }
 pad = cell.style.pad_y
-low, high = cell.split_pads
 outer_low, select_low, enable_low, local, select_high, enable_high, output_high, outer_high = cell.tracks
 strap_via_low = cell.style.nmos_via - 0.1
 strap_via_high = cell.style.pmos_contacts[1]
@@ -55,14 +54,8 @@ even, odd = [6, 14, 22, 30], [12, 20, 28, 36]
 cell.track_drop(x[1], enable_low, enable_low)
 cell.track_drop(x[1], enable_high, enable_high)
 s0_pin = cell.track_drop(x[2], pad, [select_low, select_high])
-even.each do |column|
-  cell.track_drop(x[column], low, enable_low, away: high)
-  cell.track_drop(x[column], high, select_high, away: low)
-end
-odd.each do |column|
-  cell.track_drop(x[column], low, select_low, away: high)
-  cell.track_drop(x[column], high, enable_high, away: low)
-end
+even.each { |column| cell.split_drop(column, enable_low, select_high) }
+odd.each { |column| cell.split_drop(column, select_low, enable_high) }
 cell.track_wire(enable_low, x[1], x[30])
 cell.track_wire(enable_high, x[1], x[36])
 cell.track_wire(select_low, x[2], x[36])
@@ -78,14 +71,8 @@ end
 s1_pin = cell.track_drop(x[46], pad, [select_low, select_high])
 cell.track_drop(x[45], enable_low, enable_low)
 cell.track_drop(x[45], enable_high, enable_high)
-[40, 50].each do |column|
-  cell.track_drop(x[column], low, enable_low, away: high)
-  cell.track_drop(x[column], high, select_high, away: low)
-end
-[42, 52].each do |column|
-  cell.track_drop(x[column], low, select_low, away: high)
-  cell.track_drop(x[column], high, enable_high, away: low)
-end
+[40, 50].each { |column| cell.split_drop(column, enable_low, select_high) }
+[42, 52].each { |column| cell.split_drop(column, select_low, enable_high) }
 cell.track_wire(enable_low, x[40], x[50])
 cell.track_wire(enable_high, x[42], x[52])
 cell.track_wire(select_low, x[42], x[52])
@@ -103,10 +90,8 @@ cell.track_wire(local, x[57], x[64])
 s2_pin = cell.track_drop(x[62], pad, [select_low, select_high])
 cell.track_drop(x[61], enable_low, enable_low)
 cell.track_drop(x[61], enable_high, enable_high)
-cell.track_drop(x[56], low, enable_low, away: high)
-cell.track_drop(x[56], high, select_high, away: low)
-cell.track_drop(x[58], low, select_low, away: high)
-cell.track_drop(x[58], high, enable_high, away: low)
+cell.split_drop(56, enable_low, select_high)
+cell.split_drop(58, select_low, enable_high)
 cell.track_wire(enable_low, x[56], x[61])
 cell.track_wire(enable_high, x[58], x[61])
 cell.track_wire(select_low, x[58], x[62])

@@ -7,11 +7,15 @@ ngspice does. It also reads a cell's pins and a table as a timer reads them.
 """
 
 import os
+import re
 import subprocess
+from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from kotile.characterise import run
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_deck(folder, text):
@@ -50,3 +54,16 @@ def liberty_pins(path, cell):
     found = next((group for group in library.get_groups("cell") if group.args and group.args[0] == cell), None)
     assert found is not None, f"{path} has no cell {cell}"
     return {group.args[0]: group for group in found.get_groups("pin")}
+
+
+def rmux4_netlist(folder):
+    """(path, what it is) of the rmux4 netlist to simulate: the extraction, or else the schematic."""
+    extracted = ROOT / "build/extracted/rmux4.spice"
+    if extracted.exists():
+        return extracted, f"the extraction {extracted.relative_to(ROOT)}"
+    schematic = ROOT / "cells/rmux4.spice"
+    assert schematic.exists(), f"neither {extracted} nor {schematic} exists"
+    # Call each schematic device as the subcircuit that the kit's models define
+    path = Path(folder) / "rmux4_schematic.spice"
+    path.write_text(re.sub(r"(?im)^(m\S*\s)", r"X\1", schematic.read_text()))
+    return path, f"the schematic {schematic.relative_to(ROOT)}, as no extraction exists yet"

@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 
 from conftest import REPORTS
 from kotile.characterise import run
-from separate_decks import interpolate
+from separate_decks import interpolate, rmux4_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -145,17 +145,6 @@ def typical():
     return next(corner for corner in corners().values() if corner.process == "tt")
 
 
-def rmux4_netlist(folder):
-    """(path, what it is) of the rmux4 netlist that the deck runs on: the extraction, or else the schematic."""
-    extracted = ROOT / "build/extracted/rmux4.spice"
-    if extracted.exists():
-        return extracted, f"the extraction {extracted.relative_to(ROOT)}"
-    schematic = ROOT / "cells/rmux4.spice"
-    assert schematic.exists(), f"neither {extracted} nor {schematic} exists"
-    # Call each schematic device as the subcircuit that the kit's models define
-    path = folder / "rmux4_schematic.spice"
-    path.write_text(re.sub(r"(?im)^(m\S*\s)", r"X\1", schematic.read_text()))
-    return path, f"the schematic {schematic.relative_to(ROOT)}, as no extraction exists yet"
 
 
 INCLUDE = re.compile(r"^\.include\s+\.\./build/extracted/(\S+)\.spice\s*$", re.I)

@@ -2,12 +2,12 @@
 
 import dataclasses
 import math
-import re
 from pathlib import Path
 
 import pytest
 
 from conftest import REPORTS
+from separate_decks import rmux4_netlist
 from kotile.characterise import plan, run
 from kotile.characterise.cells import CELLS, Cell
 from kotile.characterise.logic import ExpressionError, Model, Multiplexer
@@ -150,17 +150,6 @@ def test_plan_takes_the_kept_states():
 
 # Try every side state of rmux4
 
-def rmux4_netlist(folder):
-    """(path, what it is) of the rmux4 netlist to simulate: the extraction, or else the schematic."""
-    extracted = ROOT / "build/extracted/rmux4.spice"
-    if extracted.exists():
-        return extracted, f"the extraction {extracted.relative_to(ROOT)}"
-    schematic = ROOT / "cells/rmux4.spice"
-    assert schematic.exists(), f"neither {extracted} nor {schematic} exists"
-    # Call each schematic device as the subcircuit that the kit's models define
-    path = Path(folder) / "rmux4_schematic.spice"
-    path.write_text(re.sub(r"(?im)^(m\S*\s)", r"X\1", schematic.read_text()))
-    return path, f"the schematic {schematic.relative_to(ROOT)}, as no extraction exists yet"
 
 
 @pytest.fixture(scope="module")
