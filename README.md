@@ -163,18 +163,7 @@ Simulating every sensitising state of `rmux8` would mean 128 side states for eac
 | data input to `X` | the input selected, every other data input low, and every other data input high |
 | select to `X` | the two inputs it chooses between at opposite levels, with every other data input low, high, or at the level of the chosen input on its own side of the select; every level of the other selects |
 
-The unselected inputs reach the path only through the off tri-states on its first-level node, whose inner nodes hang on that node through whichever data transistor is on, and through the overlap of the off transmission gates, whose far nodes stand still while the data moves, so all low and all high bound them. The third state of a select arc is the slowest for the first-level select, although it moves only unselected nodes: every tri-state that turns on then swings its inner node and output, and their Miller charge slows the select inverter that they share. `python -m kotile.characterise --cells rmux4 --all-sides`, on the schematic, took all 64 sensitising states of `rmux4` at both corners; against it, the tables of the rule came within 0.75 ps (0.2 %) of the slowest delay at every table point, while leaving out the third state missed the select by up to 6.8 ps (1.4 %), and keeping only the all-high state missed a data arc by 7.5 ps (4 %). `tests/test_side_states.py` repeats the comparison for the `A0` and `S0` arcs at the typical corner, 0.1 ns and 10 fF, on the extracted netlist.
-
-Both cells are also screened: one ngspice process first runs every state that the rule keeps at 0.4 ns and 0.001 pF, each from its own operating point, and the table runs then simulate, of each arc and output edge, only the state slowest by delay and, where its transition is more than 2 % larger, the state slowest by transition. The delay table holds the first state, the transition table the larger of the two and the energy table their mean, and the input capacitances are taken over every screened edge. The screening point is the table corner where the states differ most in transition: at 0.1 ns and 0.01 pF a select arc's ranking by transition is the reverse of that at 0.4 ns, and screening there by delay alone left transition tables up to 30 % low. Each table edge of a screened cell runs as a short transient of its own from its state's operating point. Each cell's JSON keeps the screening's delay and transition of every state under `screening`. `tests/test_screening.py` holds the choice to the screening's slowest state, and compares `rmux4`'s `S1` arc at 0.02 ns and 0.025 pF, off the screening point, with the slowest of all its kept states in a separate deck.
-
-| Core-minutes a corner, `python -m kotile.characterise --cells rmux4 rmux8 --jobs 4` on the extracted netlists of commit e45c290 | typical | slow |
-|---|---|---|
-| `rmux4`, every kept state at every table point | 2.5 | 2.3 |
-| `rmux4`, screened | 0.9 | 0.8 |
-| `rmux8`, every kept state at every table point | 9.2 | 9.0 |
-| `rmux8`, screened | 2.1 | 1.5 |
-
-Screened, the tables lie within 2.0 % in delay and 3.4 % in transition of those of every kept state (the Liberty files committed at e45c290). Both cells remain above the budget's 0.5 and 1.5 core-minutes a corner (`brief:budget`).
+The unselected inputs reach the path only through the off tri-states on its first-level node and the overlap of the off transmission gates, so all low and all high bound them. The third state of a select arc is the slowest for the first-level select: every tri-state that turns on then swings its inner node and output, and their Miller charge slows the select inverter that they share. Both cells are then screened: one ngspice process runs every state that the rule keeps at 0.4 ns and 0.001 pF, and the table runs simulate, of each arc and output edge, only the state slowest by delay there and, where its transition is more than 2 % larger, the state slowest by transition. `doc/multiplexers.md` gives the study behind both rules and their cost: screened, `rmux4` takes 0.9 and 0.8 core-minutes a corner and `rmux8` 2.1 and 1.5, above the budget's 0.5 and 1.5 (`brief:budget`).
 
 ### Searching a constraint
 
@@ -412,5 +401,5 @@ The last two overlapped in time on one 8-core machine. After 54ca7d4, the test s
 | `flow/` | the OpenROAD block: top, SDC, `config.mk`, the tapcell and padding scripts, `block.mk` |
 | `signoff/` | `kotile.toml`, the locked `kotile.limits.toml`, and `pending` |
 | `lef/`, `lib/`, `verilog/` | committed views; `make views-commit` refreshes them from `build/`, and `signoff`'s `rebuilt` check compares the two |
-| `doc/` | `user_guide.md`, the guide for block designers, and `design_review.rst`, the design-review table |
+| `doc/` | `user_guide.md`, the guide for block designers; `multiplexers.md`, how the routing multiplexers are characterised; and `design_review.rst`, the design-review table |
 | `tests/` | unit tests; `cases/` holds inputs written here, `faults/` planted-bug patches that `signoff`'s `faults` check applies to a copy (no test uses files taken from elsewhere yet, so there is no `fixtures/`) |
