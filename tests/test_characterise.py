@@ -17,6 +17,7 @@ from liberty.parser import parse_liberty
 
 from kotile.characterise import run
 from kotile.characterise.cells import CELLS, Cell
+from kotile.characterise.logic import Model
 from kotile.characterise import plan
 from kotile.characterise.tables import (Finder, Schedule, Undecided, bisect, greatest, guessed_from, passes, predict, side_states,
                                        slowest)
@@ -140,9 +141,23 @@ def test_side_states_take_each_worst_in_either_order():
         side_states({})
 
 
+def one_race_each(model):
+    """{race name: 0} of a screening that kept, of each entry and each level a select pin stores, its first switching race."""
+    storage, kept = model.storage, {}
+    sought = [(pin, kind, level) for pin in storage.data for kind in ("setup", "hold") for level in (1, 0)]
+    sought += [(pin, kind, model.idle()[pin]) for pin in plan.clears_of(model) for kind in ("recovery", "removal")]
+    for pin, kind, level in sought:
+        picked = {}
+        for race in sorted(plan.races(model, pin, kind, level), key=lambda race: not race.switching):
+            picked.setdefault(race.stake if pin in storage.selects else None, race)
+        kept |= {run.race_name(race): 0.0 for race in picked.values()}
+    return kept
+
+
 def constraint_deck():
-    """A cfgbit deck with its searches laid out, whose SHIFT setup has one race for each stored level."""
+    """A cfgbit deck with its searches laid out as after a screening that kept one race for each entry and each stored level of a select pin."""
     deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+    deck.races = one_race_each(deck.model)
     deck._searches()
     return deck
 
@@ -569,6 +584,143 @@ def test_schedule_rejects_a_try_it_did_not_ask_for():
         schedule.record(0, 1.0, True)
     schedule.record(0, 0.0, False)
     assert schedule.trials() == {0: 0.5}
+
+
+# Screen the races
+
+def screening_limits(deck, favoured):
+    """A limit for every search of a screening deck: 40 cells past its bracket's middle for races with favoured levels, else 10 less each race along."""
+    limits = {}
+    for number, search in enumerate(deck.searches):
+        width = (search.passing - search.failing) / 2 ** deck.settings.steps
+        ahead = all(search.race.before.get(pin) == level for pin, level in favoured.items())
+        cell = 104 if ahead else 64 - 10 * (number % 4)
+        limits[search.index] = search.failing + (cell - 0.5) * width
+    return limits
+
+
+def fake_screening(deck_of, limits_of):
+    """A stand-in for ngspice in a screening: reference runs that pass, and tries that pass from each search's limit on."""
+    def simulate(folder, text):
+        deck = deck_of()
+        vdd, lines = deck.corner.vdd, []
+        gaps = {int(match[1]): float(match[2]) for match in re.finditer(r"^let gap(\d+) = (\S+)$", text, re.M)}
+        for match in re.finditer(r"^meas tran ([rt])(\d+)_([fclp])(?:_at)?\b", text, re.M):
+            search = deck.searches[int(match[2])]
+            name = f"{match[1]}{match[2]}_{match[3]}"
+            if match[1] == "r":
+                value = {"f": search.race.expected * vdd, "c": 3e-10, "p": search.race.expected * vdd}[match[3]]
+            else:
+                ok = gaps[search.index] >= limits_of()[search.index]
+                level = search.race.expected if ok else 1 - search.race.expected
+                value = level * vdd if match[3] != "p" else (search.race.expected if ok else 1 - search.race.expected) * vdd
+            lines.append(f"{name} = {value:e}")
+        return "\n".join(lines) + "\n", 0.01
+    return simulate
+
+
+@pytest.mark.parametrize("favoured", [{"SDI": 1}, {"SDI": 0}])
+def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, tmp_path, favoured):
+    print(f"screening cfgbit's races with {favoured} slowest")
+    deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+    made = {}
+    original = run.Deck
+
+    class Watched(original):
+        def _searches(self):
+            super()._searches()
+            made["deck"] = self
+            made["limits"] = screening_limits(self, favoured)
+
+    monkeypatch.setattr(run, "Deck", Watched)
+    monkeypatch.setattr(run, "simulate_timed", fake_screening(lambda: made["deck"], lambda: made["limits"]))
+    kept, record, _ = run.screen_races(deck, tmp_path)
+    screening = made["deck"]
+    print(f"searched {record['searched']} races in {record['tries']} tries, kept {record['kept']}")
+    assert record["searched"] == len(screening.searches) == sum(
+        len(plan.races(deck.model, pin, kind, level)) for pin in ("SDI", "D", "SHIFT", "LOAD") for kind in ("setup", "hold") for level in (1, 0)
+    ) + sum(len(plan.races(deck.model, "RESET_B", kind, 1)) for kind in ("recovery", "removal"))
+    groups = {}
+    for search in screening.searches:
+        groups.setdefault(screening.entry(search.race), []).append(search)
+    for key, searches in groups.items():
+        greatest = max(made["limits"][search.index] for search in searches)
+        first = next(run.race_name(search.race) for search in searches if made["limits"][search.index] == greatest)
+        held = [run.race_name(search.race) for search in searches if run.race_name(search.race) in kept]
+        # Of several races with the greatest limit, the first is kept
+        assert held == [first], f"{key}: kept {held}, not {first}"
+        assert any(search.race.before.get("SDI") == favoured["SDI"] for search in searches) == (f"SDI={favoured['SDI']}" in first)
+    assert {key[3] for key in groups if key[1] == "SHIFT" and key[0] == "setup" and key[2] == 1} == {0, 1}, "a select pin is not screened by stored level"
+    # The deck of the tables then lays only the kept races, the slowest first
+    deck.races = kept
+    deck._searches()
+    assert {run.race_name(search.race) for search in deck.searches if search.race.kind not in ("high", "low")} == set(kept)
+
+
+def test_race_screening_refuses_a_missing_measurement(monkeypatch, tmp_path):
+    deck = run.Deck(CELLS["cfgdff"], typical(), ROOT / "build/extracted/cfgdff.spice", run.Settings())
+    made = {}
+    original = run.Deck
+
+    class Watched(original):
+        def _searches(self):
+            super()._searches()
+            made["deck"] = self
+            made["limits"] = screening_limits(self, {})
+
+    fake = fake_screening(lambda: made["deck"], lambda: made["limits"])
+
+    def short(folder, text):
+        printed, seconds = fake(folder, text)
+        return re.sub(r"^r0_f = .*\n", "", printed, flags=re.M), seconds
+
+    monkeypatch.setattr(run, "Deck", Watched)
+    monkeypatch.setattr(run, "simulate_timed", short)
+    with pytest.raises(run.CharacteriseError, match="printed no r0_f"):
+        run.screen_races(deck, tmp_path)
+
+
+def test_kept_races_refuse_an_entry_without_one():
+    deck = run.Deck(CELLS["cfgdff"], typical(), ROOT / "build/extracted/cfgdff.spice", run.Settings())
+    deck.races = {run.race_name(race): 1e-10 for race in plan.races(deck.model, "D_N", "setup", 1)}
+    with pytest.raises(run.CharacteriseError, match="kept no race of the setup of D_N \\(fall\\)"):
+        deck._searches()
+
+
+# Take the pin capacitance where the pin acts
+
+def lone(model, pin, level, before):
+    return plan.Edge(pin, level, 0.05e-9, 0.0, before=before, after=model.apply(before, pin, level))
+
+
+def test_edges_act_only_with_the_clear_inactive_and_where_they_move_the_cell():
+    dff, bit, mux = Model(CELLS["cfgdff"]), Model(CELLS["cfgbit"]), Model(CELLS["cfgsmux2"])
+    print("cfgdff D_N with the clear active and inactive, and with the clock high")
+    assert not plan.acts(dff, lone(dff, "D_N", 1, {"D_N": 0, "CLK": 0, "RESET_B": 0, "IQ": 0}))
+    assert plan.acts(dff, lone(dff, "D_N", 1, {"D_N": 0, "CLK": 0, "RESET_B": 1, "IQ": 0}))
+    assert not plan.acts(dff, lone(dff, "D_N", 1, {"D_N": 0, "CLK": 1, "RESET_B": 1, "IQ": 0}))
+    assert plan.acts(dff, lone(dff, "RESET_B", 1, {"D_N": 0, "CLK": 0, "RESET_B": 0, "IQ": 0})), "the clear's own edge does not act"
+    print("cfgbit SDI with SHIFT low and high; the clock with the clear active")
+    side = {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0, "CLK": 0, "RESET_B": 1, "IQ": 0}
+    assert not plan.acts(bit, lone(bit, "SDI", 1, side))
+    assert plan.acts(bit, lone(bit, "SDI", 1, dict(side, SHIFT=1)))
+    assert plan.acts(bit, lone(bit, "CLK", 1, side))
+    assert not plan.acts(bit, lone(bit, "CLK", 1, dict(side, RESET_B=0)))
+    assert not plan.acts(bit, plan.Edge("SDI", 1, 0.05e-9, 0.0)), "an edge without levels acts"
+    print("cfgsmux2 D where it moves Y_N and where it does not")
+    levels = {"SDI": 0, "D": 0, "Q_HOLD": 0, "SHIFT": 0, "LOAD": 1}
+    assert plan.acts(mux, lone(mux, "D", 1, levels)) and not plan.acts(mux, lone(mux, "D", 1, dict(levels, LOAD=0)))
+
+
+@pytest.mark.parametrize("name", ["cfgdff", "cfgbit"])
+def test_timing_plan_gives_every_pin_acting_lone_edges_both_ways(name):
+    model, settings = Model(CELLS[name]), run.Settings()
+    timeline = plan.timing_plan(model, plan.arcs(model), settings.slews, settings.settle, settings.quick, lone_edges=True)
+    for pin in model.cell.inputs:
+        found = {edge.level for edge in timeline.edges if edge.pin == pin and edge.alone and edge.slew <= settings.capacitance_slew
+                 and plan.acts(model, edge)}
+        print(f"{name} {pin}: acting lone edges {sorted(found)}")
+        assert found == {0, 1}
 
 
 # Stop on failures

@@ -3,9 +3,10 @@
 The characteriser searches every constraint in one long deck. These tests
 search a few again, one race a deck, with their own stimulus, pass rule and
 bisection, and hold the Liberty tables to them where a timer would read
-them; they also try every race of cfgbit at its tables' fastest point. The
-kit's model lines, ngspice's set-up and the list of races (the logic of
-kotile.characterise.plan) are shared with the characteriser.
+them. They also try every race of cfgbit, each side state and stored level,
+at its table's fastest point, and the load races with SDI high at 0.1/0.1
+ns. The kit's model lines, ngspice's set-up and the list of races (the logic
+of kotile.characterise.plan) are shared with the characteriser.
 """
 
 import concurrent.futures
@@ -392,18 +393,21 @@ FASTEST = (0.02, 0.02)  # (constrained slew, CLK slew) in ns
 
 
 def cfgbit_races():
-    """(name, Race, Liberty kind, Liberty edge) of every race the characteriser searches for cfgbit's setup, hold, recovery and removal."""
+    """(name, Race, Liberty kind, Liberty edge) of every race of cfgbit's setup, hold, recovery and removal tables.
+
+    A race is a start from which the order of the constrained edge and the
+    clock's decides the stored bit (the logic of kotile.characterise.plan):
+    every side state, stored level and level at stake.
+    """
     model = Model(CELLS["cfgbit"])
     storage = model.storage
     found = []
-    for pin in storage.data:
-        for kind in ("setup", "hold"):
-            for edge in (1, 0):
-                for race in plan.chosen(plan.races(model, pin, kind, edge), pin in storage.selects):
-                    found.append((f"{pin} {kind} {'rise' if edge else 'fall'} storing {race.expected}", from_plan(race), kind, edge))
-    for kind in ("recovery", "removal"):
-        for race in plan.chosen(plan.races(model, "RESET_B", kind, 1), False):
-            found.append((f"RESET_B {kind}", from_plan(race), kind, 1))
+    sought = [(pin, kind, edge) for pin in storage.data for kind in ("setup", "hold") for edge in (1, 0)]
+    sought += [("RESET_B", kind, 1) for kind in ("recovery", "removal")]
+    for pin, kind, edge in sought:
+        for race in plan.races(model, pin, kind, edge):
+            side = " ".join(f"{name}={race.before[name]}" for name in ("SDI", "D", "SHIFT", "LOAD", "IQ") if name != pin)
+            found.append((f"{pin} {kind} {'rise' if edge else 'fall'} storing {race.expected} from {side}", from_plan(race), kind, edge))
     return found
 
 
@@ -412,17 +416,26 @@ def test_cfgbit_races_cover_every_table():
     print(f"{len(races)} races")
     tables = {(race.pin, kind, edge) for _, race, kind, edge in races}
     assert len(tables) == 18, "a setup, hold, recovery or removal table has no race"
-    selects = [name for name, race, _, _ in races if race.pin in ("SHIFT", "LOAD")]
-    assert len(selects) == 16, "a select pin is not raced for both levels it stores"
+    for pin in ("SHIFT", "LOAD"):
+        for kind in ("setup", "hold"):
+            for edge in (1, 0):
+                stored = {race.expected for _, race, known, level in races if race.pin == pin and known == kind and level == edge}
+                assert stored == {0, 1}, f"the {kind} of {pin} is not raced for both levels it stores"
+    assert len({name for name, _, _, _ in races}) == len(races) == 108, "a race of the logic is missing or named twice"
     assert any(race.standing for _, race, _, _ in races), "removal keeps Q at its cleared level"
+    assert any(race.before["SDI"] == 1 and race.pin == "D" for _, race, _, _ in races), "D is not raced with SDI high"
 
 
 # Races whose table value, less the tolerance, is shorter than this module's decks need: listed misses
 FASTEST_MISSES = {
-    ("ss", "SHIFT setup fall storing 0"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
-    ("ss", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
-    ("tt", "SHIFT hold fall storing 1"): "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
-    ("tt", "SHIFT setup fall storing 0"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
+    ("ss", "SHIFT setup fall storing 0 from SDI=1 D=0 LOAD=1 IQ=1"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
+    ("ss", "SHIFT hold fall storing 1 from SDI=1 D=0 LOAD=0 IQ=0"):
+        "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
+    ("ss", "SHIFT hold fall storing 1 from SDI=1 D=0 LOAD=1 IQ=0"):
+        "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
+    ("tt", "SHIFT hold fall storing 1 from SDI=1 D=0 LOAD=0 IQ=0"):
+        "SHIFT's falling hold needs more than the table gives once the cell's inner nodes start cleared",
+    ("tt", "SHIFT setup fall storing 0 from SDI=1 D=0 LOAD=1 IQ=1"): "SHIFT's falling setup over a stored 1 needs more than 5 % past the table",
 }
 
 
@@ -436,12 +449,12 @@ def fastest_cases():
     return cases
 
 
-def try_at_table(process, name, race, kind, edge, folder):
-    """(works, table value, tried gap): the race at its table's fastest value, pushed out by the tolerance."""
+def try_at_table(process, name, race, kind, edge, folder, point=FASTEST):
+    """(works, table value, tried gap): the race at its table's value at point, pushed out by the tolerance."""
     corner = corners()[process]
-    value = table_value(corner, race.pin, kind, "rise" if edge else "fall", FASTEST)
+    value = table_value(corner, race.pin, kind, "rise" if edge else "fall", point)
     tried = value + max(TOLERANCE[0] * abs(value), TOLERANCE[1])
-    slews = (FASTEST[0] * 1e-9, FASTEST[1] * 1e-9)
+    slews = (point[0] * 1e-9, point[1] * 1e-9)
     delay = settled(corner, race, *slews, folder / "settled")
     return judge(race, *simulate(corner, race, tried, *slews, folder / "table"), delay, corner.vdd), value, tried
 
@@ -465,4 +478,59 @@ def fastest_trials(tmp_path_factory):
 def test_cfgbit_works_at_table_value(fastest_trials, process, name, race, kind, edge):
     works, value, tried = fastest_trials[process, name]
     print(f"{process} {name}: table {value * 1e12:.1f} ps, tried at {tried * 1e12:.1f} ps: {'works' if works else 'fails'}")
+    assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"
+
+
+# Hold the load races with SDI high at 0.1/0.1 ns
+#
+# With SHIFT low and SDI high the compound gate's SDI PMOS is off, so Y_N rises
+# through one device when D falls or LOAD selects a 0: the load of a 0 into a
+# bit whose neighbour up the chain holds a 1.
+
+MIDDLE = (0.1, 0.1)  # (constrained slew, CLK slew) in ns
+SDI_HIGH = {
+    "D setup fall storing 0 with SDI high": (plan.Race("setup", "D", "CLK", 0, {"SDI": 1, "D": 1, "SHIFT": 0, "LOAD": 1, "CLK": 0,
+                                                                              "RESET_B": 1, "IQ": 1}, 0, 0), "setup", 0),
+    "LOAD setup rise storing 0 with SDI high": (plan.Race("setup", "LOAD", "CLK", 1, {"SDI": 1, "D": 0, "SHIFT": 0, "LOAD": 0, "CLK": 0,
+                                                                                    "RESET_B": 1, "IQ": 1}, 0, 0), "setup", 1),
+}
+
+
+def sdi_high_cases():
+    return [pytest.param(process, name, id=f"{process}-{name.replace(' ', '_')}") for process in ("ss", "tt") for name in SDI_HIGH]
+
+
+@pytest.fixture(scope="module")
+def sdi_high_trials(tmp_path_factory):
+    """{(process, name): (works, table value, tried gap)} of the races with SDI high at 0.1/0.1 ns."""
+    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
+    folder = tmp_path_factory.mktemp("sdi_high")
+    work = [(process, name) for process in ("ss", "tt") for name in SDI_HIGH]
+    print(f"trying {len(work)} races with SDI high at their tables' value at {MIDDLE[0]}/{MIDDLE[1]} ns")
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        futures = {}
+        for process, name in work:
+            race, kind, edge = SDI_HIGH[name]
+            futures[pool.submit(try_at_table, process, name, from_plan(race), kind, edge,
+                                folder / f"{process}_{name.replace(' ', '_')}", MIDDLE)] = (process, name)
+        for future in concurrent.futures.as_completed(futures):
+            found[futures[future]] = future.result()
+    return found
+
+
+def test_sdi_high_races_are_races():
+    print("checking that each race with SDI high is one the logic makes")
+    model = Model(CELLS["cfgbit"])
+    for name, (race, kind, edge) in SDI_HIGH.items():
+        found = [known for known in plan.races(model, race.pin, kind, edge) if known.before == race.before]
+        assert len(found) == 1 and found[0].expected == race.expected, f"{name} is no race of cfgbit"
+        assert from_plan(race).start == {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0}, "the stored 1 is not clocked in from SDI"
+
+
+@pytest.mark.parametrize("process, name", sdi_high_cases())
+def test_cfgbit_works_with_sdi_high_at_table_value(sdi_high_trials, process, name):
+    works, value, tried = sdi_high_trials[process, name]
+    print(f"{process} {name} at {MIDDLE[0]}/{MIDDLE[1]} ns: table {value * 1e12:.1f} ps, tried at {tried * 1e12:.1f} ps: "
+          f"{'works' if works else 'fails'}")
     assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"

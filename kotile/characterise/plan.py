@@ -267,15 +267,6 @@ def races(model, pin, kind, edge):
     return found
 
 
-def chosen(found, both_levels):
-    """One race for each stored level at stake (the first level only, unless both_levels), switching ones first."""
-    picked = {}
-    for race in sorted(found, key=lambda race: not race.switching):
-        picked.setdefault(race.stake, race)
-    levels = sorted(picked) if both_levels else sorted(picked)[:1]
-    return [picked[level] for level in levels]
-
-
 def pulse_races(model):
     """High and low pulses of the clock that store a change, one for each level stored, and a low pulse of the clear."""
     cell, storage = model.cell, model.storage
@@ -347,12 +338,59 @@ def timing_plan(model, found_arcs, slews, settle, quick, lone_edges=False):
                     _measured(timeline, arc, number, row, slew, level, levels)
     if lone_edges:
         for pin in model.cell.inputs:
-            lone = {edge.level for edge in timeline.edges if edge.pin == pin and edge.alone}
+            lone = {edge.level for edge in timeline.edges if edge.pin == pin and edge.alone and acts(model, edge)}
             if lone != {0, 1}:
+                reach(timeline, acting_state(model, pin))
                 first = 1 - timeline.levels[pin]
-                timeline.move(pin, first)
-                timeline.move(pin, 1 - first)
+                for level in (first, 1 - first):
+                    if not acts(model, timeline.move(pin, level)):
+                        raise PlanError(f"{model.cell.name}: {pin} {'rise' if level else 'fall'} does not act from {timeline.levels}")
     return timeline
+
+
+def acts(model, edge):
+    """Whether an input's edge acts on the cell, so that its charge gives the pin's capacitance.
+
+    A combinational cell's edge must move an output. A flip-flop's clear pin
+    always acts; any other pin acts only with the clear inactive before and
+    after: the clock at any edge, a data pin with the clock low (its first
+    stage open) where it moves the next state.
+    """
+    before, after = edge.before, edge.after
+    if before is None or after is None:
+        return False
+    storage = model.storage
+    if not storage:
+        return model.outputs(before) != model.outputs(after)
+    if edge.pin in clears_of(model):
+        return True
+    if None in before.values() or model.cleared(before) or model.cleared(after):
+        return False
+    clock = storage.clocked_on
+    return edge.pin == clock or (before[clock] == 0 and model.next_state(before) != model.next_state(after))
+
+
+def acting_state(model, pin):
+    """The first state, in counting order, with the clock low and the clear inactive, from which pin moves and moves back acting.
+
+    A clear pin starts inactive; any other starts low.
+    """
+    storage = model.storage
+    if not storage:
+        raise PlanError(f"{model.cell.name}: {pin} has no arc to act on")
+    clock, clears, idle = storage.clocked_on, clears_of(model), model.idle()
+    others = [name for name in model.cell.inputs if name not in (pin, clock) and name not in clears]
+    fixed = {name: idle[name] for name in clears} | {clock: 0}
+    start = idle[pin] if pin in clears else 0
+    for side in model.vectors(others, fixed):
+        for stored in (0, 1):
+            state = dict(side, **{pin: start}, IQ=stored)
+            moved = model.apply(state, pin, 1 - start)
+            edges = [Edge(pin, 1 - start, 0.0, 0.0, before=state, after=moved),
+                     Edge(pin, start, 0.0, 0.0, before=moved, after=model.apply(moved, pin, start))]
+            if all(acts(model, edge) for edge in edges):
+                return state
+    raise PlanError(f"{model.cell.name}: no state lets {pin} act")
 
 
 def state_plans(model, found_arcs, slews, settle, quick, lone_edges=False, skip=None):

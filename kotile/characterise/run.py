@@ -70,6 +70,10 @@ class Settings:
     window: tuple = (("tt", 1.0e-9), ("ss", 1.5e-9), ("ff", 1.0e-9))
     margin: tuple = (("tt", 0.6e-9), ("ss", 1.0e-9), ("ff", 0.5e-9))
     near: float = 0.1e-9  # and this far on the side where the constrained edge is past the clock
+    # Every race of each setup, hold, recovery and removal entry is searched at this slew of the constrained pin and of
+    # the clock; at every point the tables then search, of each entry and each level that a select pin stores, the race
+    # with the greatest limit there.
+    race_screen_slew: float = 0.1e-9
     steps: int = 7  # a search's bracket holds 2**steps cells, as after this many halvings
     # A search starts from a guess that other slews of its table entry give; the slope between the last two slews is
     # carried this far on, as the limits bend towards the slow slews.
@@ -196,6 +200,8 @@ class Deck:
         self.pins = None  # and the pins that it gave
         self.conditions, self.clocked = plan.clock_conditions(self.model), []
         self.options, self.settled = {}, {}  # of each search: its ngspice options, and its settled delay from the reference run
+        self.races = None  # of a flip-flop whose races were screened: {race name: limit at the screening point} of those kept
+        self.screening = False  # a deck that searches every race at one point, and no pulse
 
     def build(self):
         ports = subcircuit_ports(self.netlist, self.cell.name)
@@ -301,7 +307,7 @@ class Deck:
             self.runs.append(self._timing_run(row, f"m{row}_{part}_", timeline, pins, title, options, loads))
 
     def _timing_run(self, row, prefix, timeline, pins, title, options, loads):
-        """One transient of a timeline, measuring each measured edge and, with pins, each lone edge's input charge."""
+        """One transient of a timeline, measuring each measured edge and, with pins, the input charge of each lone edge that acts."""
         settings, vdd = self.settings, self.corner.vdd
         measures = []
         for number, edge in enumerate(timeline.edges):
@@ -319,7 +325,7 @@ class Deck:
                 ]
                 for key in "dseiv":
                     self.expected[stem + key] = ("timing", (row, number))
-            if pins and edge.alone and edge.slew <= settings.capacitance_slew * 1.0001:
+            if pins and edge.alone and edge.slew <= settings.capacitance_slew * 1.0001 and plan.acts(self.model, edge):
                 source = f"i(v{node(edge.pin)})"
                 measures += [{"kind": "integral", "name": stem + "c", "vector": source, "start": f"{edge.start:.12g}", "stop": stop},
                              {"kind": "find", "name": stem + "j", "vector": source, "at": stop}]
@@ -373,20 +379,32 @@ class Deck:
         """(race, {pin: slew}) for every search, in table order."""
         storage, settings, entries = self.model.storage, self.settings, []
         clears = plan.clears_of(self.model)
-        for pin in storage.data:
-            for kind in ("setup", "hold"):
-                for level in (1, 0):
-                    found = plan.chosen(plan.races(self.model, pin, kind, level), pin in storage.selects)
-                    entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
-                                for clock in settings.constraint_slews for race in found]
-        for pin in clears:
-            for kind in ("recovery", "removal"):
-                found = plan.chosen(plan.races(self.model, pin, kind, self.model.idle()[pin]), False)
-                entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
-                            for clock in settings.constraint_slews for race in found]
-        for race in plan.pulse_races(self.model):
-            entries += [(race, {race.pin: slew}) for slew in settings.constraint_slews]
+        sought = [(pin, kind, level) for pin in storage.data for kind in ("setup", "hold") for level in (1, 0)]
+        sought += [(pin, kind, self.model.idle()[pin]) for pin in clears for kind in ("recovery", "removal")]
+        for pin, kind, level in sought:
+            found = self._races(pin, kind, level)
+            entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
+                        for clock in settings.constraint_slews for race in found]
+        if not self.screening:
+            for race in plan.pulse_races(self.model):
+                entries += [(race, {race.pin: slew}) for slew in settings.constraint_slews]
         return entries
+
+    def _races(self, pin, kind, level):
+        """The races of one table entry that the deck searches: every race, or those its screening kept, the slowest first."""
+        found = plan.races(self.model, pin, kind, level)
+        if self.races is None:
+            return found
+        kept = sorted((race for race in found if race_name(race) in self.races), key=lambda race: -self.races[race_name(race)])
+        if not kept:
+            raise CharacteriseError(f"{self.cell.name}: the screening kept no race of the {kind} of {pin} "
+                                    f"({'rise' if level else 'fall'})")
+        return kept
+
+    def entry(self, race):
+        """The table entry whose greatest limit a race's search joins; in a screening, a select pin's for each level it stores."""
+        key = (race.kind, race.pin, race.edge)
+        return key + (race.stake,) if self.screening and race.pin in self.model.storage.selects else key
 
     def _searches(self):
         """The reference runs: every race at the passing end of its bracket, those at the fastest slews with fine tolerances."""
@@ -705,7 +723,7 @@ def search(deck, folder):
     settings, seconds, number = deck.settings, 0.0, 0
     ramps = [plan.ramp(slew) for slew in settings.constraint_slews]
     try:
-        schedule = Schedule([(search.index, (search.race.kind, search.race.pin, search.race.edge), _state(search.race.before),
+        schedule = Schedule([(search.index, deck.entry(search.race), _state(search.race.before),
                               tuple(settings.constraint_slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews),
                               search.failing, search.passing) for search in deck.searches], settings.steps, settings.extrapolation)
         while True:
@@ -766,6 +784,11 @@ def _constraints(deck, found):
     return entries
 
 
+def race_name(race):
+    """A race by its entry and its start: kind, constrained pin, its edge and the levels before."""
+    return f"{race.kind} {race.pin} {'rise' if race.edge else 'fall'} from {_state(race.before)}"
+
+
 def _greatest(cell):
     """The greatest limit of the races at one point; a race that only showed it needs no later edge than another gives none."""
     return greatest(value for value, _ in cell if value is not None)
@@ -777,6 +800,36 @@ def _state(levels):
 
 def _slews(slews):
     return ", ".join(f"{pin} {slew * 1e9:g} ns" for pin, slew in slews.items())
+
+
+# Screen the races
+
+def screen_races(deck, folder):
+    """Every race of the deck's setup, hold, recovery and removal entries at the screening slew, in runs of their own.
+
+    Returns {race name: limit at the screening point} of the races to keep, the screening's record for the cell's JSON
+    and the processor seconds. Of each entry, and of each level that a select pin stores, the race with the greatest
+    limit is kept, the first on a tie; a race that passed at the greatest limit before it has no limit of its own.
+    """
+    settings = deck.settings
+    point = dataclasses.replace(settings, constraint_slews=(settings.race_screen_slew,))
+    screening = Deck(deck.cell, deck.corner, deck.netlist, point)
+    screening.screening = True
+    screening._searches()
+    folder = Path(folder) / "races"
+    text, seconds = simulate_timed(folder, screening.render(screening.runs))
+    screening.settled = references(screening, read_values(text, race_names(screening.runs)))
+    limits, tries, more = search(screening, folder)
+    slowest_of, entries = {}, {}
+    for item in screening.searches:
+        key, limit = screening.entry(item.race), limits[item.index]
+        entries.setdefault(" ".join(map(str, key)), {})[_state(item.race.before)] = None if limit is None else round(limit * 1e9, 6)
+        if limit is not None and (key not in slowest_of or limit > slowest_of[key][1]):
+            slowest_of[key] = (race_name(item.race), limit)
+    kept = dict(slowest_of.values())
+    record = {"slew": round(settings.race_screen_slew * 1e9, 6), "searched": len(screening.searches), "kept": len(kept), "tries": tries,
+              "core_seconds": round(seconds + more, 1), "entries": entries}
+    return kept, record, seconds + more
 
 
 # Screen the side states
@@ -847,12 +900,21 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
         deck.keep(kept, screened)
         print(f"characterise: {cell.name} {corner.name}: screened {screening['screened']} side states at {screening['slew']:g} ns and "
               f"{screening['load']:g} pF, kept {screening['kept']} for the tables", flush=True)
+    races = None
+    if deck.model.storage:
+        deck.races, races, more = screen_races(deck, folder)
+        seconds += more
+        print(f"characterise: {cell.name} {corner.name}: searched {races['searched']} races at {races['slew']:g} ns, "
+              f"kept {races['kept']} for the tables", flush=True)
     text, more = simulate_timed(Path(folder), deck.build())
     seconds += more
     found = results(deck, text)
     if screening:
         found["screening"] = screening
         found["measurements"] += screening["screened"]
+    if races:
+        found["race_screening"] = races
+        found["measurements"] += races["searched"] + races["tries"]
     if deck.searches:
         limits, tries, more = search(deck, folder)
         found["constraints"] = _constraints(deck, limits)

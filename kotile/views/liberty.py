@@ -139,7 +139,9 @@ def library(corner, cells):
         f"searched on the grid of {search['steps']} halvings of each bracket, the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
         f"no more than {search['push_out_pct']:g} % later after its deciding edge than with the constrained edge far from it, and lies "
         f"within {search['settled_pct']:g} % of its rail {search['window']:g} ns after that edge; an output that must stand moves by at most "
-        f"{search['glitch_pct']:g} % of the swing. A select pin is tried for both levels it stores. The clock pin's energy is "
+        f"{search['glitch_pct']:g} % of the swing. Each setup, hold, recovery and removal table is searched on the race whose side state "
+        "needs the latest edge at the screening slew of the results' race_screening, and a select pin is tried for both levels it "
+        "stores. An input's capacitance is the mean over its edges that act on the cell. The clock pin's energy is "
         "taken under each when condition at one state of it, at the lightest load; a rising clock edge that stores a change is held "
         "in the output's arc. Each output's max_capacitance is 95 % of the load at which its largest transition reaches "
         "max_transition."), quoted=True)

@@ -144,15 +144,17 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
 | Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states; for the multiplexers, the states of Side states of the multiplexers below |
-| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give, the passing end given; a select pin is tried for both levels it stores |
+| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give, the passing end given; each entry takes the side state whose race needs the latest edge (Side states of a race, below), and a select pin is tried for both levels it stores |
 | Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail |
 | History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it |
 | Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears |
-| Pin capacitance | charge over swing of a rising and a falling ramp |
+| Pin capacitance | charge over swing of rising and falling ramps of at most 0.1 ns, the mean over the edges where the pin acts: in a combinational cell, an edge that moves an output; in a flip-flop, with the clear inactive, a clock edge or a data edge that moves the next state while the clock is low, and every edge of the clear |
 | Leakage | three states and their mean |
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
 | Clock energy | `CLK` pin `internal_power` under five `when` conditions that split every state: the clear active; and with it inactive, each pair of stored level and next state. A rising edge that stores a change is the output arc's energy, so there the rise is a scalar 0. Each condition is measured at one state of it (the first in input order), at the three slews and the lightest load |
 | Output `max_capacitance` | 95 % of the load at which the output's largest transition, over every arc, edge and input slew, reaches the inputs' `max_transition` (0.4 ns), interpolated linearly in the tables and rounded down to a femtofarad (`kotile/views/liberty.py`) |
+
+`tests/test_input_capacitance.py` checks the pin capacitances in decks of its own: each input of each cell rises and falls in 0.1 ns from up to eight side states (a flip-flop's with the clear inactive, at both clock and stored levels), and its Liberty rise and fall capacitance must lie within a factor of 1.35 of the largest charge over swing, at both corners. A pin that does not act in a state loads its driver less: in that test's run on the build of the change that added it, an unselected data input of `rmux8` took about 1.6 fF, a selected one 2.7 fF.
 
 ### Side states of the multiplexers
 
@@ -177,27 +179,33 @@ A search looks for the smallest offset of the constrained edge at which its race
 
 From a guess the search tries the guess's cell, then cells 1, 2, 4 ... away from it while the tries stay on one side, and halves what is left once a try lands on the other side; a wrong guess costs a few more tries and can reach the whole bracket. A table entry with two races (the two stored levels of a select pin or of a clock pulse) searches the race that held the larger limit at the point before; the other race is tried once at that limit and searched on past it only where it fails there, since the table holds the larger. Such a race is then shown to pass at the limit, never to fail anywhere, so a second race that passed everywhere would go unseen; the bisection of commit 24cc548 checked that every search failed somewhere. A search whose tries all passed, or all failed, stops the run, as before. A point waits for the points its guess comes from, so a cell takes about 35 rounds.
 
-| Core-minutes a corner, `--jobs 1` | typical | slow |
+| Core-minutes a corner | typical | slow |
 |---|---|---|
-| `cfgbit`, every search bisected in two long runs (commit 24cc548) | 15.1 | 14.6 |
-| `cfgbit`, in rounds | 9.1 | 8.9 |
-| `cfgdff`, bisected / in rounds | 2.3 / 2.0 | 2.3 / 1.7 |
-| `cfgsmux2` (no searches) | 0.8 / 0.6 | 0.7 / 0.7 |
+| `cfgbit`, every search bisected in two long runs (commit 24cc548, `--jobs 1`) | 15.1 | 14.6 |
+| `cfgbit`, in rounds, one race a stored level chosen by logic alone (`--jobs 1`) | 9.1 | 8.9 |
+| `cfgbit`, in rounds after the race screening (Side states of a race, below) | 8.4 | 8.3 |
+| of which the race screening | 2.4 | 2.3 |
+| `cfgdff`, in rounds after the race screening | 1.5 | 1.4 |
+| `cfgsmux2` (no searches) | 0.4 | 0.4 |
 
-The machine ran other jobs beside these, and the same run varies by about 15 %. `cfgbit` takes 724 tries in 37 rounds at the typical corner, 707 in 35 at the slow, where the bisection took 1743. Its table runs (delay, energy, leakage and clock energy) take 2.0 and 2.2 core-minutes and its 249 reference runs 1.6, which with the rounds' tries (about 0.4 core-seconds each, three fifths of it the prefix from the home state) make up the rest. The tables and the reference runs alone exceed the aim of 3 core-minutes a corner for `cfgbit`: that needs cheaper table runs or a pass rule without a reference run for every search, not a cheaper search.
+The last four rows are the `make characterise` run on 8 cores (`--jobs 8`) in the working tree of the change that added the race screening; the machine ran other jobs beside the first two, and the same run varies by about 15 %. `cfgbit` takes 676 tries of 249 searches in 37 rounds at the typical corner, 680 in 35 at the slow, after 329 and 336 tries of its 108 races in 24 and 26 rounds of screening; the bisection took 1743. In the `--jobs 1` run its table runs (delay, energy, leakage and clock energy) took 2.0 and 2.2 core-minutes and its 249 reference runs 1.6, which with the rounds' tries (about 0.4 core-seconds each, three fifths of it the prefix from the home state) make up the rest. The tables and the reference runs alone exceed the aim of 3 core-minutes a corner for `cfgbit`: that needs cheaper table runs or a pass rule without a reference run for every search, not a cheaper search.
 
 Where a race's verdict at a grid point lies within the simulator's noise (a level within a few millivolts of 50 % at the push-out time), its result can move by one cell (6 to 19 ps) when the races beside it on the timeline change. Against the results of commit 24cc548, 15 of `cfgbit`'s 171 values at the typical corner and 27 at the slow moved by one cell, and 7 of `cfgdff`'s 63 over both corners; separate decks of each race alone behind its prefix, at reltol 1e-4 and steps of at most 20 ps, bisected inside the cell, side with the new value in 22 of these, with the old in 23, and with neither in 4, so both lie within the search's own noise at its tolerances. Two runs in rounds that differ only in which races share a round (`extrapolation` 0.6 and 0.7) differ in 7 of `cfgbit`'s values at the slow corner, each by one cell. The bisection of commit 24cc548 also read its crossing and push-out times through ngspice's `$&` substitution, which keeps six digits and so rounds a time past 1 us to 10 ps; the rounds write each push-out time with 12 digits and print each settled delay with `numdgt` digits.
 
-Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps. The run of that test on the build of `.ci/run` at commit 2242cac (6 cores) gave:
+Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps. The run of that test on the build of the change that added the race screening (`pytest tests/test_constraints.py` in its working tree) gave:
 
 | Falling `SDI` of `cfgbit`, setup | Liberty | separate bisection |
 |---|---|---|
-| slow corner, 0.02/0.02 ns | 513.8 ps | 513.7 ps |
-| slow corner, 0.1/0.1 ns | 506.0 ps | 514.6 ps |
-| typical corner, 0.02/0.02 ns | 309.9 ps | 314.5 ps |
-| typical corner, 0.1/0.1 ns | 306.5 ps | 313.5 ps |
+| slow corner, 0.02/0.02 ns | 513.8 ps | 516.6 ps |
+| slow corner, 0.1/0.1 ns | 517.2 ps | 517.6 ps |
+| typical corner, 0.02/0.02 ns | 315.9 ps | 316.4 ps |
+| typical corner, 0.1/0.1 ns | 314.6 ps | 315.4 ps |
 
-The same test holds `SHIFT`'s falling hold at the slow corner to two histories. On the build with the bus tracks of Room for a rail via stack and the searches in rounds (`pytest tests/test_constraints.py` in the working tree of that change), with `SHIFT` and `SDI` high since power-up the separate decks need -170.7 ps at 0.02/0.02 ns and -142.4 ps at 0.02/0.1 ns, and from the cleared state -40.8 ps and -16.4 ps, where the table gives -49.0 ps and -33.6 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
+The same test holds `SHIFT`'s falling hold at the slow corner to two histories. In the same run, with `SHIFT` and `SDI` high since power-up the separate decks need -170.7 ps at 0.02/0.02 ns and -142.4 ps at 0.02/0.1 ns, and from the cleared state -40.8 ps and -16.4 ps, where the table gives -49.0 ps and -33.6 ps. The charge left on `cfgsmux2`'s inner nodes moves that race by over 100 ps; the misses are listed in the test and in `brief:constraint_history`.
+
+### Side states of a race
+
+A race starts from one of several side states. A falling `D` with `LOAD` high races the clock whatever `SDI` holds, and with `SDI` high and `SHIFT` low the compound gate's `SDI` PMOS is off, so `Y_N` rises through one device and the race needs its edge about 32 ps (typical corner) and 45 ps (slow) earlier than with `SDI` low, at 0.1 ns slews. Each setup, hold, recovery and removal entry must hold the latest of them. The characteriser therefore first searches every race of every such entry at one table point, 0.1 ns on the constrained pin and on `CLK` (`race_screen_slew` in `Settings`), in rounds of their own, as Searching a constraint above describes. Of each entry, and of each level that a select pin stores, it keeps the race with the greatest limit there, the first on a tie, and the tables search only the kept races, at all nine points. The cell's JSON (`race_screening`) gives every race's limit at that point, or none where it passed at the greatest limit found before it. `cfgbit` has 108 races, of which it keeps 26; `cfgdff` has 10 and keeps 6. Minimum pulse widths are not screened: each stored level has one race.
 
 ## Views
 
