@@ -281,17 +281,17 @@ These belong to Kotile's block and not to the library; choose your own:
 
 Your router's antenna check reads the LEF's gate and diffusion areas as it reads the kit's; Kotile gives no `ANTENNAPARTIAL` or `ANTENNAMAXAREACAR` lines.
 
-The outputs' `max_capacitance` in the committed Liberty files, written by `make` at commit 91495a0 (the multiplexers' by the `make` build that added them, where 0.06 pF is the largest load of the tables):
+The outputs' `max_capacitance` in the committed Liberty files, written by `make views-commit` on the `make` build of commit 5929bc9 (0.06 pF is the largest load of the tables):
 
 | Output | Typical | Slow |
 |---|---|---|
-| `cfgbit` `Q` | 0.049 pF | 0.023 pF |
-| `cfgdff` `Q` | 0.055 pF | 0.027 pF |
-| `cfgsmux2` `Y_N` | 0.020 pF | 0.010 pF |
+| `cfgbit` `Q` | 0.049 pF | 0.022 pF |
+| `cfgdff` `Q` | 0.054 pF | 0.027 pF |
+| `cfgsmux2` `Y_N` | 0.020 pF | 0.009 pF |
 | `rmux4` `X` | 0.060 pF | 0.060 pF |
 | `rmux8` `X` | 0.060 pF | 0.060 pF |
 
-`tests/test_max_capacitance.py` simulates each of these outputs at its `max_capacitance` and a 0.4 ns input ramp in decks of its own, and finds every transition within 0.4 ns. The slow corner's limits are the ones to design to: a `cfgbit`'s `Q` drives the next bit's `SDI`, whose capacitance the Liberty gives, and the wire between them, within 0.023 pF.
+`tests/test_max_capacitance.py` simulates each of these outputs at its `max_capacitance` and a 0.4 ns input ramp in decks of its own, and finds every transition within 0.4 ns. The slow corner's limits are the ones to design to: a `cfgbit`'s `Q` drives the next bit's `SDI`, whose capacitance the Liberty gives, and the wire between them, within 0.022 pF.
 
 Power tools weight each `when` group by the probability of its state. The five conditions of the clock pin split every state once: the clear active (`!RESET_B`); and with `RESET_B` high, `Q` high or low with the next state equal to `Q` (the edge stores nothing) or unlike it (the edge stores a change, whose energy is in `Q`'s `rising_edge` arc, so the `CLK` group's rise is a scalar 0).
 
