@@ -619,10 +619,8 @@ def fake_screening(deck_of, limits_of):
     return simulate
 
 
-@pytest.mark.parametrize("favoured", [{"SDI": 1}, {"SDI": 0}])
-def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, tmp_path, favoured):
-    print(f"screening cfgbit's races with {favoured} slowest")
-    deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+def watched_screening(monkeypatch, favoured):
+    """({"deck", "limits"} of the screening deck that run.screen_races builds, once built; a fake ngspice for it)."""
     made = {}
     original = run.Deck
 
@@ -633,7 +631,15 @@ def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, 
             made["limits"] = screening_limits(self, favoured)
 
     monkeypatch.setattr(run, "Deck", Watched)
-    monkeypatch.setattr(run, "simulate_timed", fake_screening(lambda: made["deck"], lambda: made["limits"]))
+    return made, fake_screening(lambda: made["deck"], lambda: made["limits"])
+
+
+@pytest.mark.parametrize("favoured", [{"SDI": 1}, {"SDI": 0}])
+def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, tmp_path, favoured):
+    print(f"screening cfgbit's races with {favoured} slowest")
+    deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+    made, fake = watched_screening(monkeypatch, favoured)
+    monkeypatch.setattr(run, "simulate_timed", fake)
     kept, record, _ = run.screen_races(deck, tmp_path)
     screening = made["deck"]
     print(f"searched {record['searched']} races in {record['tries']} tries, kept {record['kept']}")
@@ -659,22 +665,12 @@ def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, 
 
 def test_race_screening_refuses_a_missing_measurement(monkeypatch, tmp_path):
     deck = run.Deck(CELLS["cfgdff"], typical(), ROOT / "build/extracted/cfgdff.spice", run.Settings())
-    made = {}
-    original = run.Deck
-
-    class Watched(original):
-        def _searches(self):
-            super()._searches()
-            made["deck"] = self
-            made["limits"] = screening_limits(self, {})
-
-    fake = fake_screening(lambda: made["deck"], lambda: made["limits"])
+    _, fake = watched_screening(monkeypatch, {})
 
     def short(folder, text):
         printed, seconds = fake(folder, text)
         return re.sub(r"^r0_f = .*\n", "", printed, flags=re.M), seconds
 
-    monkeypatch.setattr(run, "Deck", Watched)
     monkeypatch.setattr(run, "simulate_timed", short)
     with pytest.raises(run.CharacteriseError, match="printed no r0_f"):
         run.screen_races(deck, tmp_path)
