@@ -205,7 +205,7 @@ The same test holds `SHIFT`'s falling hold at the slow corner to two histories. 
 
 ### Side states of a race
 
-A race starts from one of several side states. A falling `D` with `LOAD` high races the clock whatever `SDI` holds, and with `SDI` high and `SHIFT` low the compound gate's `SDI` PMOS is off, so `Y_N` rises through one device and the race needs its edge about 32 ps (typical corner) and 45 ps (slow) earlier than with `SDI` low, at 0.1 ns slews. Each setup, hold, recovery and removal entry must hold the latest of them. The characteriser therefore first searches every race of every such entry at one table point, 0.1 ns on the constrained pin and on `CLK` (`race_screen_slew` in `Settings`), in rounds of their own, as Searching a constraint above describes. Of each entry, and of each level that a select pin stores, it keeps the race with the greatest limit there, the first on a tie, and the tables search only the kept races, at all nine points. The cell's JSON (`race_screening`) gives every race's limit at that point, or none where it passed at the greatest limit found before it. `cfgbit` has 108 races, of which it keeps 26; `cfgdff` has 10 and keeps 6. Minimum pulse widths are not screened: each stored level has one race.
+A race starts from one of several side states. A falling `D` with `LOAD` high races the clock whatever `SDI` holds, and with `SDI` high and `SHIFT` low the compound gate's `SDI` PMOS is off, so `Y_N` rises through one device and the race needs its edge earlier than with `SDI` low: about 32 ps at the typical corner and 45 ps at the slow, at 0.1 ns slews, in a screening run in the working tree of the change that added it, which searched each race on to its own limit. Each setup, hold, recovery and removal entry must hold the latest of them. The characteriser therefore first searches every race of every such entry at one table point, 0.1 ns on the constrained pin and on `CLK` (`race_screen_slew` in `Settings`), in rounds of their own, as Searching a constraint above describes. Of each entry, and of each level that a select pin stores, it keeps the race with the greatest limit there, the first on a tie, and the tables search only the kept races, at all nine points. The cell's JSON (`race_screening`) gives every race's limit at that point, or none where it passed at the greatest limit found before it. `cfgbit` has 108 races, of which it keeps 26; `cfgdff` has 10 and keeps 6. Minimum pulse widths are not screened: each stored level has one race.
 
 ## Views
 
