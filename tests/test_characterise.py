@@ -708,6 +708,16 @@ def test_edges_act_only_with_the_clear_inactive_and_where_they_move_the_cell():
     assert plan.acts(mux, lone(mux, "D", 1, levels)) and not plan.acts(mux, lone(mux, "D", 1, dict(levels, LOAD=0)))
 
 
+def test_state_plans_give_every_pin_acting_edges_both_ways():
+    print("planning rmux4's S1 arc alone, with lone edges for the pins it leaves still")
+    model, settings = Model(CELLS["rmux4"]), run.Settings()
+    arc = next(arc for arc in plan.arcs(model) if arc.related == "S1")
+    timelines = plan.state_plans(model, [arc], settings.slews, settings.settle, settings.quick, lone_edges=True)
+    for pin in model.cell.inputs:
+        found = {edge.level for timeline in timelines for edge in timeline.edges if edge.pin == pin and plan.acts(model, edge)}
+        assert found == {0, 1}, f"{pin} has acting edges {sorted(found)}"
+
+
 @pytest.mark.parametrize("name", ["cfgdff", "cfgbit"])
 def test_timing_plan_gives_every_pin_acting_lone_edges_both_ways(name):
     model, settings = Model(CELLS[name]), run.Settings()

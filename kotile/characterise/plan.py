@@ -371,20 +371,21 @@ def acts(model, edge):
 
 
 def acting_state(model, pin):
-    """The first state, in counting order, with the clock low and the clear inactive, from which pin moves and moves back acting.
+    """The first state, in counting order, from which pin moves and moves back acting; a flip-flop's with the clock low.
 
     A clear pin starts inactive; any other starts low.
     """
     storage = model.storage
     if not storage:
-        raise PlanError(f"{model.cell.name}: {pin} has no arc to act on")
-    clock, clears, idle = storage.clocked_on, clears_of(model), model.idle()
-    others = [name for name in model.cell.inputs if name not in (pin, clock) and name not in clears]
-    fixed = {name: idle[name] for name in clears} | {clock: 0}
-    start = idle[pin] if pin in clears else 0
+        others, fixed, start, stored_levels = [name for name in model.cell.inputs if name != pin], {}, 0, (None,)
+    else:
+        clock, clears, idle = storage.clocked_on, clears_of(model), model.idle()
+        others = [name for name in model.cell.inputs if name not in (pin, clock) and name not in clears]
+        fixed = {name: idle[name] for name in clears} | {clock: 0}
+        start, stored_levels = idle[pin] if pin in clears else 0, (0, 1)
     for side in model.vectors(others, fixed):
-        for stored in (0, 1):
-            state = dict(side, **{pin: start}, IQ=stored)
+        for stored in stored_levels:
+            state = dict(side, **{pin: start}) if stored is None else dict(side, **{pin: start}, IQ=stored)
             moved = model.apply(state, pin, 1 - start)
             edges = [Edge(pin, 1 - start, 0.0, 0.0, before=state, after=moved),
                      Edge(pin, start, 0.0, 0.0, before=moved, after=model.apply(moved, pin, start))]
@@ -399,9 +400,9 @@ def state_plans(model, found_arcs, slews, settle, quick, lone_edges=False, skip=
     Each timeline starts at its side state's levels, so that its first edge
     starts from the state's operating point and no input moves but the
     arc's own; where both edges are kept, the rise comes first. The slew of
-    row skip is left out. With lone_edges, an input without measured edges
-    of both directions gets a timeline of a rise and a fall, for its
-    capacitance.
+    row skip is left out. With lone_edges, an input without edges of both
+    directions that act gets a timeline of a rise and a fall from a state
+    where it acts, for its capacitance.
     """
     timelines = []
     for number, arc in enumerate(found_arcs):
@@ -417,10 +418,11 @@ def state_plans(model, found_arcs, slews, settle, quick, lone_edges=False, skip=
                 timelines.append(timeline)
     if lone_edges:
         for pin in model.cell.inputs:
-            if {edge.level for timeline in timelines for edge in timeline.edges if edge.pin == pin} != {0, 1}:
-                timeline = Timeline(model, _first_levels(model), settle, quick)
-                timeline.move(pin, 1)
-                timeline.move(pin, 0)
+            if {edge.level for timeline in timelines for edge in timeline.edges if edge.pin == pin and acts(model, edge)} != {0, 1}:
+                timeline = Timeline(model, acting_state(model, pin), settle, quick)
+                for level in (1, 0):
+                    if not acts(model, timeline.move(pin, level)):
+                        raise PlanError(f"{model.cell.name}: {pin} {'rise' if level else 'fall'} does not act from {timeline.levels}")
                 timelines.append(timeline)
     return timelines
 
