@@ -144,9 +144,7 @@ def test_side_states_take_each_worst_in_either_order():
 def one_race_each(model):
     """{race name: 0} of a screening that kept, of each entry and each level a select pin stores, its first switching race."""
     storage, kept = model.storage, {}
-    sought = [(pin, kind, level) for pin in storage.data for kind in ("setup", "hold") for level in (1, 0)]
-    sought += [(pin, kind, model.idle()[pin]) for pin in plan.clears_of(model) for kind in ("recovery", "removal")]
-    for pin, kind, level in sought:
+    for pin, kind, level in plan.constrained(model):
         picked = {}
         for race in sorted(plan.races(model, pin, kind, level), key=lambda race: not race.switching):
             picked.setdefault(race.stake if pin in storage.selects else None, race)
@@ -646,6 +644,7 @@ def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, 
     assert record["searched"] == len(screening.searches) == sum(
         len(plan.races(deck.model, pin, kind, level)) for pin in ("SDI", "D", "SHIFT", "LOAD") for kind in ("setup", "hold") for level in (1, 0)
     ) + sum(len(plan.races(deck.model, "RESET_B", kind, 1)) for kind in ("recovery", "removal"))
+    assert plan.constrained(deck.model)[-2:] == [("RESET_B", "recovery", 1), ("RESET_B", "removal", 1)]
     groups = {}
     for search in screening.searches:
         groups.setdefault(screening.entry(search.race), []).append(search)

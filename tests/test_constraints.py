@@ -400,11 +400,8 @@ def cfgbit_races():
     every side state, stored level and level at stake.
     """
     model = Model(CELLS["cfgbit"])
-    storage = model.storage
     found = []
-    sought = [(pin, kind, edge) for pin in storage.data for kind in ("setup", "hold") for edge in (1, 0)]
-    sought += [("RESET_B", kind, 1) for kind in ("recovery", "removal")]
-    for pin, kind, edge in sought:
+    for pin, kind, edge in plan.constrained(model):
         for race in plan.races(model, pin, kind, edge):
             side = " ".join(f"{name}={race.before[name]}" for name in ("SDI", "D", "SHIFT", "LOAD", "IQ") if name != pin)
             found.append((f"{pin} {kind} {'rise' if edge else 'fall'} storing {race.expected} from {side}", from_plan(race), kind, edge))
@@ -459,19 +456,23 @@ def try_at_table(process, name, race, kind, edge, folder, point=FASTEST):
     return judge(race, *simulate(corner, race, tried, *slews, folder / "table"), delay, corner.vdd), value, tried
 
 
-@pytest.fixture(scope="module")
-def fastest_trials(tmp_path_factory):
-    """{(process, name): (works, table value, tried gap)} of every race, run side by side."""
+def tried_at_tables(work, folder, point):
+    """{(process, name): (works, table value, tried gap)} of each (process, name, race, kind, edge) of work at point, run side by side."""
     assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
-    folder = tmp_path_factory.mktemp("fastest")
-    work = [(process, *entry) for process in ("ss", "tt") for entry in cfgbit_races()]
-    print(f"trying {len(work)} races at their tables' fastest point")
+    print(f"trying {len(work)} races at their tables' value at {point[0]}/{point[1]} ns")
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futures = {pool.submit(try_at_table, *entry, folder / f"{entry[0]}_{entry[1].replace(' ', '_')}"): entry[:2] for entry in work}
+        futures = {pool.submit(try_at_table, *entry, folder / f"{entry[0]}_{entry[1].replace(' ', '_')}", point): entry[:2] for entry in work}
         for future in concurrent.futures.as_completed(futures):
             found[futures[future]] = future.result()
     return found
+
+
+@pytest.fixture(scope="module")
+def fastest_trials(tmp_path_factory):
+    """{(process, name): (works, table value, tried gap)} of every race at its tables' fastest point."""
+    work = [(process, *entry) for process in ("ss", "tt") for entry in cfgbit_races()]
+    return tried_at_tables(work, tmp_path_factory.mktemp("fastest"), FASTEST)
 
 
 @pytest.mark.parametrize("process, name, race, kind, edge", fastest_cases())
@@ -503,20 +504,8 @@ def sdi_high_cases():
 @pytest.fixture(scope="module")
 def sdi_high_trials(tmp_path_factory):
     """{(process, name): (works, table value, tried gap)} of the races with SDI high at 0.1/0.1 ns."""
-    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
-    folder = tmp_path_factory.mktemp("sdi_high")
-    work = [(process, name) for process in ("ss", "tt") for name in SDI_HIGH]
-    print(f"trying {len(work)} races with SDI high at their tables' value at {MIDDLE[0]}/{MIDDLE[1]} ns")
-    found = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futures = {}
-        for process, name in work:
-            race, kind, edge = SDI_HIGH[name]
-            futures[pool.submit(try_at_table, process, name, from_plan(race), kind, edge,
-                                folder / f"{process}_{name.replace(' ', '_')}", MIDDLE)] = (process, name)
-        for future in concurrent.futures.as_completed(futures):
-            found[futures[future]] = future.result()
-    return found
+    work = [(process, name, from_plan(race), kind, edge) for process in ("ss", "tt") for name, (race, kind, edge) in SDI_HIGH.items()]
+    return tried_at_tables(work, tmp_path_factory.mktemp("sdi_high"), MIDDLE)
 
 
 def test_sdi_high_races_are_races():

@@ -247,6 +247,13 @@ class Race:
         return self.expected != self.before["IQ"]
 
 
+def constrained(model):
+    """(pin, kind, edge) of each setup, hold, recovery and removal entry, in table order: both edges of each data pin, the clear's release."""
+    storage = model.storage
+    found = [(pin, kind, edge) for pin in storage.data for kind in ("setup", "hold") for edge in (1, 0)]
+    return found + [(pin, kind, model.idle()[pin]) for pin in clears_of(model) for kind in ("recovery", "removal")]
+
+
 def races(model, pin, kind, edge):
     """Every start from which the order of pin's edge and the clock's decides the stored level."""
     cell, storage = model.cell, model.storage
@@ -341,11 +348,16 @@ def timing_plan(model, found_arcs, slews, settle, quick, lone_edges=False):
             lone = {edge.level for edge in timeline.edges if edge.pin == pin and edge.alone and acts(model, edge)}
             if lone != {0, 1}:
                 reach(timeline, acting_state(model, pin))
-                first = 1 - timeline.levels[pin]
-                for level in (first, 1 - first):
-                    if not acts(model, timeline.move(pin, level)):
-                        raise PlanError(f"{model.cell.name}: {pin} {'rise' if level else 'fall'} does not act from {timeline.levels}")
+                _move_and_back(timeline, pin)
     return timeline
+
+
+def _move_and_back(timeline, pin):
+    """Move pin to its other level and back, each a lone edge that must act."""
+    first = 1 - timeline.levels[pin]
+    for level in (first, 1 - first):
+        if not acts(timeline.model, timeline.move(pin, level)):
+            raise PlanError(f"{timeline.model.cell.name}: {pin} {'rise' if level else 'fall'} does not act from {timeline.levels}")
 
 
 def acts(model, edge):
@@ -377,20 +389,20 @@ def acting_state(model, pin):
     """
     storage = model.storage
     if not storage:
-        others, fixed, start, stored_levels = [name for name in model.cell.inputs if name != pin], {}, 0, (None,)
+        start = 0
+        states = (dict(side, **{pin: start}) for side in model.vectors([name for name in model.cell.inputs if name != pin]))
     else:
         clock, clears, idle = storage.clocked_on, clears_of(model), model.idle()
         others = [name for name in model.cell.inputs if name not in (pin, clock) and name not in clears]
-        fixed = {name: idle[name] for name in clears} | {clock: 0}
-        start, stored_levels = idle[pin] if pin in clears else 0, (0, 1)
-    for side in model.vectors(others, fixed):
-        for stored in stored_levels:
-            state = dict(side, **{pin: start}) if stored is None else dict(side, **{pin: start}, IQ=stored)
-            moved = model.apply(state, pin, 1 - start)
-            edges = [Edge(pin, 1 - start, 0.0, 0.0, before=state, after=moved),
-                     Edge(pin, start, 0.0, 0.0, before=moved, after=model.apply(moved, pin, start))]
-            if all(acts(model, edge) for edge in edges):
-                return state
+        start = idle[pin] if pin in clears else 0
+        states = (dict(side, **{pin: start}, IQ=stored) for side in model.vectors(others, {name: idle[name] for name in clears} | {clock: 0})
+                  for stored in (0, 1))
+    for state in states:
+        moved = model.apply(state, pin, 1 - start)
+        edges = [Edge(pin, 1 - start, 0.0, 0.0, before=state, after=moved),
+                 Edge(pin, start, 0.0, 0.0, before=moved, after=model.apply(moved, pin, start))]
+        if all(acts(model, edge) for edge in edges):
+            return state
     raise PlanError(f"{model.cell.name}: no state lets {pin} act")
 
 
@@ -420,9 +432,7 @@ def state_plans(model, found_arcs, slews, settle, quick, lone_edges=False, skip=
         for pin in model.cell.inputs:
             if {edge.level for timeline in timelines for edge in timeline.edges if edge.pin == pin and acts(model, edge)} != {0, 1}:
                 timeline = Timeline(model, acting_state(model, pin), settle, quick)
-                for level in (1, 0):
-                    if not acts(model, timeline.move(pin, level)):
-                        raise PlanError(f"{model.cell.name}: {pin} {'rise' if level else 'fall'} does not act from {timeline.levels}")
+                _move_and_back(timeline, pin)
                 timelines.append(timeline)
     return timelines
 

@@ -378,10 +378,7 @@ class Deck:
     def _entries(self):
         """(race, {pin: slew}) for every search, in table order."""
         storage, settings, entries = self.model.storage, self.settings, []
-        clears = plan.clears_of(self.model)
-        sought = [(pin, kind, level) for pin in storage.data for kind in ("setup", "hold") for level in (1, 0)]
-        sought += [(pin, kind, self.model.idle()[pin]) for pin in clears for kind in ("recovery", "removal")]
-        for pin, kind, level in sought:
+        for pin, kind, level in plan.constrained(self.model):
             found = self._races(pin, kind, level)
             entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
                         for clock in settings.constraint_slews for race in found]
