@@ -387,7 +387,8 @@ def test_liberty_hold_covers_each_history(separate, history, point):
 # Hold every table at its fastest point
 #
 # With vectors in its [[cell]] entry, signoff's arcs check simulates none of
-# cfgbit's constraints; this check stands in for it (brief:arcs_constraints:cfgbit).
+# cfgbit's constraints, which its manual leaves to the project; this check is
+# ours (brief:arcs_constraints:cfgbit).
 
 FASTEST = (0.02, 0.02)  # (constrained slew, CLK slew) in ns
 
