@@ -4,9 +4,10 @@ The characteriser searches every constraint in one long deck. These tests
 search a few again, one race a deck, with their own stimulus, pass rule and
 bisection, and hold the Liberty tables to them where a timer would read
 them. They also try every race of cfgbit, each side state and stored level,
-at its table's fastest point, and the load races with SDI high at 0.1/0.1
-ns. The kit's model lines, ngspice's set-up and the list of races (the logic
-of kotile.characterise.plan) are shared with the characteriser.
+at its table's fastest point, the load races with SDI high at 0.1/0.1 ns,
+and the release of RESET_B from several histories of the clear. The kit's
+model lines, ngspice's set-up and the list of races (the logic of
+kotile.characterise.plan) are shared with the characteriser.
 """
 
 import concurrent.futures
@@ -21,7 +22,7 @@ from liberty.parser import parse_liberty
 
 from kotile.characterise import plan, run
 from kotile.characterise.cells import CELLS
-from separate_decks import interpolate, run_deck
+from separate_decks import interpolate, liberty_pins, run_deck
 from kotile.characterise.logic import Model
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,6 +39,9 @@ SETTLED_GAP = 1.5e-9  # the constrained edge this far from the clock gives the s
 STEPS = 10  # about 1 ps from a 1 ns bracket
 RAMP_PER_SLEW = 1 / 0.6
 TOLERANCE = (0.05, 2e-12)  # 5 % or 2 ps, whichever is larger
+CLEAR_LEAD = 10e-12  # the shortest clear lies at its rail this long before the clock starts to rise
+CLEARED = 0.05  # a bit that a clear takes from 1 counts as cleared below this share of vdd
+WAVE = "q.txt"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,27 +64,42 @@ class Race:
     expected: int
     bracket: tuple  # (failing gap, passing gap) in s
     release: float = 0.5e-9
+    # A race of RESET_B whose bit runs before the clear: it holds running, released at 0.5 ns and, for a 1,
+    # clocked in from start at STORE_AT. The clear then falls at clear_at or, with least_width, as late as
+    # both its width and the clock's edge allow (clear_fall).
+    running: int = None
+    clear_at: float = None
+    least_width: float = None
+    exact_width: bool = False  # the clear falls least_width before its release even as the clock rises
 
     @property
     def sign(self):
         return -1 if self.kind in ("setup", "recovery") else 1
 
     @property
+    def checked(self):
+        """The level Q holds where the trial checks the bit: before the clear where the bit runs, else before the judged clock."""
+        return self.stored if self.running is None else self.running
+
+    @property
     def standing(self):
         return self.expected == self.stored
 
 
-def from_plan(race):
+def from_plan(race, running=None, clear_at=None, least_width=None):
     """A Race of this module from one of the characteriser's races, started from the cleared state like the characteriser's home.
 
     Every input is low from power-up with RESET_B low; a stored 1 is clocked
     in with SHIFT and SDI high, and the inputs then take the race's levels.
+    A race of RESET_B holds the clear from power-up, or with running, clears
+    a bit that holds running (see Race).
     """
     before = {pin: race.before[pin] for pin in ("SDI", "D", "SHIFT", "LOAD")}
     stored = race.before["IQ"]
-    start = {"SDI": stored, "D": 0, "SHIFT": stored, "LOAD": 0}
+    first = stored if running is None else running
+    start = {"SDI": first, "D": 0, "SHIFT": first, "LOAD": 0}
     return Race(race.kind, race.pin, race.edge, start, before, stored=stored, expected=race.expected, bracket=(0.0, 0.0),
-                release=0.5e-9 if stored else MOVE_AT)
+                release=0.5e-9 if first else MOVE_AT, running=running, clear_at=clear_at, least_width=least_width)
 
 
 # A falling SDI with SHIFT high, after a clock edge stored 1
@@ -112,6 +131,41 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points) + ")"
 
 
+def clear_fall(race, gap, pin_slew, clock_slew):
+    """The 50 % crossing of the clear's fall in a race whose bit runs before the clear.
+
+    With least_width, the clear falls least_width before its release, or
+    earlier, so that RESET_B has reached its rail CLEAR_LEAD before the clock
+    starts to rise: the shortest clear that the Liberty's min_pulse_width
+    allows and that is in force at the clock's edge.
+    """
+    if race.clear_at is not None:
+        return race.clear_at
+    release = CLOCK_AT + race.sign * gap
+    if race.exact_width:
+        return release - race.least_width
+    latest = CLOCK_AT - clock_slew * RAMP_PER_SLEW / 2 - pin_slew * RAMP_PER_SLEW / 2 - CLEAR_LEAD
+    return min(latest, release - race.least_width)
+
+
+def low_pulse(fall, rise, slew, vdd):
+    """PWL points of a low pulse between 50 % crossings fall and rise; ramps that overlap stop short of the rail."""
+    length = slew * RAMP_PER_SLEW
+    width = rise - fall
+    assert width > 0, f"the clear rises {-width:.3g} s before it falls"
+    least, most = min(width, length), max(width, length)
+    bottom = vdd * (1 - least / length)
+    first = fall - length / 2
+    return [(first, vdd), (first + least, bottom), (first + most + 1e-14, bottom), (rise + length / 2, vdd)]
+
+
+def check_time(race, gap, pin_slew, clock_slew):
+    """When the trial reads the bit that Race.checked names."""
+    if race.running is None:
+        return CLOCK_AT - 0.3e-9
+    return clear_fall(race, gap, pin_slew, clock_slew) - pin_slew * RAMP_PER_SLEW / 2 - 0.1e-9
+
+
 def waveforms(race, gap, pin_slew, clock_slew, vdd):
     """{pin: PWL points} of one trial."""
     found = {}
@@ -121,9 +175,14 @@ def waveforms(race, gap, pin_slew, clock_slew, vdd):
             points += ramp(MOVE_AT, QUICK, race.start[pin], race.before[pin], vdd)
         found[pin] = points
     clock = [(0, 0)]
-    if race.stored:
+    if race.checked:
         clock += ramp(STORE_AT, QUICK, 0, 1, vdd) + ramp(STORE_AT + 1.5e-9, QUICK, 1, 0, vdd)
     found["CLK"] = clock + ramp(CLOCK_AT, clock_slew, 0, 1, vdd)
+    if race.running is not None:
+        release = CLOCK_AT + race.sign * gap
+        found["RESET_B"] = ([(0, 0)] + ramp(0.5e-9, QUICK, 0, 1, vdd)
+                            + low_pulse(clear_fall(race, gap, pin_slew, clock_slew), release, pin_slew, vdd))
+        return found
     # A race of RESET_B holds the clear until its own edge
     found["RESET_B"] = [(0, 0)] + (ramp(race.release, QUICK, 0, 1, vdd) if race.pin != "RESET_B" else [])
     level = 1 - race.edge if race.pin == "RESET_B" else race.before[race.pin]
@@ -149,13 +208,14 @@ def trial_deck(corner, race, gap, pin_slew, clock_slew):
         ".option method=gear reltol=1e-4 abstol=1e-12",
         ".control",
         f"tran 2p {end:.6g} 0 20p",
-        f"meas tran stored find v(q) at={CLOCK_AT - 0.3e-9:.6g}",
+        f"meas tran stored find v(q) at={check_time(race, gap, pin_slew, clock_slew):.6g}",
         f"meas tran final find v(q) at={end:.6g}",
         "print stored final",
         f"meas tran peak {'min' if race.expected else 'max'} v(q) from={CLOCK_AT - 0.2e-9:.6g} to={end:.6g}",
         "print peak",
         f"meas tran crossing when v(q)={vdd / 2} {direction}=1 td={CLOCK_AT - 0.2e-9:.6g}",
         "print crossing",
+        f"wrdata {WAVE} v(q)",
         "quit",
         ".endc",
         ".end",
@@ -164,9 +224,36 @@ def trial_deck(corner, race, gap, pin_slew, clock_slew):
 
 
 def simulate(corner, race, gap, pin_slew, clock_slew, folder):
-    """(stored, final, crossing or None): Q before the clock edge, at the end, and its 50 % crossing toward expected."""
+    """(stored, final, crossing or None, peak or None): Q before the clock edge, at the end, its 50 % crossing toward expected,
+    and its furthest excursion; for a bit that ran at 1 and must stand at 0, the excursion once Q was cleared."""
     text = run_deck(folder, trial_deck(corner, race, gap, pin_slew, clock_slew))
-    return read_trial(text)
+    stored, final, crossing, peak = read_trial(text)
+    if race.standing and race.running not in (None, race.expected):
+        peak = peak_once_cleared(read_wave(folder / WAVE), CLOCK_AT - 0.2e-9, corner.vdd)
+    return stored, final, crossing, peak
+
+
+def read_wave(path):
+    """[(time, volts)] of a wrdata file of one vector; a missing or garbled file fails."""
+    assert path.exists(), f"ngspice wrote no {path}"
+    points = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        try:
+            points.append((float(words[0]), float(words[1])))
+        except (ValueError, IndexError):
+            raise AssertionError(f"{path}: {line!r} is no time and level") from None
+    assert points, f"{path} holds no points"
+    return points
+
+
+def peak_once_cleared(points, start, vdd):
+    """Q's greatest level from start on, counted from its first point below CLEARED of vdd; vdd where it never falls that low."""
+    later = [volts for time, volts in points if time >= start]
+    first = next((number for number, volts in enumerate(later) if volts < CLEARED * vdd), None)
+    return vdd if first is None else max(later[first:])
 
 
 def read_trial(text):
@@ -189,8 +276,8 @@ def judge(race, stored, final, crossing, peak, settled_delay, vdd):
 
     A race whose Q must stand passes while Q stays within the settled share of its rail.
     """
-    assert abs(stored - race.stored * vdd) <= SETTLED * vdd, (f"the bit did not hold {race.stored} before the judged edge "
-                                                             f"(Q at {stored:.3g} V)")
+    assert abs(stored - race.checked * vdd) <= SETTLED * vdd, (f"the bit did not hold {race.checked} before the judged edge "
+                                                              f"{'or the clear ' if race.running is not None else ''}(Q at {stored:.3g} V)")
     target = race.expected * vdd
     if race.standing:
         assert peak is not None, "ngspice printed no peak of a standing Q"
@@ -302,6 +389,23 @@ def test_read_trial_refuses_missing_and_garbled_levels():
         read_trial("stored = nonsense\nfinal = 0\n")
 
 
+def test_peak_counts_once_the_bit_is_cleared(tmp_path):
+    print("reading the excursion of a cleared bit, a bit that never clears, and a garbled wave")
+    vdd = 1.2
+    falling = [(0.0, 1.2), (1e-9, 1.2), (1.1e-9, 0.5), (1.2e-9, 0.05), (1.3e-9, 0.13), (1.4e-9, 0.02)]
+    assert peak_once_cleared(falling, 0.9e-9, vdd) == pytest.approx(0.13)
+    assert peak_once_cleared(falling[:3], 0.9e-9, vdd) == vdd, "a bit that never cleared stands"
+    assert peak_once_cleared(falling, 1.25e-9, vdd) == pytest.approx(0.02), "a level before start counted"
+    path = tmp_path / WAVE
+    path.write_text(" 0.000000e+00  1.2\n 1.0e-09  0.01\n")
+    assert read_wave(path) == [(0.0, 1.2), (1e-9, 0.01)]
+    path.write_text(" 0.0 1.2\n nonsense\n")
+    with pytest.raises(AssertionError, match="no time and level"):
+        read_wave(path)
+    with pytest.raises(AssertionError, match="wrote no"):
+        read_wave(tmp_path / "missing.txt")
+
+
 def test_interpolate_between_and_at_points():
     print("interpolating a 3 x 3 table at and between its points")
     first, second = [0.02, 0.1, 0.4], [0.02, 0.1, 0.4]
@@ -325,6 +429,10 @@ def separate(tmp_path_factory):
     folder = tmp_path_factory.mktemp("constraints")
     work = [(process, "setup", SDI_FALL_SETUP, point) for process in ("ss", "tt") for point in SETUP_POINTS]
     work += [("ss", f"hold {history}", race, point) for history, race in SHIFT_FALL_HOLD.items() for point in HOLD_POINTS]
+    for process, name, race, point in clear_bisections():
+        if race.running is not None:
+            race = dataclasses.replace(race, least_width=pulse_width(corners()[process], point[0]))
+        work.append((process, name, race, point))
     found = {}
     print(f"bisecting {len(work)} races, {STEPS} steps each")
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(work), os.cpu_count() or 1)) as pool:
@@ -453,19 +561,29 @@ def try_at_table(process, name, race, kind, edge, folder, point=FASTEST):
     value = table_value(corner, race.pin, kind, "rise" if edge else "fall", point)
     tried = value + max(TOLERANCE[0] * abs(value), TOLERANCE[1])
     slews = (point[0] * 1e-9, point[1] * 1e-9)
-    delay = settled(corner, race, *slews, folder / "settled")
+    # A clear exactly as wide as min_pulse_width falls after the clock where its removal lies far past it, so its
+    # race has no settled run; its Q must stand.
+    assert not race.exact_width or race.standing, "a race with a clear of exact width must stand"
+    delay = 0.0 if race.exact_width else settled(corner, race, *slews, folder / "settled")
     return judge(race, *simulate(corner, race, tried, *slews, folder / "table"), delay, corner.vdd), value, tried
 
 
 def tried_at_tables(work, folder, point):
     """{(process, name): (works, table value, tried gap)} of each (process, name, race, kind, edge) of work at point, run side by side."""
-    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
     print(f"trying {len(work)} races at their tables' value at {point[0]}/{point[1]} ns")
+    return {key[:2]: value for key, value in tried_at_points([(*entry, point) for entry in work], folder).items()}
+
+
+def tried_at_points(work, folder):
+    """{(process, name, point): (works, table value, tried gap)} of each (process, name, race, kind, edge, point) of work, run side by side."""
+    assert NETLIST.exists(), f"{NETLIST} is missing (make extracts it)"
     found = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        futures = {pool.submit(try_at_table, *entry, folder / f"{entry[0]}_{entry[1].replace(' ', '_')}", point): entry[:2] for entry in work}
+        futures = {pool.submit(try_at_table, *entry[:5], folder / f"{entry[0]}_{entry[1].replace(' ', '_')}_{entry[5][0]}_{entry[5][1]}",
+                               entry[5]): entry for entry in work}
         for future in concurrent.futures.as_completed(futures):
-            found[futures[future]] = future.result()
+            entry = futures[future]
+            found[entry[0], entry[1], entry[5]] = future.result()
     return found
 
 
@@ -524,3 +642,177 @@ def test_cfgbit_works_with_sdi_high_at_table_value(sdi_high_trials, process, nam
     print(f"{process} {name} at {MIDDLE[0]}/{MIDDLE[1]} ns: table {value * 1e12:.1f} ps, tried at {tried * 1e12:.1f} ps: "
           f"{'works' if works else 'fails'}")
     assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"
+
+
+# Hold the clear's release
+#
+# The recovery and removal of RESET_B depend on how long the clear has been in
+# force: the stacked nodes of the flip-flop's gates charge towards their levels
+# through transistors near threshold for microseconds. A clear held since
+# power-up needs the earliest release before the clock, and the shortest clear
+# of a running bit the latest release after it. Each race is tried at the
+# Liberty value and its tolerance, from three kinds of history:
+#   held: the clear held since power-up
+#   cleared at 2 ns: a bit that holds 0, cleared 3 ns before the clock, the
+#     inputs moving inside the clear
+#   shortest: a bit that holds 0 or 1 with the inputs at the race's levels,
+#     cleared as late as the Liberty's min_pulse_width and the clock's edge allow
+
+CLEAR_AT = 2.0e-9
+RECOVERY_POINTS = (("tt", (0.4, 0.1)), ("ss", (0.1, 0.02)), ("tt", (0.1, 0.1)))  # (process, (RESET_B slew, CLK slew) in ns)
+REMOVAL_POINTS = (("ss", (0.4, 0.4)), ("tt", (0.4, 0.4)), ("tt", (0.02, 0.4)), ("tt", (0.02, 0.1)), ("tt", (0.1, 0.1)),
+                  ("ss", (0.02, 0.1)), ("ss", (0.4, 0.1)))
+SHORTEST_POINTS = (("tt", (0.4, 0.1)), ("ss", (0.02, 0.4)))
+WIDTH_POINTS = (("ss", (0.4, 0.4)), ("tt", (0.02, 0.1)))
+WIDTHS = (0.5e-9, 1.0e-9)  # clears of these widths, ending at the release
+
+
+def pulse_width(corner, slew):
+    """The Liberty's min_pulse_width of a low RESET_B pulse at slew (ns), in s, read as a timer reads it."""
+    path = ROOT / f"build/lib/kotile_{corner.name}.lib"
+    pins = liberty_pins(path, "cfgbit")
+    assert "RESET_B" in pins, f"{path}: cfgbit has no pin RESET_B"
+    for timing in pins["RESET_B"].get_groups("timing"):
+        if str(timing["timing_type"]) == "min_pulse_width":
+            table = timing.get_groups("fall_constraint")
+            assert table, f"{path}: RESET_B's min_pulse_width has no fall_constraint"
+            index = [float(value) for value in table[0].get_array("index_1")[0]]
+            values = [float(value) for value in table[0].get_array("values")[0]]
+            return interpolate(index, [0.0, 1.0], [[value, value] for value in values], slew, 0.0) * 1e-9
+    raise AssertionError(f"{path}: RESET_B has no min_pulse_width")
+
+
+def clear_races(kind):
+    """(name, plan race) of each race of RESET_B's recovery or removal table, named by its side state."""
+    model = Model(CELLS["cfgbit"])
+    return [(f"RESET_B {kind} from SDI={race.before['SDI']} D={race.before['D']} SHIFT={race.before['SHIFT']} LOAD={race.before['LOAD']}",
+             race) for race in plan.races(model, "RESET_B", kind, 1)]
+
+
+def shift_race(kind):
+    """The race with SHIFT and SDI high, D and LOAD low."""
+    found = [race for _, race in clear_races(kind) if race.before["SHIFT"] and race.before["SDI"] and not race.before["D"]
+             and not race.before["LOAD"]]
+    assert len(found) == 1, f"the {kind} of RESET_B has no single race with SHIFT and SDI high"
+    return found[0]
+
+
+def clear_bisections():
+    """(process, name, Race, point) of the clear's releases that the separate fixture bisects: recovery with the clear held, removal
+    after the shortest clear of a bit that holds 0, each with the race where SHIFT and SDI are high."""
+    return [("tt", "recovery held", dataclasses.replace(from_plan(shift_race("recovery")), bracket=(-0.1e-9, 0.4e-9)), (0.4, 0.1)),
+            ("ss", "removal shortest after 0", dataclasses.replace(from_plan(shift_race("removal"), 0), bracket=(-0.2e-9, 0.3e-9)), (0.4, 0.4))]
+
+
+def clear_work():
+    """(process, name, Race, kind, edge, point) of every trial of the clear's release; shortest widths are read in clear_trials."""
+    work = []
+    for process, point in RECOVERY_POINTS:
+        work += [(process, f"{name} held", from_plan(race), "recovery", 1, point) for name, race in clear_races("recovery")]
+    for process, point in REMOVAL_POINTS:
+        work.append((process, "RESET_B removal with SHIFT and SDI high, cleared at 2 ns", from_plan(shift_race("removal"), 0, CLEAR_AT),
+                     "removal", 1, point))
+    for process, point in SHORTEST_POINTS:
+        for kind in ("recovery", "removal"):
+            work += [(process, f"{name} shortest after 0", from_plan(race, 0), kind, 1, point) for name, race in clear_races(kind)]
+            work.append((process, f"RESET_B {kind} with SHIFT and SDI high, shortest after 1", from_plan(shift_race(kind), 1), kind, 1, point))
+    for process, point in WIDTH_POINTS:
+        for kind in ("recovery", "removal"):
+            work += [(process, f"RESET_B {kind} with SHIFT and SDI high, {width * 1e9:g} ns after 0",
+                      from_plan(shift_race(kind), 0, least_width=width), kind, 1, point) for width in WIDTHS]
+            work.append((process, f"RESET_B {kind} with SHIFT and SDI high, held", from_plan(shift_race(kind)), kind, 1, point))
+    for process, point in EXACT_POINTS:
+        work.append((process, "RESET_B removal with SHIFT and SDI high, min_pulse_width exactly after 0",
+                     dataclasses.replace(from_plan(shift_race("removal"), 0), exact_width=True), "removal", 1, point))
+    return work
+
+
+# A clear as narrow as min_pulse_width, ending at the removal, still falls as the clock rises at these points
+EXACT_POINTS = (("ss", (0.4, 0.4)), ("tt", (0.02, 0.4)))
+CLEAR_MISSES = {
+    "ss-RESET_B removal with SHIFT and SDI high, min_pulse_width exactly after 0-(0.4, 0.4)":
+        "a clear exactly as wide as min_pulse_width that is still falling as the clock rises needs a later release than the table gives",
+    "tt-RESET_B removal with SHIFT and SDI high, min_pulse_width exactly after 0-(0.02, 0.4)":
+        "a clear exactly as wide as min_pulse_width that is still falling as the clock rises lets the clock take its data",
+}
+
+
+def clear_cases():
+    cases = []
+    for process, name, _, _, _, point in clear_work():
+        miss = CLEAR_MISSES.get(f"{process}-{name}-{point}")
+        marks = [pytest.mark.xfail(reason=f"listed miss: {miss}", strict=True)] if miss else []
+        cases.append(pytest.param(process, name, point, marks=marks, id=f"{process}-{name.replace(' ', '_')}-{point[0]}-{point[1]}"))
+    return cases
+
+
+@pytest.fixture(scope="module")
+def clear_trials(tmp_path_factory):
+    """{(process, name, point): (works, table value, tried gap)} of every trial of the clear's release."""
+    work = []
+    for process, name, race, kind, edge, point in clear_work():
+        if race.running is not None and race.clear_at is None and race.least_width is None:
+            race = dataclasses.replace(race, least_width=pulse_width(corners()[process], point[0]))
+        work.append((process, name, race, kind, edge, point))
+    print(f"trying {len(work)} races of the clear's release at their tables' value")
+    return tried_at_points(work, tmp_path_factory.mktemp("clear"))
+
+
+def test_clear_races_are_races():
+    print("checking that the clear's races are the logic's, and that each history holds its bit")
+    for kind in ("recovery", "removal"):
+        races = clear_races(kind)
+        assert len(races) == 6 and len({name for name, _ in races}) == 6, f"the {kind} of RESET_B does not have six named races"
+        assert all(race.before["IQ"] == 0 and race.before["RESET_B"] == 0 for _, race in races), "a race does not start cleared"
+    assert {race.expected for _, race in clear_races("recovery")} == {1} and {race.expected for _, race in clear_races("removal")} == {0}
+    cleared = from_plan(shift_race("removal"), 0, CLEAR_AT)
+    assert cleared.start == {"SDI": 0, "D": 0, "SHIFT": 0, "LOAD": 0} and cleared.checked == 0
+    assert from_plan(shift_race("recovery"), 1).start == {"SDI": 1, "D": 0, "SHIFT": 1, "LOAD": 0}
+
+
+def test_clear_falls_as_late_as_allowed():
+    print("laying the shortest clear before and after the clock allows its width")
+    vdd, slew = 1.2, 0.1e-9
+    half = slew * RAMP_PER_SLEW / 2
+    late = CLOCK_AT - 2 * half - CLEAR_LEAD
+    short = dataclasses.replace(from_plan(shift_race("removal"), 0), least_width=0.1e-9)
+    assert clear_fall(short, 0.05e-9, slew, slew) == pytest.approx(late), "a short clear begins after the clock rises"
+    wide = dataclasses.replace(short, least_width=0.5e-9)
+    assert clear_fall(wide, 0.05e-9, slew, slew) == pytest.approx(CLOCK_AT + 0.05e-9 - 0.5e-9)
+    recovery = dataclasses.replace(from_plan(shift_race("recovery"), 0), least_width=0.1e-9)
+    assert clear_fall(recovery, 0.2e-9, slew, slew) == pytest.approx(CLOCK_AT - 0.3e-9), "recovery's release is before the clock"
+    reset = waveforms(wide, 0.05e-9, slew, slew, vdd)["RESET_B"]
+    assert [level for _, level in reset] == [0, 0, vdd, vdd, 0, 0, vdd]
+    assert all(later[0] > earlier[0] for earlier, later in zip(reset, reset[1:])), "the clear's points are out of order"
+
+
+def test_low_pulse_shorter_than_its_ramps():
+    print("laying a low pulse that ends before its ramp reaches the rail")
+    vdd, slew = 1.2, 0.4e-9
+    length = slew * RAMP_PER_SLEW
+    points = low_pulse(1e-9, 1e-9 + length / 2, slew, vdd)
+    assert points[1][1] == pytest.approx(vdd / 2) and points[2][1] == pytest.approx(vdd / 2)
+    assert points[-1] == (pytest.approx(1e-9 + length), vdd)
+    assert low_pulse(1e-9, 1e-9 + 2 * length, slew, vdd)[1] == (pytest.approx(1e-9 + length / 2), 0.0)
+    with pytest.raises(AssertionError, match="rises"):
+        low_pulse(1e-9, 0.9e-9, slew, vdd)
+
+
+@pytest.mark.parametrize("process, name, point", clear_cases())
+def test_cfgbit_clear_release_at_table_value(clear_trials, process, name, point):
+    works, value, tried = clear_trials[process, name, point]
+    print(f"{process} {name} at {point[0]}/{point[1]} ns: table {value * 1e12:.1f} ps, tried at {tried * 1e12:.1f} ps: "
+          f"{'works' if works else 'fails'}")
+    assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"
+
+
+@pytest.mark.parametrize("process, name, kind, point", [pytest.param(process, name, race.kind, point, id=f"{process}-{name.replace(' ', '_')}")
+                                                        for process, name, race, point in clear_bisections()])
+def test_liberty_clear_release_matches_separate_bisection(separate, process, name, kind, point):
+    corner = corners()[process]
+    table = table_value(corner, "RESET_B", kind, "rise", point)
+    bisected = separate[process, name, point][0]
+    allowed = max(TOLERANCE[0] * abs(bisected), TOLERANCE[1])
+    print(f"{corner.name} {name} at {point[0]}/{point[1]} ns: Liberty {table * 1e12:.1f} ps, separate bisection {bisected * 1e12:.1f} ps")
+    assert abs(table - bisected) <= allowed, (f"the Liberty {kind} {table * 1e12:.1f} ps differs from the separate bisection's "
+                                              f"{bisected * 1e12:.1f} ps by more than {allowed * 1e12:.1f} ps")
