@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import jinja2
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -146,7 +147,8 @@ def one_race_each(model):
     storage, kept = model.storage, {}
     for pin, kind, level in plan.constrained(model):
         picked = {}
-        for race in sorted(plan.races(model, pin, kind, level), key=lambda race: not race.switching):
+        races = [each for race in plan.races(model, pin, kind, level) for each in plan.histories(model, race)]
+        for race in sorted(races, key=lambda race: not race.switching):
             picked.setdefault(race.stake if pin in storage.selects else None, race)
         kept |= {run.race_name(race): 0.0 for race in picked.values()}
     return kept
@@ -165,7 +167,8 @@ def replayed(deck, limits):
     found = {}
     for search in deck.searches:
         limit = limits.get(search.index, (search.failing + search.passing) / 2)
-        found[search.index] = bisect(lambda value: value >= limit, search.failing, search.passing, deck.settings.steps)
+        steps = deck.settings.clear_steps if search.race.history else deck.settings.steps
+        found[search.index] = bisect(lambda value: value >= limit, search.failing, search.passing, steps)
     return found
 
 
@@ -412,8 +415,9 @@ def same_tables(got, expected):
 def cfgbit_schedule(deck):
     ramps = [plan.ramp(slew) for slew in deck.settings.constraint_slews]
     slews = deck.settings.constraint_slews
-    return Schedule([(search.index, (search.race.kind, search.race.pin, search.race.edge), run._state(search.race.before),
-                      tuple(slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews), search.failing, search.passing)
+    return Schedule([(search.index, (search.race.kind, search.race.pin, search.race.edge), run.race_key(search.race),
+                      tuple(slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews), search.failing, search.passing,
+                      deck.settings.clear_steps if search.race.history else deck.settings.steps)
                      for search in deck.searches], deck.settings.steps, deck.settings.extrapolation)
 
 
@@ -499,6 +503,10 @@ def test_pass_rule_just_past_each_limit():
         passes(False, 1, vdd, settled, glitch, final=vdd)
 
 
+# A race run's measurement: (name, run, search, what), from a meas line or the let line of a peak once low
+MEASURED = r"^(?:meas tran|let) (([rt])(\d+)_([fclp]))(?:_at)?(?= when| find| max| min| = vecmax)"
+
+
 def fake_rounds(deck, limits, drop=None):
     """A stand-in for ngspice in the search rounds: each try passes from its search's limit on; drop leaves one value out."""
     vdd = deck.corner.vdd
@@ -506,11 +514,11 @@ def fake_rounds(deck, limits, drop=None):
     def simulate(folder, text):
         gaps = {int(match[1]): float(match[2]) for match in re.finditer(r"^let gap(\d+) = (\S+)$", text, re.M)}
         lines = []
-        for match in re.finditer(r"^meas tran (t(\d+)_([flp])) ", text, re.M):
-            search = deck.searches[int(match[2])]
+        for match in re.finditer(MEASURED.replace("[rt]", "t"), text, re.M):
+            search = deck.searches[int(match[3])]
             ok = gaps[search.index] >= limits[search.index]
             level = search.race.expected if ok else 1 - search.race.expected
-            value = {"f": level * vdd, "l": level * vdd, "p": search.race.expected * vdd if ok else (1 - search.race.expected) * vdd}[match[3]]
+            value = {"f": level * vdd, "l": level * vdd, "p": search.race.expected * vdd if ok else (1 - search.race.expected) * vdd}[match[4]]
             if match[1] != drop:
                 lines.append(f"{match[1]} = {value:e}")
         return "\n".join(lines) + "\n", 0.01
@@ -554,8 +562,8 @@ def test_reference_run_prints_each_settled_delay_from_its_deciding_edge():
     print("\n".join(lines))
     assert len(lines) == 3 and lines[2] == f"print r{late.index}_c"
     assert float(lines[1].split(" - ")[1]) == pytest.approx(late.decide + (late.passing if late.decide_moves else 0), abs=1e-16)
-    # meas prints seven digits, a picosecond past 1 us, where cfgbit's last races lie
-    assert late.decide > 1e-6
+    # meas prints seven digits, a tenth of a picosecond near 1 us, where cfgbit's last races lie
+    assert late.decide > 0.5e-6
 
 
 def test_round_deck_lays_only_its_tries():
@@ -586,6 +594,9 @@ def test_schedule_rejects_a_try_it_did_not_ask_for():
 
 # Screen the races
 
+CLEAR_WIDTHS = {("RESET_B", slew): width for slew, width in zip(run.Settings().constraint_slews, (0.09e-9, 0.15e-9, 0.44e-9))}
+
+
 def screening_limits(deck, favoured):
     """A limit for every search of a screening deck: 40 cells past its bracket's middle for races with favoured levels, else 10 less each race along."""
     limits = {}
@@ -603,15 +614,14 @@ def fake_screening(deck_of, limits_of):
         deck = deck_of()
         vdd, lines = deck.corner.vdd, []
         gaps = {int(match[1]): float(match[2]) for match in re.finditer(r"^let gap(\d+) = (\S+)$", text, re.M)}
-        for match in re.finditer(r"^meas tran ([rt])(\d+)_([fclp])(?:_at)?\b", text, re.M):
-            search = deck.searches[int(match[2])]
-            name = f"{match[1]}{match[2]}_{match[3]}"
-            if match[1] == "r":
-                value = {"f": search.race.expected * vdd, "c": 3e-10, "p": search.race.expected * vdd}[match[3]]
+        for match in re.finditer(MEASURED, text, re.M):
+            search, name = deck.searches[int(match[3])], match[1]
+            if match[2] == "r":
+                value = {"f": search.race.expected * vdd, "c": 3e-10, "p": search.race.expected * vdd}[match[4]]
             else:
                 ok = gaps[search.index] >= limits_of()[search.index]
                 level = search.race.expected if ok else 1 - search.race.expected
-                value = level * vdd if match[3] != "p" else (search.race.expected if ok else 1 - search.race.expected) * vdd
+                value = level * vdd if match[4] != "p" else (search.race.expected if ok else 1 - search.race.expected) * vdd
             lines.append(f"{name} = {value:e}")
         return "\n".join(lines) + "\n", 0.01
     return simulate
@@ -636,14 +646,16 @@ def watched_screening(monkeypatch, favoured):
 def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, tmp_path, favoured):
     print(f"screening cfgbit's races with {favoured} slowest")
     deck = run.Deck(CELLS["cfgbit"], typical(), ROOT / "build/extracted/cfgbit.spice", run.Settings())
+    deck.widths = CLEAR_WIDTHS
     made, fake = watched_screening(monkeypatch, favoured)
     monkeypatch.setattr(run, "simulate_timed", fake)
     kept, record, _ = run.screen_races(deck, tmp_path)
     screening = made["deck"]
     print(f"searched {record['searched']} races in {record['tries']} tries, kept {record['kept']}")
+    # Each race of the clear's release is searched from each of its three histories
     assert record["searched"] == len(screening.searches) == sum(
         len(plan.races(deck.model, pin, kind, level)) for pin in ("SDI", "D", "SHIFT", "LOAD") for kind in ("setup", "hold") for level in (1, 0)
-    ) + sum(len(plan.races(deck.model, "RESET_B", kind, 1)) for kind in ("recovery", "removal"))
+    ) + 3 * sum(len(plan.races(deck.model, "RESET_B", kind, 1)) for kind in ("recovery", "removal"))
     assert plan.constrained(deck.model)[-2:] == [("RESET_B", "recovery", 1), ("RESET_B", "removal", 1)]
     groups = {}
     for search in screening.searches:
@@ -656,23 +668,27 @@ def test_race_screening_keeps_the_slowest_side_state_of_each_entry(monkeypatch, 
         assert held == [first], f"{key}: kept {held}, not {first}"
         assert any(search.race.before.get("SDI") == favoured["SDI"] for search in searches) == (f"SDI={favoured['SDI']}" in first)
     assert {key[3] for key in groups if key[1] == "SHIFT" and key[0] == "setup" and key[2] == 1} == {0, 1}, "a select pin is not screened by stored level"
+    assert {key[3] for key in groups if key[1] == "RESET_B"} == {"held", "after 0", "after 1"}, "a clear is not screened by history"
     # The deck of the tables then lays only the kept races, the slowest first
     deck.races = kept
     deck._searches()
     assert {run.race_name(search.race) for search in deck.searches if search.race.kind not in ("high", "low")} == set(kept)
 
 
-def test_race_screening_refuses_a_missing_measurement(monkeypatch, tmp_path):
+@pytest.mark.parametrize("step, name", [("screen_races", "r0_f"), ("search_clear_pulses", "r1_f")])
+def test_searches_before_the_tables_refuse_a_missing_measurement(monkeypatch, tmp_path, step, name):
+    print(f"leaving {name} out of the printout that {step} reads")
     deck = run.Deck(CELLS["cfgdff"], typical(), ROOT / "build/extracted/cfgdff.spice", run.Settings())
+    deck.widths = CLEAR_WIDTHS
     _, fake = watched_screening(monkeypatch, {})
 
     def short(folder, text):
         printed, seconds = fake(folder, text)
-        return re.sub(r"^r0_f = .*\n", "", printed, flags=re.M), seconds
+        return re.sub(rf"^{name} = .*\n", "", printed, flags=re.M), seconds
 
     monkeypatch.setattr(run, "simulate_timed", short)
-    with pytest.raises(run.CharacteriseError, match="printed no r0_f"):
-        run.screen_races(deck, tmp_path)
+    with pytest.raises(run.CharacteriseError, match=f"printed no {name}"):
+        getattr(run, step)(deck, tmp_path)
 
 
 def test_kept_races_refuse_an_entry_without_one():
@@ -680,6 +696,148 @@ def test_kept_races_refuse_an_entry_without_one():
     deck.races = {run.race_name(race): 1e-10 for race in plan.races(deck.model, "D_N", "setup", 1)}
     with pytest.raises(run.CharacteriseError, match="kept no race of the setup of D_N \\(fall\\)"):
         deck._searches()
+
+
+# Race the clear's release from each history
+
+def clear_race(model, kind, history):
+    """The first race of a clear's recovery or removal, from a history."""
+    race = plan.races(model, "RESET_B", kind, 1)[0]
+    return next(each for each in plan.histories(model, race) if each.history == history)
+
+
+def evaluated(timeline, vdd, gaps):
+    """{pin: [(time, volts)]} of a timeline's PWL points with each moving point at its gap."""
+    return {pin: [tuple(float(eval(text, {"abs": abs, "__builtins__": {}}, gaps)) for text in point) for point in points]
+            for pin, points in timeline.points(vdd).items()}
+
+
+def test_clear_races_take_three_histories():
+    print("giving each race of the clear's release its histories, and no other race any")
+    model = Model(CELLS["cfgbit"])
+    for kind in ("recovery", "removal"):
+        for race in plan.races(model, "RESET_B", kind, 1):
+            found = plan.histories(model, race)
+            assert [each.history for each in found] == ["held", "after 0", "after 1"]
+            assert [plan.ran_holding(each) for each in found] == [None, 0, 1]
+    setup = plan.races(model, "SDI", "setup", 1)[0]
+    assert plan.histories(model, setup) == [setup] and setup.history == ""
+    assert len({run.race_name(each) for each in plan.histories(model, clear_race(model, "removal", "held"))}) == 3, "two histories share a name"
+
+
+def test_race_from_a_held_clear_lies_alone_from_its_levels():
+    model = Model(CELLS["cfgdff"])
+    held = clear_race(model, "recovery", "held")
+    slews = {"RESET_B": 0.1e-9, "CLK": 0.1e-9}
+    timeline, searches = plan.search_plan(model, [(held, slews)], 0.8e-9, 0.05e-9, 1e-9, 0.6e-9, 0.1e-9)
+    print(f"the timeline starts at {timeline.start}")
+    assert timeline.start == {pin: held.before[pin] for pin in model.cell.inputs}, "the operating point does not hold the race's levels"
+    assert [edge.pin for edge in timeline.edges] == ["RESET_B", "CLK"], "a prefix moves an input before the race"
+    other = plan.races(model, "D_N", "setup", 1)[0]
+    with pytest.raises(plan.PlanError, match="lies alone"):
+        plan.search_plan(model, [(other, slews), (held, slews)], 0.8e-9, 0.05e-9, 1e-9, 0.6e-9, 0.1e-9)
+
+
+@pytest.mark.parametrize("kind", ["recovery", "removal"])
+def test_race_after_a_running_bit_clears_it_as_late_as_allowed(kind):
+    model, vdd = Model(CELLS["cfgdff"]), 1.2
+    race = clear_race(model, kind, "after 1")
+    slews = {"RESET_B": 0.4e-9, "CLK": 0.1e-9}
+    width = 0.44e-9
+    with pytest.raises(plan.PlanError, match="no least width"):
+        plan.search_plan(model, [(race, slews)], 0.8e-9, 0.05e-9, 1e-9, 0.6e-9, 0.1e-9)
+    timeline, (search,) = plan.search_plan(model, [(race, slews)], 0.8e-9, 0.05e-9, 1e-9, 0.6e-9, 0.1e-9, widths={("RESET_B", 0.4e-9): width})
+    clock = next(edge for edge in timeline.edges if edge.pin == "CLK" and edge.time == search.decide)
+    before = [edge for edge in timeline.edges if edge.start < search.start]
+    assert any(edge.pin == "CLK" and edge.level == 1 for edge in before), "no clock edge stores the running bit's 1"
+    assert before[-1].after["IQ"] == 1 and before[-1].after["RESET_B"] == 1, "the bit does not run holding 1 before the clear"
+    half, latest = plan.ramp(0.4e-9) / 2, clock.time - (plan.ramp(0.4e-9) + plan.ramp(0.1e-9)) / 2 - plan.CLEAR_LEAD
+    sign = -1 if kind == "recovery" else 1
+    for gap in (search.failing, 0.0, search.passing):
+        rise = clock.time + sign * gap
+        fall = min(latest, rise - width)
+        points = evaluated(timeline, vdd, {search.variable: gap})["RESET_B"][-4:]
+        print(f"{kind} at gap {gap * 1e12:.1f} ps: clear from {points[0][0] * 1e9:.4f} to {points[-1][0] * 1e9:.4f} ns")
+        assert points[0] == (pytest.approx(fall - half, abs=1e-15), vdd) and points[-1] == (pytest.approx(rise + half, abs=1e-15), vdd)
+        assert all(later[0] > earlier[0] for earlier, later in zip(points, points[1:])), "the clear's points are out of order"
+        assert points[0][0] > before[-1].end - 1e-15, "the clear starts before the bit has settled"
+        # A pulse shorter than its ramps stops short of the rail, at the share of the ramp that its width gives
+        assert points[1][1] == pytest.approx(max(0.0, vdd * (1 - (rise - fall) / (2 * half))), abs=1e-9)
+
+
+def test_races_of_the_clear_take_its_tolerances_and_a_run_each_from_a_held_clear():
+    deck = run.Deck(CELLS["cfgdff"], typical(), ROOT / "build/extracted/cfgdff.spice", run.Settings())
+    deck.widths = CLEAR_WIDTHS
+    deck._searches()
+    settings = deck.settings
+    held = [search.index for search in deck.searches if search.race.history == "held"]
+    after = [search.index for search in deck.searches if search.race.history.startswith("after")]
+    other = [search.index for search in deck.searches if not search.race.history]
+    print(f"{len(held)} searches from a held clear, {len(after)} after a running bit, {len(other)} others, in {len(deck.runs)} reference runs")
+    assert len(held) == 2 * 9 and len(after) == 2 * 2 * 9
+    assert {deck.options[index] for index in held + after} == {settings.clear_options}
+    assert settings.clear_options not in {deck.options[index] for index in other}
+    assert len(deck.runs) == len(held) + 3, "each race from a held clear does not have a reference run of its own"
+    deck.settled = {search.index: 3e-10 for search in deck.searches}
+    runs = deck.round({held[0]: 0.0, held[1]: 0.0, after[0]: 0.0, after[5]: 0.0, other[0]: 0.0})
+    assert sorted(len(run_["searches"]) for run_ in runs) == [1, 1, 1, 2]
+    text = deck.render(runs)
+    assert text.count(f"option {settings.clear_options}") == 3
+    assert len(re.findall(r"^tran 2e-12 \S+ 0 2e-11$", text, re.M)) == 3, "a run of the clear's races does not take its time steps"
+
+
+@pytest.mark.parametrize("wave, expected", [
+    ("0 1.2 1n 1.2 1.1n 0 2n 0 2.1n 0.5 2.2n 0", 0.5),  # cleared, then disturbed
+    ("0 1.2 0.6n 1.2 0.7n 0.6 0.8n 1.2 1n 1.2 1.1n 0", 0.0),  # moves before it is cleared, then stands
+    ("0 1.2 1n 1.2 1.1n 0.3", 1.2),  # never cleared
+])
+def test_peak_once_low_counts_from_the_clear(tmp_path, wave, expected):
+    print(f"reading the peak of pwl({wave}) once it is below 5 %")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(ROOT / "kotile/characterise/templates"))
+    line = environment.get_template("measure.sp.j2").module.line(
+        {"kind": "peak_once_low", "name": "t0_p", "vector": "v(q)", "level": "0.06", "start": "0.5e-9", "stop": "2.9e-9", "vdd": "1.2"})
+    deck = "\n".join(["* peak once low", f"vq q 0 pwl({wave})", "rq q 0 1k", ".control", "tran 10p 3n", str(line), "quit", ".endc", ".end", ""])
+    values = run.read_values(run.simulate(tmp_path, deck), ["t0_p"])
+    assert values["t0_p"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_schedule_takes_each_search_own_steps():
+    print("searching one race on a grid of 2**3 cells and another on the schedule's 2**7")
+    ramps = ((1.0,),)
+    schedule = Schedule([(0, ("recovery", "R", 1), "a", (0,), ramps, -1.0, 1.0, 3), (1, ("setup", "D", 1), "a", (0,), ramps, -1.0, 1.0)], 7, 0.7)
+    tries = {0: 0, 1: 0}
+    while trials := schedule.trials():
+        for index, value in trials.items():
+            tries[index] += 1
+            schedule.record(index, value, value >= 0.1)
+    assert tries == {0: 3, 1: 7}
+    assert schedule.limits() == {0: pytest.approx(0.25), 1: pytest.approx(0.109375)}
+    with pytest.raises(ValueError, match="9 fields"):
+        Schedule([(0, ("setup", "D", 1), "a", (0,), ramps, -1.0, 1.0, 3, 4)], 7, 0.7)
+
+
+@pytest.mark.parametrize("cell", ["cfgdff", "cfgbit"])
+def test_clear_pulses_are_searched_first_and_give_the_least_widths(monkeypatch, tmp_path, cell):
+    deck = run.Deck(CELLS[cell], typical(), ROOT / f"build/extracted/{cell}.spice", run.Settings())
+    made, fake = watched_screening(monkeypatch, {})
+    monkeypatch.setattr(run, "simulate_timed", fake)
+    widths, found, record, _ = run.search_clear_pulses(deck, tmp_path)
+    pulses = made["deck"]
+    print(f"{record['searched']} pulses in {record['tries']} tries: {record['widths']}")
+    assert {(search.race.kind, search.race.pin) for search in pulses.searches} == {("low", "RESET_B")}
+    assert len(found) == len(pulses.searches) == 3
+    for search in pulses.searches:
+        cell_width = (search.passing - search.failing) / 2 ** pulses.settings.steps
+        assert widths["RESET_B", search.slews["RESET_B"]] == pytest.approx(search.failing + 104 * cell_width, abs=1e-15)
+    # The deck of the tables then searches every pulse but the clear's
+    deck.widths, deck.pulse_limits = widths, found
+    deck.races = one_race_each(deck.model)
+    deck._searches()
+    assert {(search.race.kind, search.race.pin) for search in deck.searches if search.race.kind in ("high", "low")} == {("high", "CLK"), ("low", "CLK")}
+    limits = {search.index: synthetic_limit(search, deck.settings.constraint_slews) for search in deck.searches}
+    table = next(entry for entry in run._constraints(deck, replayed(deck, limits)) if entry["pin"] == "RESET_B"
+                 and entry["timing_type"] == "min_pulse_width")
+    assert table["fall_constraint"] == [pytest.approx(widths["RESET_B", slew] * 1e9, abs=1e-6) for slew in deck.settings.constraint_slews]
 
 
 # Take the pin capacitance where the pin acts
@@ -787,7 +945,7 @@ def small_results():
         "thresholds": {"input": 50, "output": 50, "slew_lower": 20, "slew_upper": 80},
         "driver": {"waveform": "straight ramp", "ramp_per_slew": 1.666667},
         "index": {"slew": [0.02, 0.4], "load": [0.001, 0.06], "constraint_slew": [0.02, 0.4]},
-        "search": {"load": 0.001, "window": 1.0, "steps": 8, "push_out_pct": 10.0, "settled_pct": 10.0, "glitch_pct": 10.0},
+        "search": {"load": 0.001, "window": 1.0, "steps": 8, "clear_steps": 11, "push_out_pct": 10.0, "settled_pct": 10.0, "glitch_pct": 10.0},
     }
     table = [[0.05, 0.2], [0.1, 0.3]]
     gate = common | {
@@ -862,7 +1020,7 @@ def test_liberty_writer_output_parses(tmp_path):
     print(f"{len(text.splitlines())} lines, cells {sorted(cells)}")
 
 
-@pytest.mark.parametrize("key", ["steps", "push_out_pct", "window"])
+@pytest.mark.parametrize("key", ["steps", "clear_steps", "push_out_pct", "window"])
 def test_liberty_writer_refuses_missing_search_settings(key):
     print(f"writing a library whose results lack the search setting {key}")
     cells = small_results()

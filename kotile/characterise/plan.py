@@ -14,6 +14,9 @@ from .logic import Model, names, parse
 
 RAMP_PER_SLEW = 1 / 0.6  # rail to rail over 20 to 80 %
 GUARD = 20e-12  # after a race is judged, before the next prefix starts
+# A clear that a race ends lies at its rail this long before the clock starts to rise. ngspice stops with "Timestep
+# too small" where two sources' corners fall within rounding of each other, as they would with no lead.
+CLEAR_LEAD = 10e-12
 
 
 class PlanError(RuntimeError):
@@ -37,6 +40,7 @@ class Edge:
     measured: dict = None  # what the edge is measured for
     shift: tuple = None  # (variable, sign): the crossing lies at time + sign * variable
     pulse: str = None  # variable holding the width of a pulse that this edge starts
+    clear: tuple = None  # (least width, latest fall): this moving edge ends a clear pulse that falls before it (see _clear_points)
     alone: bool = True  # no other input moves in its slot
 
     @property
@@ -123,6 +127,8 @@ def _number(value):
 
 
 def _edge_points(edge, vdd):
+    if edge.clear:
+        return _clear_points(edge, vdd)
     half, old, new = edge.length / 2, _volts(1 - edge.level, vdd), _volts(edge.level, vdd)
     if edge.pulse:
         # Two ramps of one pin overlap when the pulse is shorter than a ramp, and their sum stops short of the rail.
@@ -138,6 +144,23 @@ def _edge_points(edge, vdd):
         moved = f" {'+' if sign > 0 else '-'} {variable}"
         return [(f"{_number(edge.time - half)}{moved}", old), (f"{_number(edge.time + half)}{moved}", new)]
     return [(_number(edge.time - half), old), (_number(edge.time + half), new)]
+
+
+def _clear_points(edge, vdd):
+    """A low pulse of a clear whose rise is the moving edge: it falls least width before the rise, or at the latest fall if
+    that is earlier, so that the clear is in force as the clock starts to rise. Ramps that overlap stop short of the rail."""
+    variable, sign = edge.shift
+    least_width, latest = edge.clear
+    half, length, low, high = _number(edge.length / 2), _number(edge.length), _volts(1 - edge.level, vdd), _volts(edge.level, vdd)
+    rise = f"({_number(edge.time)} {'+' if sign > 0 else '-'} {variable})"
+    early = f"({rise} - {_number(least_width)})"
+    fall = f"(({_number(latest)} + {early} - abs({_number(latest)} - {early})) / 2)"
+    width = f"({rise} - {fall})"
+    least = f"(({width} + {length} - abs({width} - {length})) / 2)"
+    most = f"(({width} + {length} + abs({width} - {length})) / 2)"
+    first = f"{fall} - {half}"
+    bottom = f"{high} + ({low} - {high}) * {least} / {length}"
+    return [(first, high), (f"{first} + {least}", bottom), (f"{first} + {most} + 1e-14", bottom), (f"{rise} + {half}", high)]
 
 
 # Reach a state
@@ -241,10 +264,29 @@ class Race:
     before: dict  # levels before the race, IQ included
     expected: int  # the output's level when the race passes
     stake: int
+    history: str = ""  # of a race of a clear's release: HELD, or AFTER and the level the bit held
 
     @property
     def switching(self):
         return self.expected != self.before["IQ"]
+
+
+# A race of a clear's release starts from the clear held since power-up, or from a bit that ran holding 0 or 1 with the
+# inputs at the race's levels and was then cleared as late as the clear's least width and the clock's edge allow.
+HELD = "held"
+AFTER = "after"
+
+
+def histories(model, race):
+    """The race from each history that its kind takes: a recovery or removal of a clear from each of HELD, AFTER 0 and AFTER 1."""
+    if race.kind not in ("recovery", "removal") or race.pin not in clears_of(model):
+        return [race]
+    return [dataclasses.replace(race, history=history) for history in (HELD, f"{AFTER} 0", f"{AFTER} 1")]
+
+
+def ran_holding(race):
+    """The level that the bit held before the clear of a race from AFTER, else None."""
+    return int(race.history.split()[1]) if race.history.startswith(AFTER) else None
 
 
 def constrained(model):
@@ -482,39 +524,57 @@ def leakage_plan(model, states, settle, quick, hold):
     return timeline, reads
 
 
-def search_plan(model, entries, settle, quick, window, margin, near, numbers=None):
+def search_plan(model, entries, settle, quick, window, margin, near, numbers=None, widths=None):
     """Races laid one after another, each behind a prefix from a home state that stores its start; [Search] with their brackets.
 
     A race's bracket reaches past the overlap of its two ramps: by margin on
     the side where the constrained edge is far from the clock, and by near on
     the side where it is past the clock. A pulse's runs from nothing to its
     ramp and the window. numbers gives each entry's search number (by default
-    0, 1, 2 ...), which names its variable.
+    0, 1, 2 ...), which names its variable. A race from HELD lies alone, and
+    its timeline starts at its levels, so that the operating point holds the
+    clear as if for ever; a race from AFTER clears a running bit by a pulse
+    no shorter than widths gives, {(clear pin, slew): least width}.
     """
     numbers = list(range(len(entries))) if numbers is None else list(numbers)
     if len(numbers) != len(entries) or len(set(numbers)) != len(numbers):
         raise PlanError(f"{len(entries)} races need as many distinct search numbers, not {numbers}")
-    timeline = Timeline(model, _first_levels(model), settle, quick)
-    searches = []
     home = _first_levels(model)
+    held = [race for race, _ in entries if race.history == HELD]
+    if held and len(entries) > 1:
+        raise PlanError(f"{model.cell.name}: a race from a clear held since power-up lies alone on its timeline, not among {len(entries)}")
+    start = {pin: held[0].before[pin] for pin in model.cell.inputs} if held else home
+    timeline = Timeline(model, start, settle, quick)
+    searches = []
     for index, (race, slews) in zip(numbers, entries):
-        # Start every race from the same home state, so that the charge left on a cell's inner nodes does not
-        # depend on the race before it.
-        reach(timeline, home)
-        reach(timeline, race.before)
-        variable = f"gap{index}"
+        variable, width = f"gap{index}", None
+        if race.history != HELD:
+            # Start every race from the same home state, so that the charge left on a cell's inner nodes does not
+            # depend on the race before it.
+            reach(timeline, home)
+            running = ran_holding(race)
+            if running is None:
+                reach(timeline, race.before)
+            else:
+                reach(timeline, dict(race.before, **{race.pin: 1 - race.before[race.pin]}, IQ=running))
+                width = (widths or {}).get((race.pin, slews[race.pin]))
+                if width is None:
+                    raise PlanError(f"{model.cell.name}: no least width of a {race.pin} pulse at {slews[race.pin] * 1e9:g} ns, "
+                                    f"which a race from {race.history} needs")
         if race.kind in ("high", "low"):
             searches.append(_lay_pulse(timeline, index, race, slews, variable, window))
         else:
-            searches.append(_lay_race(timeline, index, race, slews, variable, window, margin, near))
+            searches.append(_lay_race(timeline, index, race, slews, variable, window, margin, near, width))
     return timeline, searches
 
 
-def _lay_race(timeline, index, race, slews, variable, window, margin, near):
+def _lay_race(timeline, index, race, slews, variable, window, margin, near, width=None):
     """The constrained edge at the clock's time shifted by the variable, earlier for setup and recovery.
 
     Setup and recovery fail with the edge past the clock and pass with it
-    early; hold and removal fail with it early and pass with it past the clock.
+    early; hold and removal fail with it early and pass with it past the
+    clock. With width, the edge ends a clear pulse at least that wide that
+    lies at its rail CLEAR_LEAD before the clock starts to rise.
     """
     clock = race.related
     data, related = ramp(slews[race.pin]), ramp(slews[clock])
@@ -525,9 +585,17 @@ def _lay_race(timeline, index, race, slews, variable, window, margin, near):
     else:
         failing, passing = -(overlap + margin), overlap + near
     starts = [sign * shift - data / 2 for shift in (failing, passing)]
-    earliest, latest = min(*starts, -related / 2), max(max(starts) + data, related / 2)
+    ends = max(starts) + data
+    clear = None
+    if width is not None:
+        latest_fall = -overlap - CLEAR_LEAD
+        starts.append(min(latest_fall, min(sign * failing, sign * passing) - width) - data / 2)
+        clear = (width, latest_fall)
+    earliest, latest = min(*starts, -related / 2), max(ends, related / 2)
     at = timeline.now - earliest
-    moved = Edge(race.pin, race.edge, slews[race.pin], at, start=at + min(starts), shift=(variable, sign))
+    if clear:
+        clear = (width, at + latest_fall)
+    moved = Edge(race.pin, race.edge, slews[race.pin], at, start=at + min(starts), shift=(variable, sign), clear=clear)
     struck = Edge(clock, 1, slews[clock], at, start=at - related / 2)
     timeline.edges += [moved, struck]
     end = at + window

@@ -5,7 +5,10 @@ point, leakage state and the reference run of each constraint search; the
 searches then go on in rounds, one ngspice process each, whose decks lay the
 tries of that round side by side. A screened cell first runs every kept side
 state at one table point in a process of its own, and its tables then hold
-only the slowest. The results come back as printed measurements.
+only the slowest. A flip-flop first searches its clear's pulse widths, which
+the races of the clear's release take, then every race at one point, and its
+tables then search only the slowest races. The results come back as printed
+measurements.
 """
 
 import argparse
@@ -34,6 +37,9 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)")
 READ_EARLY = 5e-12  # slot ends are read this much before the next slot's edges start
 TAIL = 0.1e-9  # simulated past a run's last slot
+# ngspice 45 stops a run with "Timestep too small" where its steps of 20 ps land on the run's end to within rounding,
+# as they do on round times; the runs of a clear's races end this far off them.
+CLEAR_TAIL = 1.37e-12
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                    r"Unable to open input file|^Too (few|many) parameters for subcircuit|failed!|no such variable|"
@@ -75,6 +81,12 @@ class Settings:
     # with the greatest limit there.
     race_screen_slew: float = 0.1e-9
     steps: int = 7  # a search's bracket holds 2**steps cells, as after this many halvings
+    # A race of a clear's release is searched on a finer grid and at the tolerances of tests/test_constraints.py's
+    # decks: its table entry must lie within 2 ps of theirs, and a cell of 2**7 is 6 to 19 ps.
+    clear_steps: int = 11
+    clear_options: str = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-14 trtol=7"
+    clear_step: float = 2e-12
+    clear_largest_step: float = 20e-12
     # A search starts from a guess that other slews of its table entry give; the slope between the last two slews is
     # carried this far on, as the limits bend towards the slow slews.
     extrapolation: float = 0.7
@@ -82,6 +94,7 @@ class Settings:
     search_settle: float = 0.8e-9  # quiet time after each edge of a search's prefix
     settled: float = 0.1  # share of the swing within which a searched output must end
     glitch: float = 0.1  # share of the swing that an output that should stand may move
+    cleared: float = 0.05  # share of the swing below which an output that a clear moves counts as cleared
     hold: float = 50e-6  # a leakage state's quiet time, for stacked nodes to settle
     capacitance_slew: float = 0.1e-9  # input edges up to this slew give the pin capacitance
     end_level: float = 0.02  # share of the swing within which an output ends each measured slot
@@ -202,6 +215,9 @@ class Deck:
         self.options, self.settled = {}, {}  # of each search: its ngspice options, and its settled delay from the reference run
         self.races = None  # of a flip-flop whose races were screened: {race name: limit at the screening point} of those kept
         self.screening = False  # a deck that searches every race at one point, and no pulse
+        self.clear_pulses = False  # a deck that searches only the pulses of the clear
+        self.widths = None  # {(clear pin, slew): its least pulse width}, which the races from AFTER take
+        self.pulse_limits = []  # [(race, slews, limit)] of the clear's pulses, searched before this deck
 
     def build(self):
         ports = subcircuit_ports(self.netlist, self.cell.name)
@@ -376,20 +392,27 @@ class Deck:
                           "measures": measures})
 
     def _entries(self):
-        """(race, {pin: slew}) for every search, in table order."""
+        """(race, {pin: slew}) for every search, in table order.
+
+        The pulses of a clear are searched in a deck of their own before the
+        others, since the races from AFTER take their widths.
+        """
         storage, settings, entries = self.model.storage, self.settings, []
-        for pin, kind, level in plan.constrained(self.model):
-            found = self._races(pin, kind, level)
-            entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
-                        for clock in settings.constraint_slews for race in found]
+        clears = plan.clears_of(self.model)
+        if not self.clear_pulses:
+            for pin, kind, level in plan.constrained(self.model):
+                found = self._races(pin, kind, level)
+                entries += [(race, {pin: data, storage.clocked_on: clock}) for data in settings.constraint_slews
+                            for clock in settings.constraint_slews for race in found]
         if not self.screening:
             for race in plan.pulse_races(self.model):
-                entries += [(race, {race.pin: slew}) for slew in settings.constraint_slews]
+                if (race.pin in clears) == self.clear_pulses:
+                    entries += [(race, {race.pin: slew}) for slew in settings.constraint_slews]
         return entries
 
     def _races(self, pin, kind, level):
         """The races of one table entry that the deck searches: every race, or those its screening kept, the slowest first."""
-        found = plan.races(self.model, pin, kind, level)
+        found = [each for race in plan.races(self.model, pin, kind, level) for each in plan.histories(self.model, race)]
         if self.races is None:
             return found
         kept = sorted((race for race in found if race_name(race) in self.races), key=lambda race: -self.races[race_name(race)])
@@ -399,42 +422,73 @@ class Deck:
         return kept
 
     def entry(self, race):
-        """The table entry whose greatest limit a race's search joins; in a screening, a select pin's for each level it stores."""
+        """The table entry whose greatest limit a race's search joins; in a screening, a select pin's for each level it stores,
+        and a clear's for each history."""
         key = (race.kind, race.pin, race.edge)
-        return key + (race.stake,) if self.screening and race.pin in self.model.storage.selects else key
+        if self.screening and race.pin in self.model.storage.selects:
+            key += (race.stake,)
+        if self.screening and race.history:
+            key += (race.history,)
+        return key
 
     def _searches(self):
-        """The reference runs: every race at the passing end of its bracket, those at the fastest slews with fine tolerances."""
-        settings, fastest = self.settings, min(self.settings.constraint_slews)
+        """The reference runs: every race at the passing end of its bracket, those at the fastest slews with fine tolerances.
+
+        A race of a clear's release takes the clear's own tolerances, and one
+        from HELD a run of its own.
+        """
         entries = self._entries()
-        groups = ([number for number, (_, slews) in enumerate(entries) if all(slew == fastest for slew in slews.values())],
-                  [number for number, (_, slews) in enumerate(entries) if any(slew != fastest for slew in slews.values())])
         laid = {}
-        for numbers, options in zip(groups, (settings.fastest_options, settings.search_options)):
-            if numbers:
-                timeline, searches = self._lay([entries[number] for number in numbers], numbers)
-                for search in searches:
-                    self.options[search.index] = options
-                    laid[search.index] = search
-                self.runs.append(self._race_run(f"reference runs of {len(searches)} searches, side by side", options, timeline, searches,
-                                                {search.variable: search.passing for search in searches}, "r"))
+        for numbers in self._groups({number: race for number, (race, _) in enumerate(entries)},
+                                    {number: self._options(*entry) for number, entry in enumerate(entries)}):
+            timeline, searches = self._lay([entries[number] for number in numbers], numbers)
+            options = self._options(*entries[numbers[0]])
+            for search in searches:
+                self.options[search.index] = options
+                laid[search.index] = search
+            title = (f"reference run of search {numbers[0]}, the clear held since power-up" if searches[0].race.history == plan.HELD
+                     else f"reference runs of {len(searches)} searches, side by side")
+            self.runs.append(self._race_run(title, options, timeline, searches, {search.variable: search.passing for search in searches}, "r"))
         self.searches = [laid[number] for number in range(len(entries))]
+
+    def _options(self, race, slews):
+        """The ngspice options of a race's runs."""
+        settings, fastest = self.settings, min(self.settings.constraint_slews)
+        if race.history:
+            return settings.clear_options
+        return settings.fastest_options if all(slew == fastest for slew in slews.values()) else settings.search_options
+
+    @staticmethod
+    def _groups(races, options):
+        """The searches that share a run, in order: one group for each options, and each race from HELD alone."""
+        groups = {}
+        for number, race in races.items():
+            groups.setdefault(("alone", number) if race.history == plan.HELD else options[number], []).append(number)
+        return list(groups.values())
 
     def _lay(self, entries, numbers):
         settings = self.settings
         return plan.search_plan(self.model, entries, settings.search_settle, settings.quick, settings.at("window", self.corner),
-                                settings.at("margin", self.corner), settings.near, numbers=numbers)
+                                settings.at("margin", self.corner), settings.near, numbers=numbers, widths=self.widths)
 
     def _race_run(self, title, options, timeline, searches, gaps, stem):
         """One transient of races side by side at the given gaps; a reference run (stem r) reads each output's crossing, a
         try (stem t) its level at the push-out time, which the reference runs' settled delays give."""
         settings, vdd = self.settings, self.corner.vdd
+        step, largest, tail = ((settings.clear_step, settings.clear_largest_step, TAIL + CLEAR_TAIL) if options == settings.clear_options
+                               else (settings.step, settings.largest_step, TAIL))
         output = node(next(iter(self.cell.outputs)))
         measures = []
         for search in searches:
             name, expected = f"{stem}{search.index}_", search.race.expected
             measures.append({"kind": "find", "name": name + "f", "vector": f"v({output})", "at": f"{search.end:.12g}"})
-            if not search.race.switching:
+            if not search.race.switching and plan.ran_holding(search.race) not in (None, expected):
+                # The clear moves an output that held the other level as the race starts: its excursion counts once it is cleared.
+                if expected != 0:
+                    raise CharacteriseError(f"{self.cell.name}: search {search.index} stands at 1 after a clear")
+                measures.append({"kind": "peak_once_low", "name": name + "p", "vector": f"v({output})", "level": f"{settings.cleared * vdd:.9g}",
+                                 "start": f"{search.start:.12g}", "stop": f"{search.end:.12g}", "vdd": f"{vdd:.9g}"})
+            elif not search.race.switching:
                 measures.append({"kind": "extreme", "name": name + "p", "vector": f"v({output})", "extreme": "max" if expected == 0 else "min",
                                  "start": f"{search.start:.12g}", "stop": f"{search.end:.12g}"})
             elif stem == "r":
@@ -445,22 +499,21 @@ class Deck:
                 check = search.decide + (gaps[search.variable] if search.decide_moves else 0) + (1 + settings.push_out) * self.settled[search.index]
                 measures.append({"kind": "find", "name": name + "l", "vector": f"v({output})", "at": f"{check:.12g}"})
         notes = [f"search {search.index} at {gaps[search.variable]:.6g} s: {search.race.kind} of {search.race.pin} "
-                 f"({'rise' if search.race.edge else 'fall'}) from {_state(search.race.before)} at slews {_slews(search.slews)}" for search in searches]
+                 f"({'rise' if search.race.edge else 'fall'}) from {race_key(search.race)} at slews {_slews(search.slews)}" for search in searches]
         vectors, moving = self._vectors(timeline, gaps)
         return {"kind": "timing", "title": title, "notes": notes, "options": options, "vectors": vectors, "moving": moving,
                 "gaps": [{"variable": search.variable, "value": f"{gaps[search.variable]:.12g}"} for search in searches],
                 "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
-                "tran": [f"{settings.step:.6g}", f"{timeline.end + TAIL:.12g}", "0", f"{settings.largest_step:.6g}"], "measures": measures,
+                "tran": [f"{step:.6g}", f"{timeline.end + tail:.12g}", "0", f"{largest:.6g}"], "measures": measures,
                 "searches": searches}
 
     def round(self, trials):
-        """The runs of one round of tries, {search: gap}, each options group on a timeline of its own."""
+        """The runs of one round of tries, {search: gap}: each options group on a timeline of its own, each race from HELD alone."""
         runs = []
-        for options in dict.fromkeys(self.options[index] for index in trials):
-            numbers = [index for index in trials if self.options[index] == options]
+        for numbers in self._groups({index: self.searches[index].race for index in trials}, self.options):
             entries = [(self.searches[index].race, self.searches[index].slews) for index in numbers]
             timeline, searches = self._lay(entries, numbers)
-            runs.append(self._race_run(f"{len(searches)} tries side by side", options, timeline, searches,
+            runs.append(self._race_run(f"{len(searches)} tries side by side", self.options[numbers[0]], timeline, searches,
                                        {search.variable: trials[search.index] for search in searches}, "t"))
         return runs
 
@@ -720,9 +773,10 @@ def search(deck, folder):
     settings, seconds, number = deck.settings, 0.0, 0
     ramps = [plan.ramp(slew) for slew in settings.constraint_slews]
     try:
-        schedule = Schedule([(search.index, deck.entry(search.race), _state(search.race.before),
+        schedule = Schedule([(search.index, deck.entry(search.race), race_key(search.race),
                               tuple(settings.constraint_slews.index(slew) for slew in search.slews.values()), (ramps,) * len(search.slews),
-                              search.failing, search.passing) for search in deck.searches], settings.steps, settings.extrapolation)
+                              search.failing, search.passing, settings.clear_steps if search.race.history else settings.steps)
+                             for search in deck.searches], settings.steps, settings.extrapolation)
         while True:
             trials = schedule.trials()
             if not trials:
@@ -739,7 +793,7 @@ def search(deck, folder):
             raise CharacteriseError(f"{deck.cell.name}: the searches stopped: {error}") from None
         search = deck.searches[error.index]
         raise CharacteriseError(f"{deck.cell.name}: the {search.race.kind} search of {search.race.pin} ({'rise' if search.race.edge else 'fall'}) "
-                                f"from {_state(search.race.before)} at slews {_slews(search.slews)}: {error}") from None
+                                f"from {race_key(search.race)} at slews {_slews(search.slews)}: {error}") from None
     except ValueError as error:
         raise CharacteriseError(f"{deck.cell.name}: cannot search its constraints: {error}") from None
     print(f"characterise: {deck.cell.name} {deck.corner.name}: {schedule.tried} tries of {len(deck.searches)} searches in {number} rounds",
@@ -751,9 +805,8 @@ def _constraints(deck, found):
     """The constraint tables: at each point the greatest limit of the entry's races; found is {search: limit, or None}."""
     settings, storage = deck.settings, deck.model.storage
     limits = {}
-    for search in deck.searches:
-        race = search.race
-        limits.setdefault((race.kind, race.pin, race.edge, tuple(search.slews.items())), []).append((found[search.index], _state(race.before)))
+    for race, slews, limit in [(search.race, search.slews, found[search.index]) for search in deck.searches] + deck.pulse_limits:
+        limits.setdefault((race.kind, race.pin, race.edge, tuple(slews.items())), []).append((limit, race_key(race)))
     slews = settings.constraint_slews
     entries = []
     kinds = (("setup", "setup_rising"), ("hold", "hold_rising"), ("recovery", "recovery_rising"), ("removal", "removal_rising"))
@@ -782,8 +835,13 @@ def _constraints(deck, found):
 
 
 def race_name(race):
-    """A race by its entry and its start: kind, constrained pin, its edge and the levels before."""
-    return f"{race.kind} {race.pin} {'rise' if race.edge else 'fall'} from {_state(race.before)}"
+    """A race by its entry and its start: kind, constrained pin, its edge, the levels before and the clear's history."""
+    return f"{race.kind} {race.pin} {'rise' if race.edge else 'fall'} from {race_key(race)}"
+
+
+def race_key(race):
+    """A race's start within its entry: the levels before and, for a clear's release, the clear's history."""
+    return f"{_state(race.before)} {race.history}" if race.history else _state(race.before)
 
 
 def _greatest(cell):
@@ -805,13 +863,14 @@ def screen_races(deck, folder):
     """Every race of the deck's setup, hold, recovery and removal entries at the screening slew, in runs of their own.
 
     Returns {race name: limit at the screening point} of the races to keep, the screening's record for the cell's JSON
-    and the processor seconds. Of each entry, and of each level that a select pin stores, the race with the greatest
-    limit is kept, the first on a tie; a race that passed at the greatest limit before it has no limit of its own.
+    and the processor seconds. Of each entry, of each level that a select pin stores and of each history of a clear, the
+    race with the greatest limit is kept, the first on a tie; a race that passed at the greatest limit before it has no
+    limit of its own.
     """
     settings = deck.settings
     point = dataclasses.replace(settings, constraint_slews=(settings.race_screen_slew,))
     screening = Deck(deck.cell, deck.corner, deck.netlist, point)
-    screening.screening = True
+    screening.screening, screening.widths = True, deck.widths
     screening._searches()
     folder = Path(folder) / "races"
     text, seconds = simulate_timed(folder, screening.render(screening.runs))
@@ -820,13 +879,41 @@ def screen_races(deck, folder):
     slowest_of, entries = {}, {}
     for item in screening.searches:
         key, limit = screening.entry(item.race), limits[item.index]
-        entries.setdefault(" ".join(map(str, key)), {})[_state(item.race.before)] = None if limit is None else round(limit * 1e9, 6)
+        entries.setdefault(" ".join(map(str, key)), {})[race_key(item.race)] = None if limit is None else round(limit * 1e9, 6)
         if limit is not None and (key not in slowest_of or limit > slowest_of[key][1]):
             slowest_of[key] = (race_name(item.race), limit)
     kept = dict(slowest_of.values())
     record = {"slew": round(settings.race_screen_slew * 1e9, 6), "searched": len(screening.searches), "kept": len(kept), "tries": tries,
               "core_seconds": round(seconds + more, 1), "entries": entries}
     return kept, record, seconds + more
+
+
+# Search the clear's pulses
+
+def search_clear_pulses(deck, folder):
+    """The least widths of the clear's pulses at every slew, in runs of their own before the other searches.
+
+    Returns {(clear pin, slew): least width}, which the races from AFTER take, [(race, slews, limit)] for the
+    tables, the search's record for the cell's JSON and the processor seconds.
+    """
+    pulses = Deck(deck.cell, deck.corner, deck.netlist, deck.settings)
+    pulses.clear_pulses = True
+    pulses._searches()
+    if not pulses.searches:
+        return {}, [], None, 0.0
+    folder = Path(folder) / "clear_pulses"
+    text, seconds = simulate_timed(folder, pulses.render(pulses.runs))
+    pulses.settled = references(pulses, read_values(text, race_names(pulses.runs)))
+    limits, tries, more = search(pulses, folder)
+    widths, found = {}, []
+    for item in pulses.searches:
+        (pin, slew), = item.slews.items()
+        if limits[item.index] is not None:
+            widths[pin, slew] = max(widths.get((pin, slew), limits[item.index]), limits[item.index])
+        found.append((item.race, item.slews, limits[item.index]))
+    record = {"searched": len(pulses.searches), "tries": tries, "core_seconds": round(seconds + more, 1),
+              "widths": {f"{pin} {slew * 1e9:g}": round(width * 1e9, 6) for (pin, slew), width in widths.items()}}
+    return widths, found, record, seconds + more
 
 
 # Screen the side states
@@ -897,8 +984,10 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
         deck.keep(kept, screened)
         print(f"characterise: {cell.name} {corner.name}: screened {screening['screened']} side states at {screening['slew']:g} ns and "
               f"{screening['load']:g} pF, kept {screening['kept']} for the tables", flush=True)
-    races = None
+    races = pulses = None
     if deck.model.storage:
+        deck.widths, deck.pulse_limits, pulses, more = search_clear_pulses(deck, folder)
+        seconds += more
         deck.races, races, more = screen_races(deck, folder)
         seconds += more
         print(f"characterise: {cell.name} {corner.name}: searched {races['searched']} races at {races['slew']:g} ns, "
@@ -912,6 +1001,9 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
     if races:
         found["race_screening"] = races
         found["measurements"] += races["searched"] + races["tries"]
+    if pulses:
+        found["clear_pulses"] = pulses
+        found["measurements"] += pulses["searched"] + pulses["tries"]
     if deck.searches:
         limits, tries, more = search(deck, folder)
         found["constraints"] = _constraints(deck, limits)
@@ -929,6 +1021,7 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
         "index": {"slew": [round(slew * 1e9, 6) for slew in settings.slews], "load": [round(load * 1e12, 6) for load in settings.loads],
                   "constraint_slew": [round(slew * 1e9, 6) for slew in settings.constraint_slews]},
         "search": {"load": round(settings.loads[0] * 1e12, 6), "window": round(settings.at("window", corner) * 1e9, 6), "steps": settings.steps,
+                   "clear_steps": settings.clear_steps,
                    "push_out_pct": round(settings.push_out * 100, 6), "settled_pct": round(settings.settled * 100, 6),
                    "glitch_pct": round(settings.glitch * 100, 6)},
         "ff": ({"state": ["IQ", "IQN"], "clocked_on": cell.storage.clocked_on, "next_state": cell.storage.next_state,

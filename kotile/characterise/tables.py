@@ -246,15 +246,18 @@ class Schedule:
     """
 
     def __init__(self, searches, steps, extrapolation):
-        """searches: (index, entry, race, point, ramps, failing, passing) of each; ramps as predict takes them."""
+        """searches: (index, entry, race, point, ramps, failing, passing) of each, and its own steps where they are not steps;
+        ramps as predict takes them."""
         self.extrapolation, self.finders, self.entries, self.tried = extrapolation, {}, {}, 0
-        for index, entry, race, point, ramps, failing, passing in searches:
+        for index, entry, race, point, ramps, failing, passing, *own in searches:
             if index in self.finders:
                 raise ValueError(f"search {index} is given twice")
             point, ramps = tuple(point), tuple(tuple(axis) for axis in ramps)
             if len(ramps) != len(point) or any(not 0 <= at < len(axis) for at, axis in zip(point, ramps)):
                 raise ValueError(f"search {index}: the point {point} lies off its slews")
-            self.finders[index] = Finder(failing, passing, steps)
+            if len(own) > 1:
+                raise ValueError(f"search {index} is given {len(own) + 7} fields, not 7 or 8")
+            self.finders[index] = Finder(failing, passing, own[0] if own else steps)
             table = self.entries.setdefault(entry, _Entry(ramps))
             if table.ramps != ramps:
                 raise ValueError(f"the searches of {entry} disagree on their slews")

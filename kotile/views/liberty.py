@@ -135,13 +135,15 @@ def library(corner, cells):
         "table slew (0-100 % in slew / 0.6). Each delay is that of the slowest side state simulated, each slew the largest and each energy the mean over them; "
         "a screened cell simulates, of each arc and edge, the state slowest by delay at its screening point and, where over 2 % larger in transition there, "
         "the state slowest by transition. Energies are taken "
-        "from the supply less leakage and less the load's C*VDD^2 on a rising output. Setup, hold, recovery, removal and pulse widths are "
-        f"searched on the grid of {search['steps']} halvings of each bracket, the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
+        "from the supply less leakage and less the load's C*VDD^2 on a rising output. Setup, hold and pulse widths are "
+        f"searched on the grid of {search['steps']} halvings of each bracket, recovery and removal on {search['clear_steps']} at finer tolerances, "
+        f"the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
         f"no more than {search['push_out_pct']:g} % later after its deciding edge than with the constrained edge far from it, and lies "
         f"within {search['settled_pct']:g} % of its rail {search['window']:g} ns after that edge; an output that must stand moves by at most "
         f"{search['glitch_pct']:g} % of the swing. Each setup, hold, recovery and removal table is searched on the race whose side state "
         "needs the latest edge at the screening slew of the results' race_screening, and a select pin is tried for both levels it "
-        "stores. An input's capacitance is the mean over its edges that act on the cell. The clock pin's energy is "
+        "stores. Recovery and removal take the latest race of three histories of the clear: held since power-up, and the shortest clear "
+        "of a bit that held 0 or 1 that min_pulse_width allows and that lies at its rail before the clock rises. An input's capacitance is the mean over its edges that act on the cell. The clock pin's energy is "
         "taken under each when condition at one state of it, at the lightest load; a rising clock edge that stores a change is held "
         "in the output's arc. Each output's max_capacitance is 95 % of the load at which its largest transition reaches "
         "max_transition."), quoted=True)
@@ -200,7 +202,7 @@ def _search(cell):
     search = cell.get("search")
     if not isinstance(search, dict):
         raise LibertyError(f"the results of {cell.get('cell', 'a cell')} have no search settings")
-    for key in ("steps", "load", "window", "push_out_pct", "settled_pct", "glitch_pct"):
+    for key in ("steps", "clear_steps", "load", "window", "push_out_pct", "settled_pct", "glitch_pct"):
         if not isinstance(search.get(key), (int, float)) or isinstance(search.get(key), bool):
             raise LibertyError(f"the results of {cell.get('cell', 'a cell')} have no search setting {key}")
     return search

@@ -144,10 +144,10 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
 | Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states; for the multiplexers, the states of Side states of the multiplexers below |
-| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give, the passing end given; each entry takes the side state whose race needs the latest edge (Constraints, below), and a select pin is tried for both levels it stores |
-| Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail |
-| History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it |
-| Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears |
+| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give (11 for recovery and removal, at the tolerances of `tests/test_constraints.py`'s decks), the passing end given; each entry takes the side state whose race needs the latest edge (Constraints, below), and a select pin is tried for both levels it stores |
+| Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail, once below 5 % where the bit held 1 before its clear |
+| History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it; a release of `RESET_B` races from each history of the clear instead: held since power-up, in a run of its own, and the shortest clear of a bit that ran holding 0 or 1 (Constraints, below) |
+| Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears; `RESET_B`'s are searched first, since its races take them |
 | Pin capacitance | charge over swing of rising and falling ramps of at most 0.1 ns, the mean over the edges where the pin acts: in a combinational cell, an edge that moves an output; in a flip-flop, with the clear inactive, a clock edge or a data edge that moves the next state while the clock is low, and every edge of the clear |
 | Leakage | three states and their mean |
 | Energy | rise and fall `internal_power` tables, from the supply less leakage and the load's charge |
@@ -169,7 +169,11 @@ The unselected inputs reach the path only through the off tri-states on its firs
 
 ### Constraints
 
-A flip-flop's setup, hold, recovery and removal are searched race by race: a race is a start from which the order of the constrained edge and the rising `CLK` decides the stored bit. Each search narrows the offset of the constrained edge to a cell of 1/128 of its bracket (6 to 19 ps), in rounds: each round is one ngspice process that runs a try of every open search side by side. Every race of every entry is first searched at 0.1 ns on both pins, and each table then holds, of each entry and each level a select pin stores, the race with the greatest limit there: with `SDI` high and `SHIFT` low, a falling `D` or a rising `LOAD` needs its edge earlier than with `SDI` low. `cfgbit` has 108 races and keeps 26; `cfgdff` has 10 and keeps 6. `doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, bisects the setup of a falling `SDI` again at two points, and lists the races that need more than the table gives (`brief:constraint_history`).
+A flip-flop's setup, hold, recovery and removal are searched race by race: a race is a start from which the order of the constrained edge and the rising `CLK` decides the stored bit. Each search narrows the offset of the constrained edge to a cell of 1/128 of its bracket (6 to 19 ps), in rounds: each round is one ngspice process that runs a try of every open search side by side. Every race of every entry is first searched at 0.1 ns on both pins, and each table then holds, of each entry and each level a select pin stores, the race with the greatest limit there: with `SDI` high and `SHIFT` low, a falling `D` or a rising `LOAD` needs its edge earlier than with `SDI` low. `cfgbit` has 132 races and keeps 30; `cfgdff` has 14 and keeps 10.
+
+The recovery and removal of `RESET_B` depend on how long the clear has been in force: a clear held since power-up needs the earliest release before the clock, the shortest clear of a running bit the latest release after it. Each of their races is therefore searched from three histories: the clear held since power-up, and a bit that ran holding 0 or 1 with the inputs at the race's levels, cleared by a pulse that ends at the release and is as short as the Liberty's `min_pulse_width` of `RESET_B` allows, but lies at its rail 10 ps before the clock starts to rise. The tables do not cover a clear that is still falling as the clock rises: one exactly as wide as `min_pulse_width` needs a later release than the table at the slow corner's 0.4/0.4 ns, and lets the clock take its data at the typical corner's 0.02/0.4 ns (`brief:constraint_history`). The screening keeps the slowest race of each history.
+
+`doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects the setup of a falling `SDI` and the recovery and removal again at a point each, and lists the races that need more than the table gives (`brief:constraint_history`).
 
 ## Views
 

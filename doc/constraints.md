@@ -25,6 +25,19 @@ From a guess the search tries the guess's cell, then cells 1, 2, 4 ... away from
 
 The last four rows are the `make characterise` run on 8 cores (`--jobs 8`) in the working tree of the change that added the race screening; the machine ran other jobs beside the first two, and the same run varies by about 15 %. `cfgbit` takes 676 tries of 249 searches in 37 rounds at the typical corner, 680 in 35 at the slow, after 329 and 336 tries of its 108 races in 24 and 26 rounds of screening; the bisection took 1743. In the `--jobs 1` run its table runs (delay, energy, leakage and clock energy) took 2.0 and 2.2 core-minutes and its 249 reference runs 1.6, which with the rounds' tries (about 0.4 core-seconds each, three fifths of it the prefix from the home state) make up the rest. The tables and the reference runs alone exceed the aim of 3 core-minutes a corner for `cfgbit`: that needs cheaper table runs or a pass rule without a reference run for every search, not a cheaper search.
 
+On the machine of the change that added the histories of the clear (Histories of the clear), `make characterise` on 8 cores with nothing else running took:
+
+| Core-minutes a corner | typical | slow |
+|---|---|---|
+| `cfgbit` at commit fe22de1 | 11.5 | 11.2 |
+| `cfgbit` with the histories of the clear | 13.5 | 13.6 |
+| of which the clear's pulse widths | 0.3 | 0.3 |
+| of which the race screening | 3.8 | 3.8 |
+| `cfgdff` at commit fe22de1 | 2.4 | 2.3 |
+| `cfgdff` with the histories of the clear | 3.3 | 3.1 |
+
+Every cell together took 34.6 core-minutes at commit fe22de1 and 39.8 with the histories, 696 and 832 s on the clock. With the histories, `cfgbit` takes 768 tries of 282 searches in 53 rounds at the typical corner and 793 in 65 at the slow, after 404 and 412 tries of its 132 races in the screening.
+
 Where a race's verdict at a grid point lies within the simulator's noise (a level within a few millivolts of 50 % at the push-out time), its result can move by one cell (6 to 19 ps) when the races beside it on the timeline change. Against the results of commit 24cc548, 15 of `cfgbit`'s 171 values at the typical corner and 27 at the slow moved by one cell, and 7 of `cfgdff`'s 63 over both corners; separate decks of each race alone behind its prefix, at reltol 1e-4 and steps of at most 20 ps, bisected inside the cell, side with the new value in 22 of these, with the old in 23, and with neither in 4, so both lie within the search's own noise at its tolerances. Two runs in rounds that differ only in which races share a round (`extrapolation` 0.6 and 0.7) differ in 7 of `cfgbit`'s values at the slow corner, each by one cell. The bisection of commit 24cc548 also read its crossing and push-out times through ngspice's `$&` substitution, which keeps six digits and so rounds a time past 1 us to 10 ps; the rounds write each push-out time with 12 digits and print each settled delay with `numdgt` digits.
 
 Up to commit 4edab15 a race passed when `Q` lay within 10 % of its rail at the end of the window, and the slow corner's window is 1.5 ns: that admitted captures that delay `Q` well past the delay table, and gave a falling `SDI` of `cfgbit` a setup of 156 ps at the slow corner and 0.02 ns slews (`lib/` at 4edab15). `tests/test_constraints.py` keeps that case as a race that must fail, bisects the setup of a falling `SDI` again at 0.02/0.02 and 0.1/0.1 ns at both corners in decks of its own, and holds the Liberty table to it within 5 % or 2 ps. The run of that test on the build of the change that added the race screening (`pytest tests/test_constraints.py` in its working tree) gave:
@@ -40,7 +53,33 @@ The same test holds `SHIFT`'s falling hold at the slow corner to two histories. 
 
 ## Side states of a race
 
-A race starts from one of several side states. A falling `D` with `LOAD` high races the clock whatever `SDI` holds, and with `SDI` high and `SHIFT` low the compound gate's `SDI` PMOS is off, so `Y_N` rises through one device and the race needs its edge earlier than with `SDI` low: about 32 ps at the typical corner and 45 ps at the slow, at 0.1 ns slews, in a screening run in the working tree of the change that added it, which searched each race on to its own limit. Each setup, hold, recovery and removal entry must hold the latest of them. The characteriser therefore first searches every race of every such entry at one table point, 0.1 ns on the constrained pin and on `CLK` (`race_screen_slew` in `Settings`), in rounds of their own, as Searching a constraint describes. Of each entry, and of each level that a select pin stores, it keeps the race with the greatest limit there, the first on a tie, and the tables search only the kept races, at all nine points. The cell's JSON (`race_screening`) gives every race's limit at that point, or none where it passed at the greatest limit found before it. `cfgbit` has 108 races, of which it keeps 26; `cfgdff` has 10 and keeps 6. Minimum pulse widths are not screened: each stored level has one race.
+A race starts from one of several side states. A falling `D` with `LOAD` high races the clock whatever `SDI` holds, and with `SDI` high and `SHIFT` low the compound gate's `SDI` PMOS is off, so `Y_N` rises through one device and the race needs its edge earlier than with `SDI` low: about 32 ps at the typical corner and 45 ps at the slow, at 0.1 ns slews, in a screening run in the working tree of the change that added it, which searched each race on to its own limit. Each setup, hold, recovery and removal entry must hold the latest of them. The characteriser therefore first searches every race of every such entry at one table point, 0.1 ns on the constrained pin and on `CLK` (`race_screen_slew` in `Settings`), in rounds of their own, as Searching a constraint describes. Of each entry, and of each level that a select pin stores, it keeps the race with the greatest limit there, the first on a tie, and the tables search only the kept races, at all nine points. The cell's JSON (`race_screening`) gives every race's limit at that point, or none where it passed at the greatest limit found before it. `cfgbit` has 132 races, of which it keeps 30; `cfgdff` has 14 and keeps 10 (with the histories of the clear, below). Minimum pulse widths are not screened: each stored level has one race.
+
+## Histories of the clear
+
+The recovery and removal of `RESET_B` depend on how long the clear has been in force, over microseconds: a clear held since power-up needs the earliest release before the clock (recovery), and the shortest clear of a running bit the latest release after it (removal). The nodes between the stacked NMOS of the flip-flop's three-input NAND gates, which charge through transistors near threshold while `RESET_B` is low and must discharge as the master's NAND falls after the release, would act on that time scale; no run here probed them. Separate decks of `cfgbit`'s race with `SHIFT` and `SDI` high at the typical corner, 0.1 ns on both pins, reltol 1e-4, bisected to 1.2 ps, with the inputs at the race's levels before a clear of a bit that holds 0 (a scratch run in the working tree of the change that added the histories), gave:
+
+| Clear before the release | Recovery | Removal |
+|---|---|---|
+| 0.2 ns | 16.4 ps | 0.0 ps |
+| 0.5 ns | 18.8 ps | -2.3 ps |
+| 1 ns | 19.9 ps | -3.5 ps |
+| 3 ns | 21.1 ps | -4.7 ps |
+| since power-up | 28.1 ps | -12.9 ps |
+
+Each race of a clear's release is therefore searched from three histories (`plan.histories`):
+
+| History | Start of the race |
+|---|---|
+| `held` | the clear held since power-up: the race has a run of its own, whose operating point holds the clear |
+| `after 0`, `after 1` | a bit that ran holding 0 or 1, with the inputs at the race's levels and the clock low, cleared by a pulse that ends at the release and falls as late as two rules allow: the pulse is no narrower than the least width of a `RESET_B` pulse at the pin's slew (the Liberty's `min_pulse_width`), and `RESET_B` lies at its rail 10 ps before the clock starts to rise (`CLEAR_LEAD` in `plan`) |
+
+The second rule keeps the clear in force at the clock's edge, and the tables do not cover a clear that is still falling as the clock rises. `tests/test_constraints.py` keeps two such clears, exactly as wide as `min_pulse_width` and ending at the table's removal and its tolerance, as listed misses (`brief:constraint_history`). In a scratch run of that test's decks on the build of the change that added the histories, one such clear at the slow corner's 0.4/0.4 ns let `Q` stand from a release 25 ps after the clock on, but not at 7.1 ps, the table's 5.1 ps and its tolerance; at the typical corner's 0.02/0.4 ns one lets the clock take its data at every release tried from 100 ps before the clock to 400 ps after it. The 10 ps keep two sources' corners from meeting: ngspice stops with "Timestep too small" where they fall within rounding of each other. A bit that held 1 counts as cleared once `Q` falls below 5 % of its swing (`cleared` in `Settings`); from then on it must stay within 10 % of its rail.
+
+The characteriser searches the pulse widths of the clear first, in rounds of their own (`search_clear_pulses`), since the races from `after` take them; the Liberty's `min_pulse_width` of `RESET_B` is that search's. The race screening then searches every race from every history, 36 of `cfgbit`'s 132 and 6 of `cfgdff`'s 14, and keeps, of each entry and each history, the race with the greatest limit there: the history that needs the latest edge changes over the grid, as at the slow corner's 0.02/0.4 ns, where `cfgbit`'s recovery after a bit that held 1 needs more than the race held since power-up. The tables search the three kept races of an entry at every point and hold the greatest. A race of the clear's release is searched at the tolerances of the separate decks of `tests/test_constraints.py` (reltol 1e-4, steps of at most 20 ps: `clear_options` in `Settings`) and on a grid of 2^11 cells of its bracket (`clear_steps`), 0.4 to 1.2 ps, so that its entry lies within 2 ps of those decks; a cell of 2^7 is 6 to 19 ps.
+
+`tests/test_constraints.py` tries each of `cfgbit`'s recovery races held since power-up at three points, its removal after a clear 3 ns before the clock at seven, every race of both after the shortest clear of a bit that held 0 (and the race with `SHIFT` and `SDI` high after one that held 1) at two more, and clears of 0.5 and 1 ns at two; it bisects the recovery held since power-up at the typical corner's 0.4/0.1 ns and the removal after the shortest clear at the slow corner's 0.4/0.4 ns again, and holds the Liberty to each within 5 % or 2 ps. In its run on the build of the change that added the histories, every case passed but the two listed misses: the recovery's table gave 80.8 ps against a separate bisection of 78.7 ps, the removal's 5.1 ps against 5.1 ps.
+
 
 ## Cost before the rounds
 
