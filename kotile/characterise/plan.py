@@ -586,15 +586,12 @@ def _lay_race(timeline, index, race, slews, variable, window, margin, near, widt
         failing, passing = -(overlap + margin), overlap + near
     starts = [sign * shift - data / 2 for shift in (failing, passing)]
     ends = max(starts) + data
-    clear = None
+    latest_fall = -overlap - CLEAR_LEAD
     if width is not None:
-        latest_fall = -overlap - CLEAR_LEAD
         starts.append(min(latest_fall, min(sign * failing, sign * passing) - width) - data / 2)
-        clear = (width, latest_fall)
     earliest, latest = min(*starts, -related / 2), max(ends, related / 2)
     at = timeline.now - earliest
-    if clear:
-        clear = (width, at + latest_fall)
+    clear = (width, at + latest_fall) if width is not None else None
     moved = Edge(race.pin, race.edge, slews[race.pin], at, start=at + min(starts), shift=(variable, sign), clear=clear)
     struck = Edge(clock, 1, slews[clock], at, start=at - related / 2)
     timeline.edges += [moved, struck]

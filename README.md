@@ -171,7 +171,7 @@ The unselected inputs reach the path only through the off tri-states on its firs
 
 A flip-flop's setup, hold, recovery and removal are searched race by race: a race is a start from which the order of the constrained edge and the rising `CLK` decides the stored bit. Each search narrows the offset of the constrained edge to a cell of 1/128 of its bracket (6 to 19 ps), in rounds: each round is one ngspice process that runs a try of every open search side by side. Every race of every entry is first searched at 0.1 ns on both pins, and each table then holds, of each entry and each level a select pin stores, the race with the greatest limit there: with `SDI` high and `SHIFT` low, a falling `D` or a rising `LOAD` needs its edge earlier than with `SDI` low. `cfgbit` has 132 races and keeps 30; `cfgdff` has 14 and keeps 10.
 
-The recovery and removal of `RESET_B` depend on how long the clear has been in force: a clear held since power-up needs the earliest release before the clock, the shortest clear of a running bit the latest release after it. Each of their races is therefore searched from three histories: the clear held since power-up, and a bit that ran holding 0 or 1 with the inputs at the race's levels, cleared by a pulse that ends at the release and is as short as the Liberty's `min_pulse_width` of `RESET_B` allows, but lies at its rail 10 ps before the clock starts to rise. The tables do not cover a clear that is still falling as the clock rises: one exactly as wide as `min_pulse_width` needs a later release than the table at the slow corner's 0.4/0.4 ns, and lets the clock take its data at the typical corner's 0.02/0.4 ns (`brief:constraint_history`). The screening keeps the slowest race of each history.
+The recovery and removal of `RESET_B` hold for a clear held since power-up and for the shortest clear of a running bit that `min_pulse_width` allows, provided `RESET_B` lies at its rail 10 ps before the clock starts to rise. They do not cover a clear that is still falling as the clock rises (`brief:constraint_history`); keep the clear's assertion that far ahead of the clock edge.
 
 `doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects the setup of a falling `SDI` and the recovery and removal again at a point each, and lists the races that need more than the table gives (`brief:constraint_history`).
 
