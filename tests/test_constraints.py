@@ -5,7 +5,9 @@ search a few again, one race a deck, with their own stimulus, pass rule and
 bisection, and hold the Liberty tables to them where a timer would read
 them. They also try every race of cfgbit, each side state and stored level,
 at its table's fastest point, the load races with SDI high at 0.1/0.1 ns,
-and the release of RESET_B from several histories of the clear. The kit's
+and the release of RESET_B from several histories of the clear. A race of
+RESET_B runs with breakpoints every 8 ps over the race, which a deck of
+halved steps shows converged at three entries of the removal. The kit's
 model lines, ngspice's set-up and the list of races (the logic of
 kotile.characterise.plan) are shared with the characteriser.
 """
@@ -42,6 +44,16 @@ TOLERANCE = (0.05, 2e-12)  # 5 % or 2 ps, whichever is larger
 CLEAR_LEAD = 10e-12  # the shortest clear lies at its rail this long before the clock starts to rise
 CLEARED = 0.05  # a bit that a clear takes from 1 counts as cleared below this share of vdd
 WAVE = "q.txt"
+# Steps of a deck: (largest step, spacing of the breakpoints over the race or None). A race of RESET_B takes the fine
+# deck: with ngspice's charge tolerance above the charge of the cell's inner nodes, its step control does not see them,
+# and steps of 20 ps while a short clear moves those nodes put the removal up to 7 ps early. The halved deck shows the
+# fine deck converged.
+COARSE = (20e-12, None)
+FINE = (20e-12, 8e-12)
+HALVED = (10e-12, 4e-12)
+RACE_REACH = 1.5e-9  # ramps of RESET_B and CLK this far before the judged clock edge belong to the race
+RACE_LEAD = 20e-12  # the breakpoints start this far before the race's first ramp
+RACE_TAIL = 0.2e-9  # and end this far after its last
 
 
 @dataclasses.dataclass(frozen=True)
@@ -190,11 +202,37 @@ def waveforms(race, gap, pin_slew, clock_slew, vdd):
     return found
 
 
-def trial_deck(corner, race, gap, pin_slew, clock_slew):
-    """A deck of one race at one gap."""
+def deck_steps(race):
+    """The steps of a race's decks: fine for a race of RESET_B, else coarse."""
+    return FINE if race.pin == "RESET_B" else COARSE
+
+
+def race_breakpoints(found, spacing):
+    """Times every spacing over the race's ramps of RESET_B and CLK, none nearer than a third of spacing to a point of found.
+
+    found is {pin: PWL points}. ngspice steps from breakpoint to breakpoint,
+    so that no step over the race is longer than 4/3 of spacing.
+    """
+    ramps = [time for pin in ("RESET_B", "CLK") for time, _ in found[pin] if time >= CLOCK_AT - RACE_REACH]
+    assert ramps, "the race has no ramp of RESET_B or CLK near the judged clock edge"
+    first, last = min(ramps) - RACE_LEAD, max(ramps) + RACE_TAIL
+    marks = sorted(time for points in found.values() for time, _ in points)
+    times = [first + number * spacing for number in range(int((last - first) / spacing) + 1)]
+    return [time for time in times if all(abs(time - mark) > spacing / 3 for mark in marks)]
+
+
+def trial_deck(corner, race, gap, pin_slew, clock_slew, steps=COARSE):
+    """A deck of one race at one gap, with steps (largest step, spacing of the breakpoints over the race or None)."""
     vdd = corner.vdd
     end = CLOCK_AT + 2.0e-9
-    sources = [f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in waveforms(race, gap, pin_slew, clock_slew, vdd).items()]
+    found = waveforms(race, gap, pin_slew, clock_slew, vdd)
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in found.items()]
+    largest, spacing = steps
+    if spacing:
+        # A source of its own sets the breakpoints, into a resistor that nothing else sees.
+        times = race_breakpoints(found, spacing)
+        sources += [f"vbreak break 0 {pwl([(0, 0)] + [(time, 1e-3 * (number % 2)) for number, time in enumerate(times)])}",
+                    "rbreak break 0 1k"]
     direction = "rise" if race.expected else "fall"
     return "\n".join([
         f"* cfgbit {race.kind} of {race.pin} {'rising' if race.edge else 'falling'}, gap {gap:.6g} s",
@@ -207,7 +245,7 @@ def trial_deck(corner, race, gap, pin_slew, clock_slew):
         f"cq q 0 {LOAD}",
         ".option method=gear reltol=1e-4 abstol=1e-12",
         ".control",
-        f"tran 2p {end:.6g} 0 20p",
+        f"tran 2p {end:.6g} 0 {largest:.6g}",
         f"meas tran stored find v(q) at={check_time(race, gap, pin_slew, clock_slew):.6g}",
         f"meas tran final find v(q) at={end:.6g}",
         "print stored final",
@@ -223,10 +261,11 @@ def trial_deck(corner, race, gap, pin_slew, clock_slew):
     ])
 
 
-def simulate(corner, race, gap, pin_slew, clock_slew, folder):
+def simulate(corner, race, gap, pin_slew, clock_slew, folder, steps=None):
     """(stored, final, crossing or None, peak or None): Q before the clock edge, at the end, its 50 % crossing toward expected,
-    and its furthest excursion; for a bit that ran at 1 and must stand at 0, the excursion once Q was cleared."""
-    text = run_deck(folder, trial_deck(corner, race, gap, pin_slew, clock_slew))
+    and its furthest excursion; for a bit that ran at 1 and must stand at 0, the excursion once Q was cleared. The deck
+    takes steps, by default the race's (deck_steps)."""
+    text = run_deck(folder, trial_deck(corner, race, gap, pin_slew, clock_slew, steps or deck_steps(race)))
     stored, final, crossing, peak = read_trial(text)
     if race.standing and race.running not in (None, race.expected):
         peak = peak_once_cleared(read_wave(folder / WAVE), CLOCK_AT - 0.2e-9, corner.vdd)
@@ -299,7 +338,7 @@ def settled(corner, race, pin_slew, clock_slew, folder):
 
 
 def search(corner, race, pin_slew, clock_slew, folder):
-    """(least passing gap, settled delay) in s, by bisection; the bracket's ends must fail and pass."""
+    """(least passing gap, settled delay, greatest failing gap) in s, by bisection; the bracket's ends must fail and pass."""
     slews = (pin_slew * 1e-9, clock_slew * 1e-9)
     settled_delay = settled(corner, race, *slews, folder / "settled")
     failing, passing = race.bracket
@@ -313,7 +352,7 @@ def search(corner, race, pin_slew, clock_slew, folder):
             passing = middle
         else:
             failing = middle
-    return passing, settled_delay
+    return passing, settled_delay, failing
 
 
 # Read the table as a timer does
@@ -379,6 +418,32 @@ def test_waveforms_put_the_constrained_edge_on_its_side():
     assert len(waveforms(SHIFT_FALL_HOLD["held"], 0.2e-9, 0.02e-9, 0.02e-9, vdd)["SHIFT"]) == 3
 
 
+def test_breakpoints_cover_the_race_and_keep_off_its_points():
+    print("laying breakpoints over a shortest clear and its clock edge, and over a release after a long clear")
+    vdd, spacing, slew, clock = 1.2, 8e-12, 0.1e-9, 0.02e-9
+    short = dataclasses.replace(from_plan(shift_race("removal"), 0), least_width=0.2e-9)
+    found = waveforms(short, 0.01e-9, slew, clock, vdd)
+    times = race_breakpoints(found, spacing)
+    fall = clear_fall(short, 0.01e-9, slew, clock) - slew * RAMP_PER_SLEW / 2
+    release = CLOCK_AT + 0.01e-9 + slew * RAMP_PER_SLEW / 2
+    assert fall - RACE_LEAD - spacing / 3 < times[0] <= fall - RACE_LEAD + spacing
+    assert release + RACE_TAIL - spacing < times[-1] <= release + RACE_TAIL
+    marks = [time for points in found.values() for time, _ in points]
+    assert all(abs(time - mark) > spacing / 3 for time in times for mark in marks), "a breakpoint lies near a point of the stimulus"
+    steps = sorted(times + [mark for mark in marks if times[0] < mark < times[-1]])
+    assert max(later - earlier for earlier, later in zip(steps, steps[1:])) <= spacing * 4 / 3 + 1e-18, "a step over the race is too long"
+    cleared = waveforms(from_plan(shift_race("removal"), 0, CLEAR_AT), 0.01e-9, slew, clock, vdd)
+    assert race_breakpoints(cleared, spacing)[0] > release - slew * RAMP_PER_SLEW - RACE_LEAD - spacing / 3, \
+        "a clear 3 ns before the clock took breakpoints"
+    with pytest.raises(AssertionError, match="no ramp"):
+        race_breakpoints({"RESET_B": [(0, 0)], "CLK": [(0, 0)]}, spacing)
+    fine = trial_deck(corners()["ss"], short, 0.01e-9, slew, clock, FINE)
+    coarse = trial_deck(corners()["ss"], short, 0.01e-9, slew, clock, COARSE)
+    assert "\nvbreak break 0 pwl(0 0 " in fine and "tran 2p 7e-09 0 2e-11" in fine
+    assert "vbreak" not in coarse and "tran 2p 7e-09 0 2e-11" in coarse
+    assert "tran 2p 7e-09 0 1e-11" in trial_deck(corners()["ss"], short, 0.01e-9, slew, clock, HALVED)
+
+
 def test_read_trial_refuses_missing_and_garbled_levels():
     print("reading a garbled and a short ngspice printout")
     assert read_trial("stored = 1.08\nfinal = 1e-3\ncrossing = 5.5e-09\npeak = 1.1\n") == (1.08, 1e-3, 5.5e-9, 1.1)
@@ -442,7 +507,7 @@ def separate(tmp_path_factory):
         for future in concurrent.futures.as_completed(futures):
             process, name, point = futures[future]
             found[process, name, point] = future.result()
-            gap, settled = found[process, name, point]
+            gap, settled, _ = found[process, name, point]
             print(f"  {process} {name} at {point[0]}/{point[1]} ns: {gap * 1e12:.1f} ps, settled clock-to-Q {settled * 1e12:.1f} ps")
     return found
 
@@ -450,7 +515,7 @@ def separate(tmp_path_factory):
 def test_previous_table_value_fails_the_rule(separate, tmp_path):
     print("trying the slow corner at 156 ps, the setup that the table of 4edab15 gave")
     corner = corners()["ss"]
-    _, settled_delay = separate["ss", "setup", (0.02, 0.02)]
+    _, settled_delay, _ = separate["ss", "setup", (0.02, 0.02)]
     trial = simulate(corner, SDI_FALL_SETUP, 156e-12, 0.02e-9, 0.02e-9, tmp_path)
     assert not judge(SDI_FALL_SETUP, *trial, settled_delay, corner.vdd)
 
@@ -697,11 +762,19 @@ def shift_race(kind):
     return found[0]
 
 
+# The removal after the shortest clear where steps of 20 ps put it earliest, as the converged deck finds it
+CONVERGED_POINTS = (("ss", (0.1, 0.02)), ("ss", (0.1, 0.1)), ("tt", (0.1, 0.02)))
+HALVED_MOVE = 0.3e-12  # past the bisection's last cell, halving the steps may move the boundary this far, a small part of 2 ps
+
+
 def clear_bisections():
     """(process, name, Race, point) of the clear's releases that the separate fixture bisects: recovery with the clear held, removal
     after the shortest clear of a bit that holds 0, each with the race where SHIFT and SDI are high."""
-    return [("tt", "recovery held", dataclasses.replace(from_plan(shift_race("recovery")), bracket=(-0.1e-9, 0.4e-9)), (0.4, 0.1)),
-            ("ss", "removal shortest after 0", dataclasses.replace(from_plan(shift_race("removal"), 0), bracket=(-0.2e-9, 0.3e-9)), (0.4, 0.4))]
+    removal = from_plan(shift_race("removal"), 0)
+    return ([("tt", "recovery held", dataclasses.replace(from_plan(shift_race("recovery")), bracket=(-0.1e-9, 0.4e-9)), (0.4, 0.1)),
+             ("ss", "removal shortest after 0", dataclasses.replace(removal, bracket=(-0.2e-9, 0.3e-9)), (0.4, 0.4))]
+            + [(process, "removal shortest after 0", dataclasses.replace(removal, bracket=(-0.1e-9, 0.1e-9)), point)
+               for process, point in CONVERGED_POINTS])
 
 
 def clear_work():
@@ -806,7 +879,8 @@ def test_cfgbit_clear_release_at_table_value(clear_trials, process, name, point)
     assert works, f"cfgbit fails {name} at {process} {tried * 1e12:.1f} ps, the table's {value * 1e12:.1f} ps and its tolerance"
 
 
-@pytest.mark.parametrize("process, name, kind, point", [pytest.param(process, name, race.kind, point, id=f"{process}-{name.replace(' ', '_')}")
+@pytest.mark.parametrize("process, name, kind, point", [pytest.param(process, name, race.kind, point,
+                                                                     id=f"{process}-{name.replace(' ', '_')}-{point[0]}-{point[1]}")
                                                         for process, name, race, point in clear_bisections()])
 def test_liberty_clear_release_matches_separate_bisection(separate, process, name, kind, point):
     corner = corners()[process]
@@ -816,3 +890,40 @@ def test_liberty_clear_release_matches_separate_bisection(separate, process, nam
     print(f"{corner.name} {name} at {point[0]}/{point[1]} ns: Liberty {table * 1e12:.1f} ps, separate bisection {bisected * 1e12:.1f} ps")
     assert abs(table - bisected) <= allowed, (f"the Liberty {kind} {table * 1e12:.1f} ps differs from the separate bisection's "
                                               f"{bisected * 1e12:.1f} ps by more than {allowed * 1e12:.1f} ps")
+
+
+@pytest.fixture(scope="module")
+def halved(separate, tmp_path_factory):
+    """{(process, point): (passes before, passes after)} of each removal race of CONVERGED_POINTS in the halved deck: HALVED_MOVE
+    before the fine deck's greatest failing gap, and HALVED_MOVE after its least passing gap."""
+    folder = tmp_path_factory.mktemp("halved")
+    removal = from_plan(shift_race("removal"), 0)
+    work = []
+    for process, point in CONVERGED_POINTS:
+        corner = corners()[process]
+        race = dataclasses.replace(removal, least_width=pulse_width(corner, point[0]))
+        passing, settled_delay, failing = separate[process, "removal shortest after 0", point]
+        for name, gap in (("before", failing - HALVED_MOVE), ("after", passing + HALVED_MOVE)):
+            work.append((process, point, name, corner, race, gap, settled_delay))
+    print(f"trying {len(work)} removal races in the halved deck")
+    found = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(len(work), os.cpu_count() or 1)) as pool:
+        futures = {pool.submit(simulate, corner, race, gap, point[0] * 1e-9, point[1] * 1e-9,
+                               folder / f"{process}_{point[0]}_{point[1]}_{name}", HALVED): (process, point, name, race, settled_delay, corner)
+                   for process, point, name, corner, race, gap, settled_delay in work}
+        for future in concurrent.futures.as_completed(futures):
+            process, point, name, race, settled_delay, corner = futures[future]
+            found.setdefault((process, point), {})[name] = judge(race, *future.result(), settled_delay, corner.vdd)
+    return {key: (value["before"], value["after"]) for key, value in found.items()}
+
+
+@pytest.mark.parametrize("process, point", [pytest.param(process, point, id=f"{process}-{point[0]}-{point[1]}")
+                                            for process, point in CONVERGED_POINTS])
+def test_removal_after_shortest_clear_is_converged(separate, halved, process, point):
+    passing, _, failing = separate[process, "removal shortest after 0", point]
+    before, after = halved[process, point]
+    print(f"{process} removal after the shortest clear at {point[0]}/{point[1]} ns: fine deck fails at {failing * 1e12:.2f} ps and passes "
+          f"at {passing * 1e12:.2f} ps; the halved deck {'passes' if before else 'fails'} {HALVED_MOVE * 1e12:g} ps before and "
+          f"{'passes' if after else 'fails'} {HALVED_MOVE * 1e12:g} ps after")
+    assert not before and after, (f"halving the steps moves the removal past {failing * 1e12:.2f} to {passing * 1e12:.2f} ps "
+                                  f"by more than {HALVED_MOVE * 1e12:g} ps")
