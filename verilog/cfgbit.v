@@ -26,6 +26,6 @@ module cfgbit (SDI, D, SHIFT, LOAD, CLK, RESET_B, Q);
     $width(posedge CLK, 0.5078, 0, notifier);
     $width(negedge CLK, 0.4297, 0, notifier);
     $width(negedge RESET_B, 0.4427, 0, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.1023, 0.0850, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.1023, 0.0836, notifier);
   endspecify
 endmodule

@@ -19,6 +19,6 @@ module cfgdff (D_N, CLK, RESET_B, Q);
     $width(posedge CLK, 0.5078, 0, notifier);
     $width(negedge CLK, 0.4297, 0, notifier);
     $width(negedge RESET_B, 0.4427, 0, notifier);
-    $recrem(posedge RESET_B, posedge CLK, 0.0962, 0.0870, notifier);
+    $recrem(posedge RESET_B, posedge CLK, 0.0955, 0.0850, notifier);
   endspecify
 endmodule

@@ -12,6 +12,7 @@ measurements.
 """
 
 import argparse
+import bisect
 import concurrent.futures
 import dataclasses
 import json
@@ -32,6 +33,7 @@ from .logic import ExpressionError, Model
 from .tables import Schedule, Undecided, greatest, kept_states, mean, passes, side_states, slowest
 
 ROOT = Path(__file__).resolve().parents[2]
+BREAK = "vbreak"  # the source whose PWL points are the breakpoints of a run
 LIMITS = "signoff/kotile.limits.toml"
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S*)")
@@ -87,6 +89,13 @@ class Settings:
     clear_options: str = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-14 trtol=7"
     clear_step: float = 2e-12
     clear_largest_step: float = 20e-12
+    # Over each race of a clear's release, its runs take breakpoints this far apart, where ngspice must land. The charge
+    # tolerance of clear_options lies above the charge of the cell's inner nodes, so ngspice's step control does not see
+    # them, and steps of 20 ps while a short clear moves them put the removal up to 7 ps early.
+    # tests/test_constraints.py shows this step converged.
+    clear_spacing: float = 8e-12
+    clear_lead: float = 20e-12  # the breakpoints start this far before the race's first ramp
+    clear_tail: float = 0.2e-9  # and end this far after its last
     # A search starts from a guess that other slews of its table entry give; the slope between the last two slews is
     # carried this far on, as the limits bend towards the slow slews.
     extrapolation: float = 0.7
@@ -242,7 +251,13 @@ class Deck:
         environment = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                                          trim_blocks=True, lstrip_blocks=True, undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
         saved = [f"v({node(pin)})" for pin in self.cell.pins] + ["i(vvdd)"] + [f"i(v{node(pin)})" for pin in self.cell.inputs]
-        return environment.get_template("deck.sp.j2").render(
+        breaks = any(source["name"] == BREAK for run in runs for source in run.get("vectors", []))
+        if breaks:
+            # The breakpoints of one run must not carry over to the next.
+            flat = {"name": BREAK, "vector": "pwl_break", "points": [("0", "0")]}
+            runs = [run if run["kind"] != "timing" or any(source["name"] == BREAK for source in run["vectors"])
+                    else dict(run, vectors=run["vectors"] + [flat]) for run in runs]
+        return environment.get_template("deck.sp.j2").render(breaks=breaks,
             cell=self.cell.name, corner=self.corner, header=header(self.corner), netlist=self.netlist.resolve(),
             nodes=[node(port) for port in self.cell.ports], saved=saved if self.cell.pins else [],
             sources=[{"name": f"v{node(pin)}", "node": node(pin)} for pin in self.cell.inputs],
@@ -501,11 +516,37 @@ class Deck:
         notes = [f"search {search.index} at {gaps[search.variable]:.6g} s: {search.race.kind} of {search.race.pin} "
                  f"({'rise' if search.race.edge else 'fall'}) from {race_key(search.race)} at slews {_slews(search.slews)}" for search in searches]
         vectors, moving = self._vectors(timeline, gaps)
+        if options == settings.clear_options:
+            vectors.append({"name": BREAK, "vector": "pwl_break", "points": self._breakpoints(timeline, searches, gaps, vectors)})
         return {"kind": "timing", "title": title, "notes": notes, "options": options, "vectors": vectors, "moving": moving,
                 "gaps": [{"variable": search.variable, "value": f"{gaps[search.variable]:.12g}"} for search in searches],
                 "loads": [{"name": f"cload_{node(pin)}", "farads": f"{settings.loads[0]:.6g}"} for pin in self.cell.outputs],
                 "tran": [f"{step:.6g}", f"{timeline.end + tail:.12g}", "0", f"{largest:.6g}"], "measures": measures,
                 "searches": searches}
+
+    def _breakpoints(self, timeline, searches, gaps, vectors):
+        """PWL points of the breakpoint source: every clear_spacing over each race at its gap, from the first ramp of its clear,
+        its moving edge and its clock edge to past the last, none nearer than a third of the spacing to a point of vectors.
+
+        ngspice steps from breakpoint to breakpoint, so that no step over a
+        race is longer than 4/3 of the spacing.
+        """
+        settings, spacing = self.settings, self.settings.clear_spacing
+        marks = sorted(float(when) for source in vectors for when, _ in source["points"])
+        times = []
+        for search in searches:
+            moved = next(edge for edge in timeline.edges if edge.shift and edge.shift[0] == search.variable)
+            clock = next(edge for edge in timeline.edges if edge.pin == search.race.related and edge.time == moved.time and not edge.shift)
+            rise = moved.time + moved.shift[1] * gaps[search.variable]
+            firsts = [rise - moved.length / 2, clock.time - clock.length / 2]
+            if moved.clear:
+                least_width, latest = moved.clear
+                firsts.append(min(latest, rise - least_width) - moved.length / 2)
+            first = min(firsts) - settings.clear_lead
+            last = max(rise + moved.length / 2, clock.time + clock.length / 2) + settings.clear_tail
+            times += [first + number * spacing for number in range(int((last - first) / spacing) + 1)]
+        times = [time for time in sorted(times) if not _near(marks, time, spacing / 3)]
+        return [("0", "0")] + [(f"{time:.12g}", "0.001" if number % 2 else "0") for number, time in enumerate(times)]
 
     def round(self, trials):
         """The runs of one round of tries, {search: gap}: each options group on a timeline of its own, each race from HELD alone."""
@@ -516,6 +557,12 @@ class Deck:
             runs.append(self._race_run(f"{len(searches)} tries side by side", self.options[numbers[0]], timeline, searches,
                                        {search.variable: trials[search.index] for search in searches}, "t"))
         return runs
+
+
+def _near(marks, time, distance):
+    """Whether a value of the sorted marks lies within distance of time."""
+    at = bisect.bisect_left(marks, time)
+    return any(abs(marks[index] - time) <= distance for index in (at - 1, at) if 0 <= index < len(marks))
 
 
 # Read ngspice's output
@@ -1021,7 +1068,7 @@ def characterise(cell, corner, netlist, folder, settings=Settings(), area=None):
         "index": {"slew": [round(slew * 1e9, 6) for slew in settings.slews], "load": [round(load * 1e12, 6) for load in settings.loads],
                   "constraint_slew": [round(slew * 1e9, 6) for slew in settings.constraint_slews]},
         "search": {"load": round(settings.loads[0] * 1e12, 6), "window": round(settings.at("window", corner) * 1e9, 6), "steps": settings.steps,
-                   "clear_steps": settings.clear_steps,
+                   "clear_steps": settings.clear_steps, "clear_spacing_ps": round(settings.clear_spacing * 1e12, 6),
                    "push_out_pct": round(settings.push_out * 100, 6), "settled_pct": round(settings.settled * 100, 6),
                    "glitch_pct": round(settings.glitch * 100, 6)},
         "ff": ({"state": ["IQ", "IQN"], "clocked_on": cell.storage.clocked_on, "next_state": cell.storage.next_state,

@@ -136,7 +136,8 @@ def library(corner, cells):
         "a screened cell simulates, of each arc and edge, the state slowest by delay at its screening point and, where over 2 % larger in transition there, "
         "the state slowest by transition. Energies are taken "
         "from the supply less leakage and less the load's C*VDD^2 on a rising output. Setup, hold and pulse widths are "
-        f"searched on the grid of {search['steps']} halvings of each bracket, recovery and removal on {search['clear_steps']} at finer tolerances, "
+        f"searched on the grid of {search['steps']} halvings of each bracket, recovery and removal on {search['clear_steps']} at finer tolerances "
+        f"and with a breakpoint every {search['clear_spacing_ps']:g} ps over each race, "
         f"the passing end given, at {search['load']:g} pF. A race passes where the output crosses 50 % "
         f"no more than {search['push_out_pct']:g} % later after its deciding edge than with the constrained edge far from it, and lies "
         f"within {search['settled_pct']:g} % of its rail {search['window']:g} ns after that edge; an output that must stand moves by at most "
@@ -202,7 +203,7 @@ def _search(cell):
     search = cell.get("search")
     if not isinstance(search, dict):
         raise LibertyError(f"the results of {cell.get('cell', 'a cell')} have no search settings")
-    for key in ("steps", "clear_steps", "load", "window", "push_out_pct", "settled_pct", "glitch_pct"):
+    for key in ("steps", "clear_steps", "clear_spacing_ps", "load", "window", "push_out_pct", "settled_pct", "glitch_pct"):
         if not isinstance(search.get(key), (int, float)) or isinstance(search.get(key), bool):
             raise LibertyError(f"the results of {cell.get('cell', 'a cell')} have no search setting {key}")
     return search

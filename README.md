@@ -144,7 +144,7 @@ The specification's fault "`D` and `SDI` swapped in `cfgsmux2`" cannot be plante
 |---|---|
 | Thresholds | 50 % for delays, 20 % to 80 % for slews; the input is a straight ramp |
 | Delay and slew tables | 3 input slews (0.02, 0.1, 0.4 ns) x 5 loads (0.001, 0.004, 0.01, 0.025, 0.06 pF); each delay is that of the slowest side state that makes the arc sensitive, each slew the largest over those states; for the multiplexers, the states of Side states of the multiplexers below |
-| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give (11 for recovery and removal, at the tolerances of `tests/test_constraints.py`'s decks), the passing end given; each entry takes the side state whose race needs the latest edge (Constraints, below), and a select pin is tried for both levels it stores |
+| Setup, hold, recovery, removal | 3 x 3 tables at the delay tables' slews (0.02, 0.1 and 0.4 ns on the constrained pin and on `CLK`), searched on the grid that 7 halvings of the bracket of the data edge's offset from the clock edge give (11 for recovery and removal, whose runs take a breakpoint every 8 ps over each race, as `tests/test_constraints.py`'s decks do), the passing end given; each entry takes the side state whose race needs the latest edge (Constraints, below), and a select pin is tried for both levels it stores |
 | Pass rule of a race | 10 % push-out: `Q` crosses 50 % no later after the clock edge than 1.1 times its settled clock-to-`Q` delay, taken in a reference run with every data edge at the far end of its bracket, and lies within 10 % of its rail at the end of the window (1.0 ns after the clock at the typical corner, 1.5 ns at the slow); a race whose `Q` must not move (removal) passes while `Q` stays within 10 % of its rail, once below 5 % where the bit held 1 before its clear |
 | History of a race | every race starts from the same home state (every input low, `RESET_B` low), then takes its own inputs and stored level, so the charge left on the cell's inner nodes does not depend on the race before it; a release of `RESET_B` races from each history of the clear instead: held since power-up, in a run of its own, and the shortest clear of a bit that ran holding 0 or 1 (Constraints, below) |
 | Minimum pulse widths | `CLK` high and low, `RESET_B` low, for both stored levels, at the three slews; the same pass rule, timed from the edge that stores or clears; `RESET_B`'s are searched first, since its races take them |
@@ -173,7 +173,7 @@ A flip-flop's setup, hold, recovery and removal are searched race by race: a rac
 
 The recovery and removal of `RESET_B` hold for a clear held since power-up and for the shortest clear of a running bit that `min_pulse_width` allows, provided `RESET_B` lies at its rail 10 ps before the clock starts to rise. They do not cover a clear that is still falling as the clock rises (`brief:constraint_history`); keep the clear's assertion that far ahead of the clock edge.
 
-`doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects the setup of a falling `SDI` and the recovery and removal again at a point each, and lists the races that need more than the table gives (`brief:constraint_history`).
+`doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects the setup of a falling `SDI` and the recovery again at a point each and the removal at four, and lists the races that need more than the table gives (`brief:constraint_history`).
 
 ## Views
 

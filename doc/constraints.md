@@ -57,15 +57,15 @@ A race starts from one of several side states. A falling `D` with `LOAD` high ra
 
 ## Histories of the clear
 
-The recovery and removal of `RESET_B` depend on how long the clear has been in force, over microseconds: a clear held since power-up needs the earliest release before the clock (recovery), and the shortest clear of a running bit the latest release after it (removal). The nodes between the stacked NMOS of the flip-flop's three-input NAND gates, which charge through transistors near threshold while `RESET_B` is low and must discharge as the master's NAND falls after the release, would act on that time scale; no run here probed them. Separate decks of `cfgbit`'s race with `SHIFT` and `SDI` high at the typical corner, 0.1 ns on both pins, reltol 1e-4, bisected to 1.2 ps, with the inputs at the race's levels before a clear of a bit that holds 0 (a scratch run in the working tree of the change that added the histories), gave:
+The recovery and removal of `RESET_B` depend on how long the clear has been in force, over microseconds: a clear held since power-up needs the earliest release before the clock (recovery), and the shortest clear of a running bit the latest release after it (removal). The nodes between the stacked NMOS of the flip-flop's three-input NAND gates, which charge through transistors near threshold while `RESET_B` is low and must discharge as the master's NAND falls after the release, would act on that time scale; no run here probed them. The separate decks of `tests/test_constraints.py`, with the breakpoints of Converged step of the clear's races, bisected `cfgbit`'s race with `SHIFT` and `SDI` high at the typical corner, 0.1 ns on both pins, to 0.2 ps, with the inputs at the race's levels from power-up and a clear of a bit that holds 0 ending at the release (a scratch run in the working tree of the change that added the breakpoints). They gave:
 
 | Clear before the release | Recovery | Removal |
 |---|---|---|
-| 0.2 ns | 16.4 ps | 0.0 ps |
-| 0.5 ns | 18.8 ps | -2.3 ps |
-| 1 ns | 19.9 ps | -3.5 ps |
-| 3 ns | 21.1 ps | -4.7 ps |
-| since power-up | 28.1 ps | -12.9 ps |
+| 0.2 ns | 16.02 ps | 0.78 ps |
+| 0.5 ns | 18.55 ps | -2.15 ps |
+| 1 ns | 19.53 ps | -3.12 ps |
+| 3 ns | 20.51 ps | -4.30 ps |
+| since power-up | 25.98 ps | -12.70 ps |
 
 Each race of a clear's release is therefore searched from three histories (`plan.histories`):
 
@@ -76,9 +76,34 @@ Each race of a clear's release is therefore searched from three histories (`plan
 
 The second rule keeps the clear in force at the clock's edge, and the tables do not cover a clear that is still falling as the clock rises. `tests/test_constraints.py` keeps two such clears, exactly as wide as `min_pulse_width` and ending at the table's removal and its tolerance, as listed misses (`brief:constraint_history`). In a scratch run of that test's decks on the build of the change that added the histories, one such clear at the slow corner's 0.4/0.4 ns let `Q` stand from a release 25 ps after the clock on, but not at 7.1 ps, the table's 5.1 ps and its tolerance; at the typical corner's 0.02/0.4 ns one lets the clock take its data at every release tried from 100 ps before the clock to 400 ps after it. The 10 ps keep two sources' corners from meeting: ngspice stops with "Timestep too small" where they fall within rounding of each other. A bit that held 1 counts as cleared once `Q` falls below 5 % of its swing (`cleared` in `Settings`); from then on it must stay within 10 % of its rail.
 
-The characteriser searches the pulse widths of the clear first, in rounds of their own (`search_clear_pulses`), since the races from `after` take them; the Liberty's `min_pulse_width` of `RESET_B` is that search's. The race screening then searches every race from every history, 36 of `cfgbit`'s 132 and 6 of `cfgdff`'s 14, and keeps, of each entry and each history, the race with the greatest limit there: the history that needs the latest edge changes over the grid, as at the slow corner's 0.02/0.4 ns, where `cfgbit`'s recovery after a bit that held 1 needs more than the race held since power-up. The tables search the three kept races of an entry at every point and hold the greatest. A race of the clear's release is searched at the tolerances of the separate decks of `tests/test_constraints.py` (reltol 1e-4, steps of at most 20 ps: `clear_options` in `Settings`) and on a grid of 2^11 cells of its bracket (`clear_steps`), 0.4 to 1.2 ps, so that its entry lies within 2 ps of those decks; a cell of 2^7 is 6 to 19 ps.
+The characteriser searches the pulse widths of the clear first, in rounds of their own (`search_clear_pulses`), since the races from `after` take them; the Liberty's `min_pulse_width` of `RESET_B` is that search's. The race screening then searches every race from every history, 36 of `cfgbit`'s 132 and 6 of `cfgdff`'s 14, and keeps, of each entry and each history, the race with the greatest limit there: the history that needs the latest edge changes over the grid, as at the slow corner's 0.02/0.4 ns, where `cfgbit`'s recovery after a bit that held 1 needs more than the race held since power-up. The tables search the three kept races of an entry at every point and hold the greatest. A race of the clear's release is searched on a grid of 2^11 cells of its bracket (`clear_steps` in `Settings`), 0.4 to 1.2 ps, where a cell of 2^7 is 6 to 19 ps. Its runs take reltol 1e-4 and steps of at most 20 ps (`clear_options`, `clear_largest_step`), and over each race a source of its own (`vbreak`, into a resistor that nothing else sees) sets a breakpoint, where ngspice must land, every 8 ps from 20 ps before the first ramp of the clear, the release or the clock edge to 0.2 ns past the last (`clear_spacing`, `clear_lead`, `clear_tail`); a corner of the stimulus within a third of the spacing stands in for one. The charge of the cell's inner nodes lies below ngspice's charge tolerance (1e-14 C), so its step control does not see them; without the breakpoints, steps of 20 ps over the shortest clear put `cfgbit`'s removal up to 7 ps early.
 
-`tests/test_constraints.py` tries each of `cfgbit`'s recovery races held since power-up at three points, its removal after a clear 3 ns before the clock at seven, every race of both after the shortest clear of a bit that held 0 (and the race with `SHIFT` and `SDI` high after one that held 1) at two more, and clears of 0.5 and 1 ns at two; it bisects the recovery held since power-up at the typical corner's 0.4/0.1 ns and the removal after the shortest clear at the slow corner's 0.4/0.4 ns again, and holds the Liberty to each within 5 % or 2 ps. In its run on the build of the change that added the histories, every case passed but the two listed misses: the recovery's table gave 80.8 ps against a separate bisection of 78.7 ps, the removal's 5.1 ps against 5.1 ps.
+`tests/test_constraints.py` tries each of `cfgbit`'s recovery races held since power-up at three points, its removal after a clear 3 ns before the clock at seven, every race of both after the shortest clear of a bit that held 0 (and the race with `SHIFT` and `SDI` high after one that held 1) at two more, and clears of 0.5 and 1 ns at two. It bisects again the recovery held since power-up and the removal after the shortest clear of a bit that held 0, each with `SHIFT` and `SDI` high, and holds the Liberty to each within 5 % or 2 ps. In its run on the build of the change that added the breakpoints (Converged step of the clear's races, below), every case passed but the two listed misses:
+
+| Entry | Liberty | Separate bisection |
+|---|---|---|
+| recovery held since power-up, typical 0.4/0.1 ns | 80.8 ps | 78.7 ps |
+| removal after the shortest clear, slow 0.4/0.4 ns | 5.1 ps | 5.1 ps |
+| removal after the shortest clear, slow 0.1/0.02 ns | -14.6 ps | -14.8 ps |
+| removal after the shortest clear, slow 0.1/0.1 ns | 14.0 ps | 13.5 ps |
+| removal after the shortest clear, typical 0.1/0.02 ns | -17.1 ps | -17.2 ps |
+
+## Converged step of the clear's races
+
+The separate decks of `tests/test_constraints.py` run every race of `RESET_B` with the same breakpoints, from their own stimulus. The test bisects the removal after the shortest clear of a bit that held 0, with `SHIFT` and `SDI` high, at the three entries where steps of 20 ps put it earliest, and runs a deck with halved steps (10 ps, breakpoints every 4 ps) 0.3 ps before the last failing gap and 0.3 ps after the least passing one: it must fail and pass there, so halving the steps moves the removal by less than 0.5 ps. It did at all three in the run of the table above. In a scratch bisection of the slow corner's entry at 0.1/0.02 ns, breakpoints every 16 ps left it 0.4 ps early, and every 8, 4, 2 and 1 ps, or a largest step of 1 ps over the whole run, gave the same cell of 0.2 ps or its neighbour.
+
+The breakpoints cost the flip-flops a quarter to two fifths more. On the machine of the change that added them, `make characterise` on 8 cores with nothing else running took:
+
+| Core-minutes a corner | typical | slow |
+|---|---|---|
+| `cfgbit` at commit c312dac | 10.0 | 9.9 |
+| `cfgbit` with the breakpoints | 13.4 | 13.8 |
+| of which the race screening, at c312dac and with the breakpoints | 3.0 and 4.2 | 3.1 and 4.1 |
+| `cfgdff` at commit c312dac | 2.7 | 2.7 |
+| `cfgdff` with the breakpoints | 4.4 | 4.2 |
+| `cfgsmux2`, `rmux4` and `rmux8`, which the change leaves alone, at c312dac and with the breakpoints | 2.7 and 2.9 | 2.3 and 2.5 |
+
+Every cell together took 30.2 core-minutes at commit c312dac and 41.1 with the breakpoints, 609 and 839 s on the clock. An earlier run of the same characteriser on the same machine took 36.5 core-minutes (`cfgbit` 11.8 and 12.6, `cfgdff` 3.7 and 3.6), with its tables the same to the digit: the same work took over 10 % more time in the second run.
 
 
 ## Cost before the rounds
