@@ -47,7 +47,7 @@ WAVE = "q.txt"
 # Steps of a deck: (largest step, spacing of the breakpoints over the race or None). A race of RESET_B takes the fine
 # deck: with ngspice's charge tolerance above the charge of the cell's inner nodes, its step control does not see them,
 # and steps of 20 ps while a short clear moves those nodes put the removal up to 7 ps early. The halved deck shows the
-# fine deck converged.
+# fine deck converged at three of the removal's entries.
 COARSE = (20e-12, None)
 FINE = (20e-12, 8e-12)
 HALVED = (10e-12, 4e-12)

@@ -92,7 +92,7 @@ class Settings:
     # Over each race of a clear's release, its runs take breakpoints this far apart, where ngspice must land. The charge
     # tolerance of clear_options lies above the charge of the cell's inner nodes, so ngspice's step control does not see
     # them, and steps of 20 ps while a short clear moves them put the removal up to 7 ps early.
-    # tests/test_constraints.py shows this step converged.
+    # tests/test_constraints.py shows this step converged at three of cfgbit's removal entries.
     clear_spacing: float = 8e-12
     clear_lead: float = 20e-12  # the breakpoints start this far before the race's first ramp
     clear_tail: float = 0.2e-9  # and end this far after its last

@@ -173,7 +173,7 @@ A flip-flop's setup, hold, recovery and removal are searched race by race: a rac
 
 The recovery and removal of `RESET_B` hold for a clear held since power-up and for the shortest clear of a running bit that `min_pulse_width` allows, provided `RESET_B` lies at its rail 10 ps before the clock starts to rise. They do not cover a clear that is still falling as the clock rises (`brief:constraint_history`); keep the clear's assertion that far ahead of the clock edge.
 
-`doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects the setup of a falling `SDI` and the recovery again at a point each and the removal at four, and lists the races that need more than the table gives (`brief:constraint_history`).
+`doc/constraints.md` gives the search, its noise, its cost and the checks behind it. `tests/test_constraints.py` tries every one of `cfgbit`'s races at its table's fastest point at both corners in decks of its own, and the races of `RESET_B` from each history at other points; it bisects again the setup of a falling `SDI` at two points a corner, the hold of a falling `SHIFT` at two points of the slow corner from two histories, the recovery at one and the removal at four, and lists the races that need more than the table gives (`brief:constraint_history`).
 
 ## Views
 
